@@ -1,0 +1,50 @@
+PDK_ROOT ?= /opt/pdk
+PYTHON ?= python3
+KIT_CELLS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+LIBERTY = $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+BUILD = build/rtl
+RTL = rtl/penflash_logic.sv
+
+.PHONY: all rtl synth stimuli sizing main test signoff clean
+
+all: rtl synth stimuli
+
+# LOGIC
+rtl: $(BUILD)/penflash_logic.vvp
+
+$(BUILD)/penflash_logic.vvp: $(RTL) rtl/penflash_logic_cosim.sv
+	mkdir -p $(BUILD)
+	iverilog -g2012 -Wall -o $@ $^
+
+synth: $(BUILD)/penflash_logic_cells.spice
+
+$(BUILD)/penflash_logic.json: $(RTL) flow/synth.tcl
+	mkdir -p $(BUILD)
+	LIBERTY=$(LIBERTY) TMPDIR=/tmp yosys -q -c flow/synth.tcl
+
+$(BUILD)/penflash_logic_cells.spice: $(BUILD)/penflash_logic.json flow/cells_to_spice.py
+	$(PYTHON) flow/cells_to_spice.py $< $(KIT_CELLS)/spice/sky130_fd_sc_hd.spice $@
+
+# STIMULI AND TABLES
+# Both are committed, so these targets only confirm that the generators still give the same files.
+stimuli:
+	$(PYTHON) bench/stimulus.py > /dev/null
+	git diff --exit-code -- bench/stimuli
+
+sizing:
+	$(PYTHON) sizing/gmid.py > /dev/null
+	git diff --exit-code -- sizing/tables
+
+# RUNS
+main: all
+	signoff sim signoff/penflash.toml record --corner tt --samples 0
+	SIGNOFF_VDDD=1.8 $(PYTHON) bench/score.py record --table --waves build/signoff/penflash.sim.record/spec/record/tt/channel.dat
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/penflash.toml
+
+clean:
+	rm -rf build

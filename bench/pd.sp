@@ -1,0 +1,48 @@
+PENFLASH pd: power-down current with the clock running and the logic as kit cells
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/penflash_bias.spice
+.include spice/penflash_ladder.spice
+.include spice/penflash_buffer.spice
+.include spice/penflash_preamp.spice
+.include spice/penflash_array.spice
+.include spice/penflash_latch.spice
+.include spice/penflash_clock.spice
+.include spice/penflash_channel.spice
+.include build/rtl/penflash_logic_cells.spice
+.param vdd=1.8 vddd=1.8
+.option num_threads=1
+
+vsample_p sample_p 0 1.175
+vsample_n sample_n 0 1.125
+.include bench/harness.inc
+
+vpd pd_source 0 {vddd}
+rpd pd_source pd 50
+
+* LOGIC AS KIT CELLS
+xlogic clki pd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
++ code0 code1 code2 code3 valid vddd vssd penflash_logic_cells
+ccode0 code0 0 10f
+ccode1 code1 0 10f
+ccode2 code2 0 10f
+ccode3 code3 0 10f
+cvalid valid 0 10f
+
+.control
+save vvdda#branch vvddd#branch vvrefp#branch vvrefn#branch
++ vdda_source vddd_source vrefp_source vrefn_source
+tran 5p 100n
+meas tran i_vdda avg vvdda#branch from=50n to=100n
+meas tran i_vddd avg vvddd#branch from=50n to=100n
+meas tran i_vrefp avg vvrefp#branch from=50n to=100n
+meas tran i_vrefn avg vvrefn#branch from=50n to=100n
+meas tran v_vdda avg v(vdda_source) from=50n to=100n
+meas tran v_vddd avg v(vddd_source) from=50n to=100n
+meas tran v_vrefp avg v(vrefp_source) from=50n to=100n
+meas tran v_vrefn avg v(vrefn_source) from=50n to=100n
+echo "vdda $&i_vdda $&v_vdda" > supplies.txt
+echo "vddd $&i_vddd $&v_vddd" >> supplies.txt
+echo "vrefp $&i_vrefp $&v_vrefp" >> supplies.txt
+echo "vrefn $&i_vrefn $&v_vrefn" >> supplies.txt
+.endc
+.end

@@ -1,0 +1,47 @@
+PENFLASH record: 64 samples of a 31/64 fs sine at 95% of full scale
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/penflash_bias.spice
+.include spice/penflash_ladder.spice
+.include spice/penflash_buffer.spice
+.include spice/penflash_preamp.spice
+.include spice/penflash_array.spice
+.include spice/penflash_latch.spice
+.include spice/penflash_clock.spice
+.include spice/penflash_channel.spice
+.param vdd=1.8 vddd=1.8
+.option num_threads=1
+
+.include bench/stimuli/record.inc
+.include bench/harness.inc
+.include bench/logic_cosim.inc
+
+vpd pd_source 0 0
+rpd pd_source pd 50
+
+.control
+save t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 code0 code1 code2 code3 valid
++ vvdda#branch vvddd#branch vvrefp#branch vvrefn#branch
++ vdda_source vddd_source vrefp_source vrefn_source
+tran 5p $&t_stop
+
+* SUPPLY AVERAGES FOR THE SCORE
+meas tran i_vdda avg vvdda#branch from=20n to=$&t_stop
+meas tran i_vddd avg vvddd#branch from=20n to=$&t_stop
+meas tran i_vrefp avg vvrefp#branch from=20n to=$&t_stop
+meas tran i_vrefn avg vvrefn#branch from=20n to=$&t_stop
+meas tran v_vdda avg v(vdda_source) from=20n to=$&t_stop
+meas tran v_vddd avg v(vddd_source) from=20n to=$&t_stop
+meas tran v_vrefp avg v(vrefp_source) from=20n to=$&t_stop
+meas tran v_vrefn avg v(vrefn_source) from=20n to=$&t_stop
+echo "vdda $&i_vdda $&v_vdda" > supplies.txt
+echo "vddd $&i_vddd $&v_vddd" >> supplies.txt
+echo "vrefp $&i_vrefp $&v_vrefp" >> supplies.txt
+echo "vrefn $&i_vrefn $&v_vrefn" >> supplies.txt
+
+* CODES FOR THE SCORE
+linearize 25p
+set wr_singlescale
+set wr_vecnames
+wrdata channel.dat t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 code0 code1 code2 code3 valid
+.endc
+.end

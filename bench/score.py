@@ -1,0 +1,248 @@
+#!/usr/bin/env python3
+"""Score a channel run: codes against the ideal, bubbles, linearity and wake-up."""
+import argparse
+import csv
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import stimulus
+
+HERE = Path(__file__).resolve().parent
+PERIOD_NS = stimulus.PERIOD_NS
+LATENCY_EDGES = 2
+CODE_READ_NS = 2.5          # after the rising edge that registers CODE
+THERMOMETER_READ_NS = 2.4   # after the strobing edge, before the falling edge
+LEVELS = 15
+
+
+class ScoreError(Exception):
+    pass
+
+
+# INPUTS
+
+def read_samples(name):
+    path = HERE / "stimuli" / f"{name}.csv"
+    if not path.exists():
+        raise ScoreError(f"{path} is missing; run bench/stimulus.py")
+    with open(path) as handle:
+        rows = list(csv.DictReader(line for line in handle if not line.startswith("#")))
+    if not rows:
+        raise ScoreError(f"{path} holds no samples")
+    edges = np.array([float(row["edge_ns"]) for row in rows])
+    differential = np.array([float(row["differential_v"]) for row in rows])
+    ideal = np.array([int(row["ideal_code"]) for row in rows])
+    return edges, differential, ideal
+
+
+def read_waves(path):
+    path = Path(path)
+    if not path.exists():
+        raise ScoreError(f"{path} is missing: the simulation wrote no waveforms")
+    with open(path) as handle:
+        names = handle.readline().split()
+        try:
+            data = np.loadtxt(handle, ndmin=2)
+        except ValueError as error:
+            raise ScoreError(f"{path} is garbled: {error}") from error
+    if len(names) != data.shape[1] or data.shape[0] < 2:
+        raise ScoreError(f"{path} has {len(names)} names for {data.shape[1]} columns")
+    return {name: data[:, column] for column, name in enumerate(names)}
+
+
+def logic_threshold():
+    value = os.environ.get("SIGNOFF_VDDD")
+    if value is None:
+        raise ScoreError("SIGNOFF_VDDD is not set, so the logic threshold is unknown")
+    return float(value) / 2
+
+
+def read_supplies(path):
+    """Average current and voltage of each supply source, as the deck wrote them."""
+    path = Path(path)
+    if not path.exists():
+        raise ScoreError(f"{path} is missing: the supply averages were not measured")
+    supplies = {}
+    for line in path.read_text().splitlines():
+        fields = line.split()
+        if len(fields) != 3:
+            raise ScoreError(f"{path}: unparsed line {line!r}")
+        try:
+            supplies[fields[0]] = (float(fields[1]), float(fields[2]))
+        except ValueError as error:
+            raise ScoreError(f"{path}: unparsed line {line!r}") from error
+    missing = {"vdda", "vddd", "vrefp", "vrefn"} - set(supplies)
+    if missing:
+        raise ScoreError(f"{path} lacks {', '.join(sorted(missing))}")
+    return supplies
+
+
+# SAMPLING
+
+def bits_at(waves, names, times_ns, threshold):
+    time_ns = waves["time"] * 1e9
+    if times_ns.min() < time_ns[0] or times_ns.max() > time_ns[-1]:
+        raise ScoreError("a read time lies outside the simulated window")
+    columns = []
+    for name in names:
+        if name not in waves:
+            raise ScoreError(f"waveform {name} is missing")
+        columns.append(np.interp(times_ns, time_ns, waves[name]) > threshold)
+    return np.array(columns, dtype=int).T
+
+
+def codes_of(waves, edges_ns, threshold):
+    times = edges_ns + LATENCY_EDGES * PERIOD_NS + CODE_READ_NS
+    bits = bits_at(waves, [f"code{bit}" for bit in range(4)], times, threshold)
+    return bits @ (1 << np.arange(4))
+
+
+def thermometers_of(waves, edges_ns, threshold):
+    times = edges_ns + THERMOMETER_READ_NS
+    return bits_at(waves, [f"t{level}" for level in range(LEVELS)], times, threshold)
+
+
+# FIGURES
+
+def is_bubble(word):
+    """A word that is not a run of ones from bit 0 followed by zeros."""
+    word = np.asarray(word)
+    ones = int(word.sum())
+    return bool(np.any(word[:ones] == 0))
+
+
+def count_bubbles(words):
+    return sum(is_bubble(word) for word in words)
+
+
+def count_errors(codes, ideal, tolerance=1):
+    codes, ideal = np.asarray(codes), np.asarray(ideal)
+    if codes.shape != ideal.shape:
+        raise ScoreError("codes and ideal codes differ in length")
+    return int(np.sum(np.abs(codes - ideal) > tolerance))
+
+
+def transitions(codes, inputs):
+    """Input at each code boundary 1..15 of a rising staircase, from the code histogram."""
+    codes, inputs = np.asarray(codes), np.asarray(inputs)
+    steps = np.diff(inputs)
+    if len(inputs) < 2 or np.any(steps <= 0) or not np.allclose(steps, steps[0], rtol=1e-3):
+        raise ScoreError("the ramp is not a rising staircase of equal steps")
+    step = steps[0]
+    edges = []
+    for boundary in range(1, 16):
+        below = int(np.sum(codes < boundary))
+        if below == 0 or below == len(codes):
+            raise ScoreError(f"code boundary {boundary} was never crossed")
+        edges.append(inputs[0] + (below - 0.5) * step)
+    return np.array(edges)
+
+
+def linearity(edges):
+    """Peak DNL and endpoint INL, in LSB, from the 15 transitions."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) != LEVELS:
+        raise ScoreError(f"{len(edges)} transitions, expected {LEVELS}")
+    lsb = (edges[-1] - edges[0]) / (LEVELS - 1)
+    if lsb <= 0:
+        raise ScoreError("the transitions do not rise")
+    dnl = np.diff(edges) / lsb - 1
+    inl = (edges - edges[0]) / lsb - np.arange(LEVELS)
+    return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))
+
+
+def power_mw(supplies):
+    """Power delivered by the supply and reference sources (a source's branch current is negative when it delivers)."""
+    return float(sum(-current * voltage for current, voltage in supplies.values()) * 1e3)
+
+
+def supply_current_ua(supplies):
+    """Current drawn from the supply and reference pins together, each pin counted by magnitude."""
+    return float(sum(abs(current) for current, _ in supplies.values()) * 1e6)
+
+
+def wake_time(codes, ideal, edges_ns, release_ns, tolerance=1, settled=10):
+    """Strobe time, after release, of the first sample from which every code is right."""
+    wrong = np.abs(np.asarray(codes) - np.asarray(ideal)) > tolerance
+    later_wrong = np.flatnonzero(wrong)
+    first = 0 if len(later_wrong) == 0 else later_wrong[-1] + 1
+    if len(codes) - first < settled:
+        raise ScoreError("the codes did not stay right for the last samples of the record")
+    return float(edges_ns[first] - release_ns)
+
+
+def valid_time(waves, release_ns, threshold):
+    time_ns = waves["time"] * 1e9
+    high = (waves["valid"] > threshold) & (time_ns > release_ns)
+    if not np.any(high):
+        raise ScoreError("VALID never rose after release")
+    return float(time_ns[np.argmax(high)] - release_ns)
+
+
+def early_codes(codes, ideal, edges_ns, valid_rise_ns, tolerance=1):
+    """Wrong codes that leave the channel while VALID is asserted."""
+    out_times = np.asarray(edges_ns) + LATENCY_EDGES * PERIOD_NS + CODE_READ_NS
+    shown = out_times > valid_rise_ns
+    wrong = np.abs(np.asarray(codes) - np.asarray(ideal)) > tolerance
+    return int(np.sum(shown & wrong))
+
+
+# BENCHES
+
+def score(name, waves_path, table=False):
+    folder = Path(waves_path).parent
+    if name == "pd":
+        return {"ipd_ua": round(supply_current_ua(read_supplies(folder / "supplies.txt")), 4)}
+    edges, differential, ideal = read_samples(name)
+    waves = read_waves(waves_path)
+    threshold = logic_threshold()
+    codes = codes_of(waves, edges, threshold)
+    figures = {}
+    if table:
+        print("sample  differential_mV  ideal  code")
+        for index, (value, expected, code) in enumerate(zip(differential, ideal, codes)):
+            mark = "" if abs(code - expected) <= 1 else "  error"
+            print(f"{index:6d}  {value * 1e3:15.2f}  {expected:5d}  {code:4d}{mark}")
+    if name in ("record", "agreement"):
+        words = thermometers_of(waves, edges, threshold)
+        figures["errors"] = count_errors(codes, ideal)
+        figures["bubbles"] = count_bubbles(words)
+        if name == "record":
+            figures["power_mw"] = round(power_mw(read_supplies(folder / "supplies.txt")), 3)
+    elif name == "ramp":
+        dnl, inl = linearity(transitions(codes, differential))
+        figures["dnl_lsb"] = round(dnl, 4)
+        figures["inl_lsb"] = round(inl, 4)
+    elif name == "wake":
+        release = stimulus.records()["wake"][2]
+        rise = valid_time(waves, release, threshold)
+        figures["wake_ns"] = round(wake_time(codes, ideal, edges, release), 2)
+        figures["valid_ns"] = round(rise, 2)
+        figures["early_codes"] = early_codes(codes, ideal, edges, release + rise)
+    else:
+        raise ScoreError(f"no score for a record named {name}")
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("record", help="bench: record, ramp, wake, agreement or pd")
+    parser.add_argument("--waves", default=None, help="waveform file (default: $SIGNOFF_DIR/channel.dat)")
+    parser.add_argument("--table", action="store_true", help="print every code against the ideal")
+    arguments = parser.parse_args()
+    waves = arguments.waves or Path(os.environ.get("SIGNOFF_DIR", ".")) / "channel.dat"
+    try:
+        figures = score(arguments.record, waves, arguments.table)
+    except ScoreError as error:
+        print(f"score failed: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

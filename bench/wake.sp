@@ -1,0 +1,31 @@
+PENFLASH wake: power-down release, then 50 held samples
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/penflash_bias.spice
+.include spice/penflash_ladder.spice
+.include spice/penflash_buffer.spice
+.include spice/penflash_preamp.spice
+.include spice/penflash_array.spice
+.include spice/penflash_latch.spice
+.include spice/penflash_clock.spice
+.include spice/penflash_channel.spice
+.param vdd=1.8 vddd=1.8
+.option num_threads=1
+
+.include bench/stimuli/wake.inc
+.include bench/harness.inc
+.include bench/logic_cosim.inc
+
+vpd pd_source 0 pwl(0 {vddd} {t_release} {vddd} {t_release + 50p} 0)
+rpd pd_source pd 50
+
+.control
+save t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 code0 code1 code2 code3 valid
+tran 5p $&t_stop
+
+* CODES FOR THE SCORE
+linearize 25p
+set wr_singlescale
+set wr_vecnames
+wrdata channel.dat t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 code0 code1 code2 code3 valid
+.endc
+.end

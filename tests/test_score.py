@@ -1,0 +1,273 @@
+import numpy as np
+import pytest
+
+import score
+import stimulus
+
+LSB = stimulus.INPUT_LSB_V
+EDGES = 20.0 + 5.0 * np.arange(8)
+
+
+def ideal_edges():
+    return (np.arange(1, 16) - 8) * LSB
+
+
+# IDEAL CODE
+
+def test_ideal_code_at_known_inputs():
+    assert stimulus.ideal_code(0.001) == 8
+    assert stimulus.ideal_code(-0.001) == 7
+    assert stimulus.ideal_code(0.026) == 9
+    assert stimulus.ideal_code(0.3) == 15
+    assert stimulus.ideal_code(-0.3) == 0
+
+
+# BUBBLES
+
+@pytest.mark.parametrize("word, bubble", [
+    ([1, 1, 1, 0, 0], False),
+    ([0, 0, 0, 0, 0], False),
+    ([1, 1, 1, 1, 1], False),
+    ([1, 0, 1, 0, 0], True),
+    ([0, 1, 1, 0, 0], True),
+    ([1, 1, 0, 0, 1], True),
+])
+def test_bubble(word, bubble):
+    assert score.is_bubble(word) is bubble
+
+
+def test_count_bubbles():
+    words = [[1, 1, 0], [1, 0, 1], [0, 1, 0], [1, 1, 1]]
+    assert score.count_bubbles(words) == 2
+
+
+# ERRORS
+
+def test_errors_count_only_beyond_one_lsb():
+    ideal = [3, 3, 3, 3, 3]
+    codes = [3, 4, 2, 5, 1]
+    assert score.count_errors(codes, ideal) == 2
+
+
+def test_errors_reject_unequal_lengths():
+    with pytest.raises(score.ScoreError):
+        score.count_errors([1, 2], [1, 2, 3])
+
+
+# LINEARITY
+
+def test_linearity_of_ideal_edges_is_zero():
+    dnl, inl = score.linearity(ideal_edges())
+    assert dnl == pytest.approx(0, abs=1e-9)
+    assert inl == pytest.approx(0, abs=1e-9)
+
+
+def test_linearity_of_one_moved_edge():
+    edges = ideal_edges()
+    edges[7] += 0.5 * LSB
+    dnl, inl = score.linearity(edges)
+    assert dnl == pytest.approx(0.5, abs=1e-9)
+    assert inl == pytest.approx(0.5, abs=1e-9)
+
+
+def test_linearity_picks_the_worst_in_either_order():
+    edges = ideal_edges()
+    edges[3] += 0.2 * LSB
+    edges[10] -= 0.4 * LSB
+    mirrored = ideal_edges()
+    mirrored[3] -= 0.4 * LSB
+    mirrored[10] += 0.2 * LSB
+    first = score.linearity(edges)
+    second = score.linearity(mirrored)
+    assert first[1] == pytest.approx(0.4, abs=1e-9)
+    assert second[1] == pytest.approx(0.4, abs=1e-9)
+    assert first[0] == pytest.approx(0.4, abs=1e-9)
+    assert second[0] == pytest.approx(0.4, abs=1e-9)
+
+
+def test_linearity_is_relative_to_the_endpoints():
+    # a gain error alone leaves DNL and INL at zero
+    dnl, inl = score.linearity(ideal_edges() * 1.3 + 0.01)
+    assert dnl == pytest.approx(0, abs=1e-9)
+    assert inl == pytest.approx(0, abs=1e-9)
+
+
+def test_transitions_of_an_ideal_quantizer():
+    inputs = np.linspace(-0.21, 0.21, 256)
+    codes = [stimulus.ideal_code(value) for value in inputs]
+    step = inputs[1] - inputs[0]
+    assert np.allclose(score.transitions(codes, inputs), ideal_edges(), atol=step)
+
+
+def test_transitions_see_a_wide_code():
+    inputs = np.linspace(-0.21, 0.21, 1024)
+    # the boundary of code 8 moved down by half an LSB
+    codes = [8 if -0.5 * LSB <= value < 0.0 else stimulus.ideal_code(value) for value in inputs]
+    dnl, inl = score.linearity(score.transitions(codes, inputs))
+    assert dnl == pytest.approx(0.5, abs=0.05)
+    assert inl == pytest.approx(0.5, abs=0.05)
+
+
+def test_transitions_reject_a_missing_code_boundary():
+    inputs = np.linspace(-0.1, 0.1, 64)
+    codes = [stimulus.ideal_code(value) for value in inputs]
+    with pytest.raises(score.ScoreError):
+        score.transitions(codes, inputs)
+
+
+def test_transitions_reject_a_falling_ramp():
+    inputs = np.linspace(0.21, -0.21, 256)
+    codes = [stimulus.ideal_code(value) for value in inputs]
+    with pytest.raises(score.ScoreError):
+        score.transitions(codes, inputs)
+
+
+# CODE ALIGNMENT
+
+def waves_with_codes(codes, latency_edges=2, vddd=1.8):
+    time_ns = np.arange(0.0, EDGES[-1] + 20.0, 0.025)
+    bits = np.zeros((4, len(time_ns)))
+    for index, code in enumerate(codes):
+        start = EDGES[index] + latency_edges * 5.0
+        inside = (time_ns >= start) & (time_ns < start + 5.0)
+        for bit in range(4):
+            bits[bit, inside] = vddd * ((code >> bit) & 1)
+    waves = {"time": time_ns * 1e-9}
+    for bit in range(4):
+        waves[f"code{bit}"] = bits[bit]
+    return waves
+
+
+def test_codes_are_read_two_edges_after_their_strobe():
+    codes = [0, 15, 3, 12, 5, 10, 7, 8]
+    assert list(score.codes_of(waves_with_codes(codes), EDGES, 0.9)) == codes
+
+
+def test_codes_one_edge_late_are_caught():
+    codes = [0, 15, 3, 12, 5, 10, 7, 8]
+    read = score.codes_of(waves_with_codes(codes, latency_edges=3), EDGES, 0.9)
+    assert score.count_errors(read, codes) > 4
+
+
+def test_code_bits_are_not_swapped():
+    read = score.codes_of(waves_with_codes([1, 2, 4, 8, 0, 0, 0, 0]), EDGES, 0.9)
+    assert list(read[:4]) == [1, 2, 4, 8]
+
+
+def test_read_outside_the_run_fails():
+    waves = waves_with_codes([0] * 8)
+    with pytest.raises(score.ScoreError):
+        score.codes_of(waves, EDGES + 100.0, 0.9)
+
+
+# WAKE-UP
+
+def test_wake_time_is_the_first_sample_that_stays_right():
+    edges = 20.0 + 5.0 * np.arange(30)
+    ideal = np.full(30, 8)
+    codes = ideal.copy()
+    codes[:6] = 0
+    codes[9] = 3
+    assert score.wake_time(codes, ideal, edges, release_ns=12.0) == pytest.approx(edges[10] - 12.0)
+
+
+def test_wake_time_needs_a_settled_tail():
+    edges = 20.0 + 5.0 * np.arange(12)
+    ideal = np.full(12, 8)
+    codes = ideal.copy()
+    codes[5] = 0
+    with pytest.raises(score.ScoreError):
+        score.wake_time(codes, ideal, edges, release_ns=0.0)
+
+
+def test_early_codes_count_only_while_valid():
+    edges = 20.0 + 5.0 * np.arange(10)
+    ideal = np.full(10, 8)
+    codes = ideal.copy()
+    codes[1] = 0     # shown at 37.5 ns, before VALID
+    codes[6] = 0     # shown at 62.5 ns, after VALID
+    assert score.early_codes(codes, ideal, edges, valid_rise_ns=50.0) == 1
+    assert score.early_codes(codes, ideal, edges, valid_rise_ns=30.0) == 2
+
+
+def test_valid_time_from_waveform():
+    time_ns = np.arange(0.0, 200.0, 0.025)
+    waves = {"time": time_ns * 1e-9, "valid": np.where(time_ns > 150.0, 1.8, 0.0)}
+    assert score.valid_time(waves, 20.0, 0.9) == pytest.approx(130.0, abs=0.05)
+
+
+def test_valid_that_never_rises_fails():
+    time_ns = np.arange(0.0, 200.0, 0.025)
+    waves = {"time": time_ns * 1e-9, "valid": np.zeros_like(time_ns)}
+    with pytest.raises(score.ScoreError):
+        score.valid_time(waves, 20.0, 0.9)
+
+
+# POWER
+
+def test_power_of_known_supplies():
+    supplies = {"vdda": (-2e-3, 1.8), "vddd": (-1e-3, 1.8), "vrefp": (-50e-6, 1.45), "vrefn": (50e-6, 0.95)}
+    assert score.power_mw(supplies) == pytest.approx(3.6 + 1.8 + 0.0725 - 0.0475, rel=1e-9)
+
+
+def test_power_sign_follows_the_delivered_current():
+    assert score.power_mw({"vdda": (-1e-3, 1.8)}) > 0
+    assert score.power_mw({"vdda": (1e-3, 1.8)}) < 0
+
+
+def test_supply_current_counts_every_pin_by_magnitude():
+    supplies = {"vdda": (-0.4e-6, 1.8), "vddd": (-0.5e-6, 1.8), "vrefp": (-0.1e-6, 1.45), "vrefn": (0.1e-6, 0.95)}
+    assert score.supply_current_ua(supplies) == pytest.approx(1.1, rel=1e-9)
+
+
+def test_supplies_file(tmp_path):
+    path = tmp_path / "supplies.txt"
+    path.write_text("vdda -0.001 1.8\nvddd -0.002 1.8\nvrefp -5e-05 1.45\nvrefn 5e-05 0.95\n")
+    supplies = score.read_supplies(path)
+    assert supplies["vddd"] == (-0.002, 1.8)
+
+
+@pytest.mark.parametrize("text", [
+    "vdda -0.001 1.8\nvddd -0.002 1.8\nvrefp -5e-05 1.45\n",
+    "vdda -0.001 1.8\nvddd oops 1.8\nvrefp -5e-05 1.45\nvrefn 5e-05 0.95\n",
+    "vdda -0.001\n",
+])
+def test_garbled_supplies_fail(tmp_path, text):
+    path = tmp_path / "supplies.txt"
+    path.write_text(text)
+    with pytest.raises(score.ScoreError):
+        score.read_supplies(path)
+
+
+def test_missing_supplies_fail(tmp_path):
+    with pytest.raises(score.ScoreError):
+        score.read_supplies(tmp_path / "supplies.txt")
+
+
+# WAVEFORM FILES
+
+def test_waveform_file(tmp_path):
+    path = tmp_path / "channel.dat"
+    path.write_text(" time code0\n 0 0\n 1e-9 1.8\n")
+    waves = score.read_waves(path)
+    assert waves["code0"][1] == 1.8
+
+
+def test_garbled_waveform_file_fails(tmp_path):
+    path = tmp_path / "channel.dat"
+    path.write_text(" time code0\n 0 0\n 1e-9 high\n")
+    with pytest.raises(score.ScoreError):
+        score.read_waves(path)
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    with pytest.raises(score.ScoreError):
+        score.read_waves(tmp_path / "channel.dat")
+
+
+def test_score_without_logic_supply_fails(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDDD", raising=False)
+    path = tmp_path / "channel.dat"
+    path.write_text(" time code0\n 0 0\n 1e-9 1.8\n")
+    with pytest.raises(score.ScoreError):
+        score.score("record", path)
