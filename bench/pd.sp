@@ -31,7 +31,7 @@ cvalid valid 0 10f
 .control
 save vvdda#branch vvddd#branch vvrefp#branch vvrefn#branch
 + vdda_source vddd_source vrefp_source vrefn_source
-tran 5p 100n
+tran 50p 100n
 meas tran i_vdda avg vvdda#branch from=50n to=100n
 meas tran i_vddd avg vvddd#branch from=50n to=100n
 meas tran i_vrefp avg vvrefp#branch from=50n to=100n

@@ -22,7 +22,7 @@ rpd pd_source pd 50
 save t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 code0 code1 code2 code3 valid
 + vvdda#branch vvddd#branch vvrefp#branch vvrefn#branch
 + vdda_source vddd_source vrefp_source vrefn_source
-tran 5p $&t_stop
+tran 50p $&t_stop
 
 * SUPPLY AVERAGES FOR THE SCORE
 meas tran i_vdda avg vvdda#branch from=20n to=$&t_stop

@@ -20,7 +20,7 @@ rpd pd_source pd 50
 
 .control
 save t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 code0 code1 code2 code3 valid
-tran 5p $&t_stop
+tran 50p $&t_stop
 
 * CODES FOR THE SCORE
 linearize 25p

@@ -1,0 +1,87 @@
+penflash buffer common-mode loop gain and output common-mode error
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/penflash_bias.spice
+.include spice/penflash_buffer.spice
+.include spice/penflash_ladder.spice
+.param vdd=1.8
+.option num_threads=1
+
+* SUPPLIES
+VSUP sup 0 {vdd}
+RSUP sup sup_l 1
+LSUP sup_l vdda 1n
+RGND vssa gnd_l 1
+LGND gnd_l 0 1n
+
+* BIAS
+VPD pd_src 0 0
+RPD pd_src pd 50
+XBIAS pd nbias pbias vdda vssa penflash_bias
+
+* HELD INPUTS
+VINP inp_src 0 1.15
+RINP inp_src vinp 50
+CINP vinp 0 30f
+VINN inn_src 0 1.15
+RINN inn_src vinn 50
+CINN vinn 0 30f
+
+* LADDER
+VREFP refp_src 0 1.45
+RREFP refp_src refp_l 1
+LREFP refp_l refp 1n
+VREFN refn_src 0 0.95
+RREFN refn_src refn_l 1
+LREFN refn_l refn 1n
+XLADDER refp refn pd ref_m10 ref_m9 ref_m8 ref_m7 ref_m6 ref_m5 ref_m4 ref_m3 ref_m2 ref_m1 vcm
++ ref_p1 ref_p2 ref_p3 ref_p4 ref_p5 ref_p6 ref_p7 ref_p8 ref_p9 ref_p10 vdda vssa penflash_ladder
+
+XDUT vinp vinn bufp bufn vcm nbias pbias vdda vssa penflash_buffer
+CLP bufp vssa 150f $ 21 preamplifier gates with wiring
+CLN bufn vssa 150f $ 21 preamplifier gates with wiring
+
+* LOOP PROBE
+* Tian's method across the tail gate strap, which is opened for the AC runs.
+* The probe carries no DC, so the operating point is that of the closed loop.
+VPROBE xdut.ctrl xdut.ctrlg dc 0 ac 0
+IPROBE 0 xdut.ctrl dc 0 ac 0
+
+.control
+save v(bufp) v(bufn) v(vcm) v(xdut.ctrl) i(vprobe)
+op
+let cm_out = (v(bufp) + v(bufn)) / 2
+let cm_err = (cm_out - v(vcm)) * 1e3
+
+alter r.xdut.rstrap resistance=1e12
+
+alter vprobe acmag=1
+ac dec 40 1e3 1e10
+let v_vinj = v(xdut.ctrl)
+let i_vinj = i(vprobe)
+
+alter vprobe acmag=0
+alter iprobe acmag=1
+ac dec 40 1e3 1e10
+let v_iinj = v(xdut.ctrl)
+let i_iinj = i(vprobe)
+
+let loop = -1 / (1 - 1 / (2 * (ac1.i_vinj * v_iinj - ac1.v_vinj * i_iinj) + ac1.v_vinj + i_iinj))
+let loop_db = db(loop)
+let loop_deg = 180 / pi * cph(loop)
+meas ac dc_gain_db find loop_db at=1e3
+meas ac f_unity when loop_db=0 fall=1
+meas ac phase_unity find loop_deg when loop_db=0 fall=1
+
+if ( f_unity > 1e3 ) and ( dc_gain_db > 0 )
+  let phase_margin_deg = 180 + phase_unity
+  let unity_gain_mhz = f_unity / 1e6
+  let cm_error_mv = op1.cm_err
+  let loop_gain_db = dc_gain_db
+  echo "phase_margin_deg = $&phase_margin_deg"
+  echo "unity_gain_mhz = $&unity_gain_mhz"
+  echo "cm_error_mv = $&cm_error_mv"
+  echo "loop_gain_db = $&loop_gain_db"
+end
+.endc
+
+.end
