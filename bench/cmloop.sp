@@ -36,7 +36,7 @@ LREFN refn_l refn 1n
 XLADDER refp refn pd ref_m10 ref_m9 ref_m8 ref_m7 ref_m6 ref_m5 ref_m4 ref_m3 ref_m2 ref_m1 vcm
 + ref_p1 ref_p2 ref_p3 ref_p4 ref_p5 ref_p6 ref_p7 ref_p8 ref_p9 ref_p10 vdda vssa penflash_ladder
 
-XDUT vinp vinn bufp bufn vcm nbias pbias vdda vssa penflash_buffer
+XDUT vinp vinn bufp bufn vcm nbias pbias pd vdda vssa penflash_buffer
 CLP bufp vssa 150f $ 21 preamplifier gates with wiring
 CLN bufn vssa 150f $ 21 preamplifier gates with wiring
 

@@ -31,15 +31,15 @@ cvalid valid 0 10f
 .control
 save vvdda#branch vvddd#branch vvrefp#branch vvrefn#branch
 + vdda_source vddd_source vrefp_source vrefn_source
-tran 50p 100n
-meas tran i_vdda avg vvdda#branch from=50n to=100n
-meas tran i_vddd avg vvddd#branch from=50n to=100n
-meas tran i_vrefp avg vvrefp#branch from=50n to=100n
-meas tran i_vrefn avg vvrefn#branch from=50n to=100n
-meas tran v_vdda avg v(vdda_source) from=50n to=100n
-meas tran v_vddd avg v(vddd_source) from=50n to=100n
-meas tran v_vrefp avg v(vrefp_source) from=50n to=100n
-meas tran v_vrefn avg v(vrefn_source) from=50n to=100n
+tran 50p 40n
+meas tran i_vdda avg vvdda#branch from=20n to=40n
+meas tran i_vddd avg vvddd#branch from=20n to=40n
+meas tran i_vrefp avg vvrefp#branch from=20n to=40n
+meas tran i_vrefn avg vvrefn#branch from=20n to=40n
+meas tran v_vdda avg v(vdda_source) from=20n to=40n
+meas tran v_vddd avg v(vddd_source) from=20n to=40n
+meas tran v_vrefp avg v(vrefp_source) from=20n to=40n
+meas tran v_vrefn avg v(vrefn_source) from=20n to=40n
 echo "vdda $&i_vdda $&v_vdda" > supplies.txt
 echo "vddd $&i_vddd $&v_vddd" >> supplies.txt
 echo "vrefp $&i_vrefp $&v_vrefp" >> supplies.txt

@@ -23,7 +23,7 @@ save t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 code0 code1 code2 code3 v
 tran 50p $&t_stop
 
 * CODES FOR THE SCORE
-linearize 25p
+linearize t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 code0 code1 code2 code3 valid
 set wr_singlescale
 set wr_vecnames
 wrdata channel.dat t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 code0 code1 code2 code3 valid

@@ -1,4 +1,4 @@
-.subckt penflash_buffer VINP VINN BUFP BUFN VCM NBIAS PBIAS VDDA VSSA
+.subckt penflash_buffer VINP VINN BUFP BUFN VCM NBIAS PBIAS PD VDDA VSSA
 * PBIAS is not used here. The common-mode loop acts on part of the tail current.
 
 * INPUT PAIR
@@ -30,11 +30,19 @@ XRSN BUFN SENSE VSSA sky130_fd_pr__res_high_po w=0.35 l=100 $ about 100 kohm
 * SENSE drives the diode side, so a high output common mode raises CTRL.
 XME1 EAD SENSE EAS VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 9.5, 4.9 uA/um at L 1 (nfet tt)
 XME2 CTRL VCM EAS VSSA sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gm/ID 9.5, 4.9 uA/um at L 1 (nfet tt)
-XME3 EAD EAD VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ gm/ID 13.5, 0.83 uA/um at L 0.5 (pfet tt)
-XME4 CTRL EAD VDDA VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ gm/ID 13.5, 0.83 uA/um at L 0.5 (pfet tt)
+XME3 EAD EAD EAT VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ gm/ID 13.5, 0.83 uA/um at L 0.5 (pfet tt)
+XME4 CTRL EAD EAT VDDA sky130_fd_pr__pfet_01v8 w=12 l=0.5 nf=2 ad=1.74 as=2.32 pd=13.74 ps=18.32 $ gm/ID 13.5, 0.83 uA/um at L 0.5 (pfet tt)
 XMET1 EAS NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit tail
 XMET2 EAS NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit tail
 XCC CTRL VSSA sky130_fd_pr__cap_mim_m3_1 w=21 l=21 $ about 0.9 pF, dominant pole
+
+* POWER-DOWN
+* With the amplifier's tail off, the mirror would float CTRL up and turn the loop tails fully on,
+* so PD holds CTRL at VSSA. Held low, CTRL would then draw about 50 uA at ff_hot from the mirror
+* through the amplifier pair, so PD also opens the mirror's supply. The header is an hvt device
+* to keep its own leakage in power-down to nanoamperes.
+XMPD CTRL PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum switch, off in operation
+XMHEAD EAT PD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=2 ad=1.16 as=1.74 pd=9.16 ps=13.74 $ about 8 mV drop at the mirror's 25 uA
 
 * The strap is a plain metal jumper. The loop-gain testbench opens it and
 * drives the loop through its own probe instead.

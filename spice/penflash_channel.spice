@@ -5,7 +5,7 @@ xbias PD NBIAS PBIAS VDDA VSSA penflash_bias
 xladder VREFP VREFN PD REF_M10 REF_M9 REF_M8 REF_M7 REF_M6 REF_M5 REF_M4 REF_M3 REF_M2 REF_M1 REF_0 REF_P1 REF_P2 REF_P3 REF_P4 REF_P5 REF_P6 REF_P7 REF_P8 REF_P9 REF_P10 VDDA VSSA penflash_ladder
 
 * BUFFER
-xbuffer VINP VINN BUFP BUFN REF_0 NBIAS PBIAS VDDA VSSA penflash_buffer
+xbuffer VINP VINN BUFP BUFN REF_0 NBIAS PBIAS PD VDDA VSSA penflash_buffer
 cwire_bufp BUFP VSSA 50f
 cwire_bufn BUFN VSSA 50f
 

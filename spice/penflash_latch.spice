@@ -27,20 +27,22 @@ XM9 dn CLK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps
 XM10 dp CLK VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT INVERTERS
+* Every pfet that is off while the latch is held in reset is an hvt device, because standard
+* pfets here leaked about 0.25 uA a latch at ff_hot and spent the power-down budget.
 * gm/ID 6 at L 0.15, 60 uA/um (nfet tt) and 15.2 uA/um (pfet tt)
-XM11 set outn VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XM11 set outn VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.5 L=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XM12 set outn VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XM13 reset outp VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
+XM13 reset outp VDD VDD sky130_fd_pr__pfet_01v8_hvt W=1.5 L=0.15 ad=0.44 as=0.44 pd=3.58 ps=3.58
 XM14 reset outp VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 
 * SR LATCH
 * NOR pair, gm/ID 6 at L 0.15 (nfet 60 uA/um, pfet 15.2 uA/um), series pfets widened
-XM15 q_mid reset VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM16 Q QB q_mid VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM15 q_mid reset VDD VDD sky130_fd_pr__pfet_01v8_hvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM16 Q QB q_mid VDD sky130_fd_pr__pfet_01v8_hvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM17 Q reset VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XM18 Q QB VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-XM19 qb_mid set VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XM20 QB Q qb_mid VDD sky130_fd_pr__pfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM19 qb_mid set VDD VDD sky130_fd_pr__pfet_01v8_hvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XM20 QB Q qb_mid VDD sky130_fd_pr__pfet_01v8_hvt W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XM21 QB set VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 XM22 QB Q VSS VSS sky130_fd_pr__nfet_01v8 W=0.65 L=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
 

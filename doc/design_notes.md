@@ -1,0 +1,33 @@
+# Design notes
+
+Each entry is a failure met while designing PENFLASH, with its cause and the fix taken. Figures come from `signoff sim` runs of the schematic unless an entry says otherwise.
+
+## Bias generator
+
+- **Unit current differed between plain ngspice and sign-off.** A plain `ngspice -b` run does not load the kit's `ngbehavior=hsa` setting, and without it an nf=4 device carried 16% more current per finger than a single unit (10.95 uA against 9.95 uA). We tune every block under `signoff sim` only, and build the bias diode and mirror from separate unit instances.
+- **False stable state at ss_cold.** The first start-up kick tied PBIAS to NBIAS, which held both near 0.62 V with 0.19 uA a unit. The kick now pushes NBIAS up from VDDA and pulls PBIAS down through a separate device.
+- **Slow recovery after power-down.** A 40 uA core took 88 ns to recharge NBIAS with 3 pF of tail gates. The core now runs at 80 uA with a mirror ratio of 8, which gives about 47 ns at tt and 53 ns at ss_cold.
+
+## Buffer
+
+- **Gain of 1.67 instead of 2.** The sizing tables are swept with no source-to-body voltage, so 2/gm came out near 470 ohm rather than 250 ohm. The degeneration resistor was cut from 950 to 736 ohm.
+- **Low CM loop gain at ff, 85 C, 1.71 V.** With 35 fixed and 15 loop-driven unit tails the loop-driven tails nearly switched off, leaving 18.6 dB of loop gain. The split is now 30 fixed and 20 loop-driven, giving 27.4 dB.
+- **Phase margin of 60.8 degrees at ss, -40 C, 1.89 V.** The loop capacitor was raised from 0.65 pF to 0.9 pF, which gives at least 66 degrees at every corner and crossing run.
+- **Residual CM error of about 7 mV at ss_cold and ff_hot.** This is a systematic offset of the error amplifier, whose two transistors sit at different drain voltages. The crossed preamplifier pairs cancel a common CM shift to first order, so it was left as it is.
+- ngspice does not accept `*` comments at the end of a device line, so trailing comments use `$`.
+
+## Latch
+
+- **Results lost between runs of the latch bench.** Values computed before a `reset` vanished because each run opens a new plot. They are now carried across in ngspice variables.
+- **Wrong decisions at +/-1 mV for some seeds.** Returning from a 350 mV input through 8 kohm left about 2 mV unsettled at the next strobe. The bench now steps back from full-scale inputs early in the high phase, which leaves 4.3 ns to settle.
+- **Time step moved the threshold.** A 50 ps step shifted the found threshold by 2 mV, so the threshold ramps of the latch bench run at 20 ps.
+- **Offset sigma of 4.2 mV in the first sizing.** The cross-coupled pairs contributed a real share, so they moved to L = 0.25 um, which gives 3.7 mV over 12 seeds.
+- **Decision of 972 ps at ss_cold.** The path that sets Q passed a 0.42 um PMOS and the stacked NOR PMOS. Widening them to 1.5 um and 3 um gave 798 ps.
+- **Large kickback, not fixed yet.** The input pair's gate charge kicks the inputs by about 344 mV in common mode and 8 to 13 mV differentially, settling with a time constant of about 0.4 ns, well before the next strobe.
+
+## Channel
+
+- **The record bench did not finish in 15 minutes.** `tran 5p` also set the largest internal step to 5 ps, so a 20 ns stretch took 4,119 time points. The channel benches now give a 50 ps step and leave the step to the truncation-error control, which takes 1,166 points for the same stretch.
+- **The first channel run drew 1.78 mA in power-down at ff_hot.** With NBIAS clamped, the buffer's CM amplifier had no tail current, its PMOS mirror floated CTRL up, and the loop tails turned fully on. PD now holds CTRL at VSSA. Holding CTRL low then drew 54 uA from the mirror through the amplifier pair, so PD also opens the mirror's supply with an hvt header. The pd bench then read 0.11 uA at ff_hot.
+- **VDDD leaked 3.6 uA in power-down at ff_hot.** The latch's output inverters and SR latch used standard pfets, which leaked about 0.25 uA a latch while held in reset. Those pfets are now hvt devices, and VDDD reads 0.06 uA with the logic as kit cells.
+- **The offset bench spent most of its time in gmin stepping.** With the 15 latches held in reset in the DC sweep, a run took 110 s, against 28 s without them. A latch in reset draws no gate current, so it loads nothing at DC, and the offset bench now leaves the latches out. The sweep step also went from 1 mV to 4 mV, since the crossings are interpolated on smooth curves. A run now takes about 10 s.
