@@ -16,6 +16,13 @@ Each entry is a failure met while designing PENFLASH, with its cause and the fix
 - **Residual CM error of about 7 mV at ss_cold and ff_hot.** This is a systematic offset of the error amplifier, whose two transistors sit at different drain voltages. The crossed preamplifier pairs cancel a common CM shift to first order, so it was left as it is.
 - ngspice does not accept `*` comments at the end of a device line, so trailing comments use `$`.
 
+## Ladder and array
+
+- **No drive for a switch at the 0.95 V end.** At ss, -40 C, 1.71 V a transmission gate at VREFN stays near 2.6 kohm even at 40/80 um, because both devices sit near threshold. Only the VREFP end is switched, by a PMOS with its gate on PD, and the VREFN end gets two parallel res_high_po resistors equal to the switch's 81 ohm. REF_0 stays within 0.4 mV of 1.20 V at the three corners, and the switch resistance remains a gain error only.
+- **Pair mismatch too large at L = 0.15 um.** Pairs of 1.7/0.15 um gave 21.6 mV of raw offset and 9.5 mV after averaging, with a gain of 1.7. The pairs moved to 2.9/0.25 um at gm/ID 14, which gives about 5 mV after averaging and a gain of about 2.0.
+- **Systematic offset at the outer levels.** At levels +/-7 the pair B tails of the neighbouring levels sit at 0.22 to 0.24 V, at the edge of saturation, so neighbouring gains differ and the outer levels carry a few mV of systematic offset. It is inside the offset row and is not fixed yet.
+- **Preamplifier output level at ff, 85 C, 1.71 V.** The constant-gm bias raises the tail current when hot, and the output level falls to 1.31 V, below the latch's 1.35 V input window. The record and ramp rows pass at ff_hot (1.89 V). This crossing is not run on the channel yet.
+
 ## Latch
 
 - **Results lost between runs of the latch bench.** Values computed before a `reset` vanished because each run opens a new plot. They are now carried across in ngspice variables.
