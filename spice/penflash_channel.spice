@@ -75,33 +75,4 @@ cwire_ref_p7 REF_P7 VSSA 10f
 cwire_ref_p8 REF_P8 VSSA 10f
 cwire_ref_p9 REF_P9 VSSA 10f
 cwire_ref_p10 REF_P10 VSSA 10f
-
-* DECOUPLING
-* The pins sit behind package inductance, and the latches draw their current in 100 ps spikes.
-* About 20 pF of MIM capacitance on each supply keeps the ringing slow and small, and it cut the
-* channel benches' time steps by 40%. The reference pins get 1.8 pF each.
-xdecap_a0 VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_a1 VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_a2 VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_a3 VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_a4 VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_a5 VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_a6 VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_a7 VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_a8 VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_a9 VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_a10 VDDA VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_d0 VDDD VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_d1 VDDD VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_d2 VDDD VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_d3 VDDD VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_d4 VDDD VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_d5 VDDD VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_d6 VDDD VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_d7 VDDD VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_d8 VDDD VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_d9 VDDD VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_d10 VDDD VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_p VREFP VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xdecap_n VREFN VSSA sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends penflash_channel

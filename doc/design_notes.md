@@ -34,6 +34,7 @@ Each entry is a failure met while designing PENFLASH, with its cause and the fix
 
 ## Channel
 
+- **On-chip decoupling slowed the channel benches.** 20 pF of MIM capacitance on each supply halved the time steps of the first 20 ns of a record run, when the supply inductors ring hardest, but the whole record then took 502 s of CPU against 373 s without it. The lightly damped LC of the package inductance and the decoupling rings for longer at the lower frequency. The channel carries no decoupling for now. A damped decoupling network is to be tried with the layout.
 - **The record bench did not finish in 15 minutes.** `tran 5p` also set the largest internal step to 5 ps, so a 20 ns stretch took 4,119 time points. The channel benches now give a 50 ps step and leave the step to the truncation-error control, which takes 1,166 points for the same stretch.
 - **The first channel run drew 1.78 mA in power-down at ff_hot.** With NBIAS clamped, the buffer's CM amplifier had no tail current, its PMOS mirror floated CTRL up, and the loop tails turned fully on. PD now holds CTRL at VSSA. Holding CTRL low then drew 54 uA from the mirror through the amplifier pair, so PD also opens the mirror's supply with an hvt header. The pd bench then read 0.11 uA at ff_hot.
 - **VDDD leaked 3.6 uA in power-down at ff_hot.** The latch's output inverters and SR latch used standard pfets, which leaked about 0.25 uA a latch while held in reset. Those pfets are now hvt devices, and VDDD reads 0.06 uA with the logic as kit cells.
