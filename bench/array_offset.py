@@ -7,11 +7,12 @@ from pathlib import Path
 
 import numpy as np
 
+import score
+
 LEVELS = range(-7, 8)
 
 
-class OffsetError(Exception):
-    pass
+OffsetError = score.ScoreError
 
 
 def level_name(level):
@@ -19,18 +20,7 @@ def level_name(level):
 
 
 def read_sweep(path):
-    path = Path(path)
-    if not path.exists():
-        raise OffsetError(f"{path} is missing: the sweep wrote nothing")
-    with open(path) as handle:
-        names = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise OffsetError(f"{path} is garbled: {error}") from error
-    if len(names) != data.shape[1] or data.shape[0] < 3:
-        raise OffsetError(f"{path} has {len(names)} names for {data.shape[1]} columns")
-    return {name: data[:, column] for column, name in enumerate(names)}
+    return score.read_waves(path)
 
 
 def crossing(sweep, output):

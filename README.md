@@ -11,9 +11,35 @@ VREFN ──► balance R ──┘      BIAS (constant-gm, start-up, PD collaps
 
 ## Results
 
-Figures come from the schematic (transistors with estimated wire loads and junction areas), run by `signoff sim` on single benches while designing. The CI run of `signoff run signoff/penflash.toml` repeats every row at every corner; its table is left in `build/signoff/penflash/spec/table.md`.
+Every figure below is from the schematic (transistors with estimated wire loads and junction areas) in the CI run of `signoff run signoff/penflash.toml` made on 2026-12-22, which leaves the same table in `build/signoff/penflash/spec/table.md`. A range is the spread over the mismatch seeds of that corner.
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_cold | ff_hot | Status |
+|---|---|---|---|---|---|
+| Offset sigma after averaging, mean of 10 seeds (mV) | 10 (stretch 7) | 5.04 | 5.05 | 5.20 | met on the schematic; the array is not drawn yet |
+| Peak DNL, 256-sample ramp, 2 seeds (LSB) | 0.7 | 0.17 to 0.19 | 0.16 to 0.21 | 0.21 to 0.31 | met |
+| Peak INL, endpoint, 2 seeds (LSB) | 0.6 | 0.22 to 0.30 | 0.19 to 0.36 | 0.30 to 0.31 | met |
+| Codes beyond 1 LSB, 64-sample record | 0 | 0 | 0 | 0 | met |
+| Thermometer words with a bubble, 64-sample record | 0 | 0 | 0 | 0 | met |
+| Active power (mW) | 16 | 6.22 | | | met |
+| Power-down current, all supply and reference pins (uA) | 2 | 0.010 | 0.012 | 0.111 | met |
+| Release of PD to codes within 1 LSB (ns) | 200 | 15 | 20 | 10 | met |
+| Release of PD to VALID (ns) | 200 | 146.3 | 146.5 | 146.3 | met |
+| Wrong codes while VALID is asserted | 0 | 0 | 0 | 0 | met |
+| Bias start-up (ns) | 200 | 46.8 | 53.4 | 39.8 | met |
+| CM loop phase margin (deg) | 60 | 73.8 | 72.7 | 74.7 | met |
+| Buffer output CM less R(0) (mV), project row | +/-20 | 1.0 | 7.6 | -5.7 | met |
+| Array gain at the thresholds, 10 seeds, project row | 1.8 | 1.96 to 2.13 | 1.89 to 2.08 | 2.02 to 2.17 | met |
+| Latch offset sigma, 10 seeds (mV), project row | 5 | 6.05 | | | missed, listed in `signoff/pending` |
+| SNDR and SFDR of the model, model agreement | 23 dB, 1.5 dB | | | | the model is not built yet |
+| Logic bench, reset test, flow slack and violations | | | | | not built yet |
+
+The decision time of one latch for a 1 mV input, from `signoff sim signoff/penflash.toml latch` on the schematic, is 526 ps at tt and 962 ps at ss_cold (limit 1000 ps, project row).
+
+![Codes of the 64-sample record against the ideal, schematic at tt](doc/record_tt.png)
+
+![Transfer curve from the 256-sample ramp, schematic at tt, no mismatch](doc/ramp_tt.png)
+
+Both plots are drawn by `doc/plots.py` from the nominal `signoff sim` runs of the record and ramp benches at tt (schematic, no mismatch).
 
 Rows not met or not yet built are listed in `signoff/pending`, which CI prints.
 
@@ -65,7 +91,22 @@ The ideal code is clip(floor((VINP - VINN) / 25 mV) + 8, 0, 15). CODE for the sa
 
 ## Verification
 
-VERIFICATION_TABLE
+Benches are plain ngspice decks in `bench/`. Every input is fed through a source impedance (50 ohm and a 30 fF hold node on VINP and VINN, 50 ohm with 50 ps edges on CLK and PD, 1 ohm and 1 nH on supplies and references), and CODE and VALID are loaded with 10 fF. Held samples and common-mode steps of +/-50 mV about 1.15 V are seeded PWL sources written by `bench/stimulus.py`. The logic runs from its RTL in d_cosim, except in `pd`, where the synthesised sky130_fd_sc_hd netlist runs as kit transistors so that its leakage counts. A bench prints its figures only when it has measured its whole record, and the scoring in `bench/score.py` and `bench/array_offset.py` fails on a missing or garbled waveform file.
+
+| Bench | Circuit and stimulus | Rows | Runs in CI | CPU of one run | CPU a channel cycle |
+|---|---|---|---|---|---|
+| offset | ladder, array, bias; DC sweep of the array input | offset_sigma, array_gain | 30 | 10 s | |
+| ramp | channel; 256-sample staircase over 105% of full scale | dnl, inl | 6 | 1,605 s | 6.2 s |
+| record | channel; 64 samples of a 31/64 fs sine at 95% of full scale | codes_tt, codes, bubbles, power | 3 | 373 s | 5.5 s |
+| wake | channel; PD high, released at 20 ns, then 50 samples | wake, valid_time, valid_safe | 3 | 282 s | 5.0 s |
+| pd | channel with the logic as kit cells; PD high, CLK running | pd_current | 3 | 172 s | |
+| bias | bias alone with its loads; supply ramp, and PD release from the clamped state | bias_startup | 3 | 3 s | |
+| cmloop | buffer with its loads, loop opened at a metal strap (Tian's method) | cm_loop_phase_margin, cm_error | 3 | 1 s | |
+| latch | clock driver and one latch with 14 dummy loads; threshold search and 1 mV decision | latch_offset_sigma, latch_delay | 13 | 70 s | |
+
+CPU times are the user time of one `signoff sim` run at tt, measured with `/usr/bin/time` while other runs shared the 8 cores, so they read high. The channel benches take 5.0 to 6.2 s a channel cycle against a budget of 3 s, so the ramp is the longest bench at about 27 minutes a run. The whole CI run took 34 minutes of wall time and 248 CPU minutes on 8 cores. On a 2-core machine the same run would take about two hours, over CI's limit, so the channel's simulation time must come down before CI moves to a smaller machine.
+
+The crossings of the specification's ranges (ss at -40 C and 1.89 V, ff at 85 C and 1.71 V, resistor corners against transistor corners, input CM at 1.10 and 1.20 V) have been run on the CM loop and the bias generator alone. They are not yet run on the channel, and stand in `signoff/pending`.
 
 ## Tools
 

@@ -30,6 +30,7 @@ Each entry is a failure met while designing PENFLASH, with its cause and the fix
 - **Time step moved the threshold.** A 50 ps step shifted the found threshold by 2 mV, so the threshold ramps of the latch bench run at 20 ps.
 - **Offset sigma of 4.2 mV in the first sizing.** The cross-coupled pairs contributed a real share, so they moved to L = 0.25 um, which gives 3.7 mV over 12 seeds.
 - **Decision of 972 ps at ss_cold.** The path that sets Q passed a 0.42 um PMOS and the stacked NOR PMOS. Widening them to 1.5 um and 3 um gave 798 ps.
+- **Latch offset sigma of 6.05 mV under sign-off.** Plain ngspice runs of the latch bench, which lack the kit's hsa setting, gave 3.7 mV over 12 seeds. The sign-off runs give 6.05 mV over 10 seeds at tt (offsets from -8.25 to +8.75 mV), over the latch's 5 mV. The DNL and INL rows, which include the latch offset, are met with 0.31 and 0.36 LSB at worst. Enlarging the input and cross-coupled pairs would slow the decision, which is already 962 ps at ss_cold against 1000 ps, so the row stays open until the corner and mismatch closure.
 - **Large kickback, not fixed yet.** The input pair's gate charge kicks the inputs by about 344 mV in common mode and 8 to 13 mV differentially, settling with a time constant of about 0.4 ns, well before the next strobe.
 
 ## Channel
