@@ -44,7 +44,7 @@ the project today. Figures quoted by a run are in the README's results table.
      - A CM loop that can only add PMOS current leaves the buffer output 180 mV high at ss, -40 C, 1.89 V.
      - serious
      - The CM loop acts in both directions.
-     - ``cmloop`` prints ``cm_error_mv`` at every corner; the crossing ss/-40 C/1.89 V is run by hand (see the README)
+     - ``cmloop`` prints ``cm_error_mv`` at every corner; the crossing ss/-40 C/1.89 V was run outside CI (design notes, crossings)
      - yes
    * - DR6
      - The start-up branch injects about 2.2 uA into the PD-clamped bias lines at ff_hot.
@@ -86,7 +86,7 @@ the project today. Figures quoted by a run are in the README's results table.
      - With R(0) at 1.30 V the top dummies have no drain headroom at ff, 85 C, 1.71 V.
      - serious
      - R(0) lowered to 1.20 V and the load drop held to 0.34 V.
-     - ``offset_sigma`` at ff_hot; the ff/85 C/1.71 V crossing by hand
+     - ``offset_sigma`` at ff_hot; the ff/85 C/1.71 V crossing on the array, not run yet
      - yes
    * - DR13
      - Two pairs a level give 14 mV raw, not 10 mV, so the offset budget is 7.2 mV.

@@ -86,8 +86,9 @@ The ideal code is clip(floor((VINP - VINN) / 25 mV) + 8, 0, 15). CODE for the sa
 | `sizing/` | gm/ID sweeps of nfet_01v8 and pfet_01v8 and their look-up |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest tests of every measurement the project writes |
-| `doc/` | design review table and design notes |
-| `model/`, `layout/` | the behavioural model and the drawn array, not built yet |
+| `doc/` | design review table, design notes and the plot script |
+
+The behavioural model (`model/`) and the drawn array (`layout/`) are not built yet, and are listed in `signoff/pending`.
 
 ## Verification
 
@@ -106,8 +107,8 @@ Benches are plain ngspice decks in `bench/`. Every input is fed through a source
 
 CPU times are the user time of one `signoff sim` run at tt, measured with `/usr/bin/time` while other runs shared the 8 cores, so they read high. The channel benches take 5.0 to 6.2 s a channel cycle against a budget of 3 s, so the ramp is the longest bench at about 27 minutes a run. The whole CI run took 34 minutes of wall time and 248 CPU minutes on 8 cores. On a 2-core machine the same run would take about two hours, over CI's limit, so the channel's simulation time must come down before CI moves to a smaller machine.
 
-The crossings of the specification's ranges (ss at -40 C and 1.89 V, ff at 85 C and 1.71 V, resistor corners against transistor corners, input CM at 1.10 and 1.20 V) have been run on the CM loop and the bias generator alone. They are not yet run on the channel, and stand in `signoff/pending`.
+The crossings of the specification's ranges (ss at -40 C and 1.89 V, ff at 85 C and 1.71 V, resistor corners against transistor corners, input CM at 1.10 and 1.20 V) have been run outside CI on the CM loop and the bias generator alone, and their figures are in `doc/design_notes.md`. They are not yet run on the channel or the other blocks, and stand in `signoff/pending`.
 
 ## Tools
 
-ngspice 45 (with d_cosim and Icarus Verilog), Yosys, Python 3 with numpy, scipy and pytest, and `signoff`. `.ci/run` installs the Python packages and the Debian packages it uses. gdstk is installed for the array layout to come.
+ngspice 45 (with d_cosim and Icarus Verilog), Yosys, Python 3 with numpy, scipy and pytest, and `signoff`. `.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib for the plot script) and the Debian packages it uses.

@@ -40,3 +40,16 @@ Each entry is a failure met while designing PENFLASH, with its cause and the fix
 - **The first channel run drew 1.78 mA in power-down at ff_hot.** With NBIAS clamped, the buffer's CM amplifier had no tail current, its PMOS mirror floated CTRL up, and the loop tails turned fully on. PD now holds CTRL at VSSA. Holding CTRL low then drew 54 uA from the mirror through the amplifier pair, so PD also opens the mirror's supply with an hvt header. The pd bench then read 0.11 uA at ff_hot.
 - **VDDD leaked 3.6 uA in power-down at ff_hot.** The latch's output inverters and SR latch used standard pfets, which leaked about 0.25 uA a latch while held in reset. Those pfets are now hvt devices, and VDDD reads 0.06 uA with the logic as kit cells.
 - **The offset bench spent most of its time in gmin stepping.** With the 15 latches held in reset in the DC sweep, a run took 110 s, against 28 s without them. A latch in reset draws no gate current, so it loads nothing at DC, and the offset bench now leaves the latches out. The sweep step also went from 1 mV to 4 mV, since the crossings are interpolated on smooth curves. A run now takes about 10 s.
+
+## Crossings run so far
+
+The cmloop and bias benches were run once outside CI on the schematic at two crossings of the specification's ranges.
+
+| Bench | ss, -40 C, 1.89 V | ff, 85 C, 1.71 V |
+|---|---|---|
+| cmloop phase margin | 66.4 deg | 83.5 deg |
+| cmloop output CM less R(0) | 2.5 mV | -4.3 mV |
+| cmloop loop gain | not recorded | 27.4 dB |
+| bias start-up | 56.5 ns | 41.4 ns |
+
+Both blocks work at these crossings. The bias start-up at ss, -40 C, 1.89 V is the slowest seen, and stays well inside the 200 ns row.
