@@ -33,7 +33,7 @@ Every figure below is from the schematic (transistors with estimated wire loads 
 | SNDR and SFDR of the model, model agreement | 23 dB, 1.5 dB | | | | the model is not built yet |
 | Logic bench, reset test, flow slack and violations | | | | | not built yet |
 
-The decision time of one latch for a 1 mV input, from `signoff sim signoff/penflash.toml latch` on the schematic, is 526 ps at tt and 962 ps at ss_cold (limit 1000 ps, project row).
+The decision time of one latch for a 1 mV input, from the latch bench on the schematic, is 526 ps at tt, 962 ps at ss_cold and 386 ps at ff_hot in the CI run (limit 1000 ps, project row).
 
 ![Codes of the 64-sample record against the ideal, schematic at tt](doc/record_tt.png)
 
@@ -105,7 +105,7 @@ Benches are plain ngspice decks in `bench/`. Every input is fed through a source
 | cmloop | buffer with its loads, loop opened at a metal strap (Tian's method) | cm_loop_phase_margin, cm_error | 3 | 1 s | |
 | latch | clock driver and one latch with 14 dummy loads; threshold search and 1 mV decision | latch_offset_sigma, latch_delay | 13 | 70 s | |
 
-CPU times are the user time of one `signoff sim` run at tt, measured with `/usr/bin/time` while other runs shared the 8 cores, so they read high. The channel benches take 5.0 to 6.2 s a channel cycle against a budget of 3 s, so the ramp is the longest bench at about 27 minutes a run. The whole CI run took 34 minutes of wall time and 248 CPU minutes on 8 cores. On a 2-core machine the same run would take about two hours, over CI's limit, so the channel's simulation time must come down before CI moves to a smaller machine.
+CPU times are the user time of one `signoff sim` run at tt, measured with `/usr/bin/time` while other runs shared the 8 cores, so they read high. The channel benches take 5.0 to 6.2 s a channel cycle against a budget of 3 s, so the ramp is the longest bench at about 27 minutes a run. The last whole CI run took 27 minutes of wall time and 202 CPU minutes on 8 cores. On a 2-core machine the same run would take about 100 minutes, close to CI's limit of 120, so the channel's simulation time must come down before CI moves to a smaller machine.
 
 The crossings of the specification's ranges (ss at -40 C and 1.89 V, ff at 85 C and 1.71 V, resistor corners against transistor corners, input CM at 1.10 and 1.20 V) have been run outside CI on the CM loop and the bias generator alone, and their figures are in `doc/design_notes.md`. They are not yet run on the channel or the other blocks, and stand in `signoff/pending`.
 
