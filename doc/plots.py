@@ -22,18 +22,22 @@ def codes_from(run_folder, record, vddd):
     return differential, ideal, score.codes_of(waves, edges, vddd / 2)
 
 
+def save(figure, axis, xlabel, title, legend_place, output):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel("code")
+    axis.set_title(title, fontsize=9)
+    axis.legend(fontsize=8, loc=legend_place)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def record_plot(run_folder, output, vddd, label):
-    differential, ideal, codes = codes_from(run_folder, "record", vddd)
+    _, ideal, codes = codes_from(run_folder, "record", vddd)
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
     samples = np.arange(len(codes))
     axis.plot(samples, ideal, "s", markersize=6, markerfacecolor="none", color="0.5", label="ideal")
     axis.plot(samples, codes, "o", markersize=3, color="tab:blue", label="CODE")
-    axis.set_xlabel("sample")
-    axis.set_ylabel("code")
-    axis.set_title(f"64-sample record, 31/64 fs sine ({label})", fontsize=9)
-    axis.legend(fontsize=8, loc="lower right")
-    figure.tight_layout()
-    figure.savefig(output)
+    save(figure, axis, "sample", f"64-sample record, 31/64 fs sine ({label})", "lower right", output)
 
 
 def ramp_plot(run_folder, output, vddd, label):
@@ -41,12 +45,7 @@ def ramp_plot(run_folder, output, vddd, label):
     figure, axis = plt.subplots(figsize=(6, 3), dpi=100)
     axis.step(differential * 1e3, ideal, where="post", color="0.6", label="ideal")
     axis.step(differential * 1e3, codes, where="post", color="tab:blue", label="CODE")
-    axis.set_xlabel("VINP - VINN (mV)")
-    axis.set_ylabel("code")
-    axis.set_title(f"256-sample ramp ({label})", fontsize=9)
-    axis.legend(fontsize=8, loc="upper left")
-    figure.tight_layout()
-    figure.savefig(output)
+    save(figure, axis, "VINP - VINN (mV)", f"256-sample ramp ({label})", "upper left", output)
 
 
 def main():
