@@ -97,15 +97,15 @@ Benches are plain ngspice decks in `bench/`. Every input is fed through a source
 | Bench | Circuit and stimulus | Rows | Runs in CI | CPU of one run | CPU a channel cycle |
 |---|---|---|---|---|---|
 | offset | ladder, array, bias; DC sweep of the array input | offset_sigma, array_gain | 30 | 10 s | |
-| ramp | channel; 256-sample staircase over 105% of full scale | dnl, inl | 6 | 1,605 s | 6.2 s |
-| record | channel; 64 samples of a 31/64 fs sine at 95% of full scale | codes_tt, codes, bubbles, power | 3 | 373 s | 5.5 s |
-| wake | channel; PD high, released at 20 ns, then 50 samples | wake, valid_time, valid_safe | 3 | 282 s | 5.0 s |
+| ramp | channel; 256-sample staircase over 105% of full scale | dnl, inl | 6 | about 1,980 s | 7.6 s |
+| record | channel; 64 samples of a 31/64 fs sine at 95% of full scale | codes_tt, codes, bubbles, power | 3 | 396 s | 5.8 s |
+| wake | channel; PD high, released at 20 ns, then 50 samples | wake, valid_time, valid_safe | 3 | 282 s (before the last power-down fixes) | 5.0 s |
 | pd | channel with the logic as kit cells; PD high, CLK running | pd_current | 3 | 172 s | |
 | bias | bias alone with its loads; supply ramp, and PD release from the clamped state | bias_startup | 3 | 3 s | |
 | cmloop | buffer with its loads, loop opened at a metal strap (Tian's method) | cm_loop_phase_margin, cm_error | 3 | 1 s | |
 | latch | clock driver and one latch with 14 dummy loads; threshold search and 1 mV decision | latch_offset_sigma, latch_delay | 13 | 70 s | |
 
-CPU times are the user time of one `signoff sim` run at tt, measured with `/usr/bin/time` while other runs shared the 8 cores, so they read high. The channel benches take 5.0 to 6.2 s a channel cycle against a budget of 3 s, so the ramp is the longest bench at about 27 minutes a run. The last whole CI run took 27 minutes of wall time and 202 CPU minutes on 8 cores. On a 2-core machine the same run would take about 100 minutes, close to CI's limit of 120, so the channel's simulation time must come down before CI moves to a smaller machine.
+CPU times are the user time of one nominal `signoff sim` run at tt, measured with `/usr/bin/time` while other runs shared the 8 cores, except the ramp's, which is the CPU time of its ngspice process run alone. The channel benches take 5.0 to 7.6 s a channel cycle against a budget of 3 s, so the ramp is the longest bench at about 33 minutes a nominal run. Its mismatch runs in CI finished sooner. The last whole CI run took 27 minutes of wall time and 202 CPU minutes on 8 cores. On a 2-core machine the same run would take about 100 minutes, close to CI's limit of 120, so the channel's simulation time must come down before CI moves to a smaller machine.
 
 The crossings of the specification's ranges (ss at -40 C and 1.89 V, ff at 85 C and 1.71 V, resistor corners against transistor corners, input CM at 1.10 and 1.20 V) have been run outside CI on the CM loop and the bias generator alone, and their figures are in `doc/design_notes.md`. They are not yet run on the channel or the other blocks, and stand in `signoff/pending`.
 
