@@ -105,7 +105,7 @@ Benches are plain ngspice decks in `bench/`. Every input is fed through a source
 | cmloop | buffer with its loads, loop opened at a metal strap (Tian's method) | cm_loop_phase_margin, cm_error | 3 | 1 s | |
 | latch | clock driver and one latch with 14 dummy loads; threshold search and 1 mV decision | latch_offset_sigma, latch_delay | 13 | 70 s | |
 
-CPU times are the user time of one nominal `signoff sim` run at tt, measured with `/usr/bin/time` while other runs shared the 8 cores, except the ramp's, which is the CPU time of its ngspice process run alone. The channel benches take 5.0 to 7.6 s a channel cycle against a budget of 3 s, so the ramp is the longest bench at about 33 minutes a nominal run. Its mismatch runs in CI finished sooner. The last whole CI run took 27 minutes of wall time and 202 CPU minutes on 8 cores. On a 2-core machine the same run would take about 100 minutes, close to CI's limit of 120, so the channel's simulation time must come down before CI moves to a smaller machine.
+CPU times are the user time of one nominal `signoff sim` run at tt, measured with `/usr/bin/time` while other runs shared the 8 cores, except the ramp's, which is the CPU time of its ngspice process run alone. The channel benches take 5.0 to 7.6 s a channel cycle against a budget of 3 s, so the ramp is the longest bench at about 33 minutes a nominal run. Its mismatch runs in CI finished sooner. The last two whole CI runs took 27 and 32 minutes of wall time on 8 cores, the first of them 202 CPU minutes. On a 2-core machine the same run would take about 100 minutes, close to CI's limit of 120, so the channel's simulation time must come down before CI moves to a smaller machine.
 
 The crossings of the specification's ranges (ss at -40 C and 1.89 V, ff at 85 C and 1.71 V, resistor corners against transistor corners, input CM at 1.10 and 1.20 V) have been run outside CI on the CM loop and the bias generator alone, and their figures are in `doc/design_notes.md`. They are not yet run on the channel or the other blocks, and stand in `signoff/pending`.
 
