@@ -5,7 +5,7 @@ LIBERTY = $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 BUILD = build/rtl
 RTL = rtl/penflash_logic.sv
 
-.PHONY: all rtl synth stimuli sizing main test signoff clean
+.PHONY: all rtl synth stimuli sizing layout main test signoff clean
 
 all: rtl synth stimuli
 
@@ -34,6 +34,10 @@ stimuli:
 sizing:
 	$(PYTHON) sizing/gmid.py > /dev/null
 	git diff --exit-code -- sizing/tables
+
+# LAYOUT
+layout:
+	$(PYTHON) layout/penflash_array.py
 
 # RUNS
 main: all

@@ -75,47 +75,4 @@ xravn_p9 ON_P9 ON_P10 VSSA sky130_fd_pr__res_high_po w=1 l=10
 xravp_end OP_P10 ON_M10 VSSA sky130_fd_pr__res_high_po w=1 l=10
 xravn_end ON_P10 OP_M10 VSSA sky130_fd_pr__res_high_po w=1 l=10
 
-* WIRE LOADS
-cwire_op_m10 OP_M10 VSSA 20f $ output route
-cwire_on_m10 ON_M10 VSSA 20f $ output route
-cwire_op_m9 OP_M9 VSSA 20f $ output route
-cwire_on_m9 ON_M9 VSSA 20f $ output route
-cwire_op_m8 OP_M8 VSSA 20f $ output route
-cwire_on_m8 ON_M8 VSSA 20f $ output route
-cwire_op_m7 OP_M7 VSSA 20f $ output route
-cwire_on_m7 ON_M7 VSSA 20f $ output route
-cwire_op_m6 OP_M6 VSSA 20f $ output route
-cwire_on_m6 ON_M6 VSSA 20f $ output route
-cwire_op_m5 OP_M5 VSSA 20f $ output route
-cwire_on_m5 ON_M5 VSSA 20f $ output route
-cwire_op_m4 OP_M4 VSSA 20f $ output route
-cwire_on_m4 ON_M4 VSSA 20f $ output route
-cwire_op_m3 OP_M3 VSSA 20f $ output route
-cwire_on_m3 ON_M3 VSSA 20f $ output route
-cwire_op_m2 OP_M2 VSSA 20f $ output route
-cwire_on_m2 ON_M2 VSSA 20f $ output route
-cwire_op_m1 OP_M1 VSSA 20f $ output route
-cwire_on_m1 ON_M1 VSSA 20f $ output route
-cwire_op_0 OP_0 VSSA 20f $ output route
-cwire_on_0 ON_0 VSSA 20f $ output route
-cwire_op_p1 OP_P1 VSSA 20f $ output route
-cwire_on_p1 ON_P1 VSSA 20f $ output route
-cwire_op_p2 OP_P2 VSSA 20f $ output route
-cwire_on_p2 ON_P2 VSSA 20f $ output route
-cwire_op_p3 OP_P3 VSSA 20f $ output route
-cwire_on_p3 ON_P3 VSSA 20f $ output route
-cwire_op_p4 OP_P4 VSSA 20f $ output route
-cwire_on_p4 ON_P4 VSSA 20f $ output route
-cwire_op_p5 OP_P5 VSSA 20f $ output route
-cwire_on_p5 ON_P5 VSSA 20f $ output route
-cwire_op_p6 OP_P6 VSSA 20f $ output route
-cwire_on_p6 ON_P6 VSSA 20f $ output route
-cwire_op_p7 OP_P7 VSSA 20f $ output route
-cwire_on_p7 ON_P7 VSSA 20f $ output route
-cwire_op_p8 OP_P8 VSSA 20f $ output route
-cwire_on_p8 ON_P8 VSSA 20f $ output route
-cwire_op_p9 OP_P9 VSSA 20f $ output route
-cwire_on_p9 ON_P9 VSSA 20f $ output route
-cwire_op_p10 OP_P10 VSSA 20f $ output route
-cwire_on_p10 ON_P10 VSSA 20f $ output route
 .ends penflash_array
