@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Averaged offset of the preamplifier array from its DC sweep."""
+"""Averaged offset, gain and output level of the preamplifier array from its DC sweep."""
 import argparse
 import os
 import sys
@@ -7,20 +7,14 @@ from pathlib import Path
 
 import numpy as np
 
-import score
+from score import ScoreError, read_waves
 
 LEVELS = range(-7, 8)
-
-
-OffsetError = score.ScoreError
+ALL_LEVELS = range(-10, 11)
 
 
 def level_name(level):
     return "0" if level == 0 else (f"p{level}" if level > 0 else f"m{-level}")
-
-
-def read_sweep(path):
-    return score.read_waves(path)
 
 
 def crossing(sweep, output):
@@ -29,27 +23,63 @@ def crossing(sweep, output):
     rising = np.flatnonzero((output[:-1] < 0) & (output[1:] >= 0))
     falling = np.flatnonzero((output[:-1] >= 0) & (output[1:] < 0))
     if len(rising) != 1 or len(falling) != 0:
-        raise OffsetError(f"{len(rising)} rising and {len(falling)} falling crossings, expected one rising")
+        raise ScoreError(f"{len(rising)} rising and {len(falling)} falling crossings, expected one rising")
     index = rising[0]
     slope = (output[index + 1] - output[index]) / (sweep[index + 1] - sweep[index])
     return float(sweep[index] - output[index] / slope), float(slope)
 
 
-def level_offsets(waves):
-    """Offset of each main level against its own ladder threshold, and the gain at its crossing."""
+def sweep_of(waves):
     sweep = waves.get("v-sweep", waves.get("diff"))
     if sweep is None:
-        raise OffsetError("the sweep variable is missing")
+        raise ScoreError("the sweep variable is missing")
+    return sweep
+
+
+def level_column(waves, kind, level):
+    name = f"{kind}_{level_name(level)}"
+    if name not in waves:
+        raise ScoreError(f"level {level} has no {kind} in the sweep")
+    return waves[name]
+
+
+def level_offsets(waves):
+    """Offset of each main level against its own ladder threshold, and the gain at its crossing."""
+    sweep = sweep_of(waves)
     offsets, gains = [], []
     for level in LEVELS:
-        name = level_name(level)
-        if f"out_{name}" not in waves or f"threshold_{name}" not in waves:
-            raise OffsetError(f"level {level} is missing from the sweep")
-        cross, slope = crossing(sweep, waves[f"out_{name}"])
-        threshold = float(np.interp(cross, sweep, waves[f"threshold_{name}"]))
+        cross, slope = crossing(sweep, level_column(waves, "out", level))
+        threshold = float(np.interp(cross, sweep, level_column(waves, "threshold", level)))
         offsets.append(cross - threshold)
         gains.append(slope)
     return np.array(offsets), np.array(gains)
+
+
+def output_levels(waves):
+    """Output common mode of each main level at its own crossing, the level the latch sees."""
+    sweep = sweep_of(waves)
+    levels = []
+    for level in LEVELS:
+        cross, _ = crossing(sweep, level_column(waves, "out", level))
+        levels.append(float(np.interp(cross, sweep, level_column(waves, "cm", level))))
+    return np.array(levels)
+
+
+def tail_margin(tails):
+    """Least drain voltage of any tail over the sweep, less the tails' saturation voltage."""
+    if "tail_vdsat_v" not in tails:
+        raise ScoreError("the tails' saturation voltage is missing")
+    lowest = []
+    for level in ALL_LEVELS:
+        for side in ("a", "b"):
+            name = f"tail{side}_{level_name(level)}"
+            if name not in tails:
+                raise ScoreError(f"tail {name} is missing from the sweep")
+            lowest.append(np.min(tails[name]))
+    vdsat = float(np.median(tails["tail_vdsat_v"]))
+    if not 0 < vdsat < 1:
+        raise ScoreError(f"a saturation voltage of {vdsat} V is not a device's")
+    return float(min(lowest) - vdsat)
 
 
 def main():
@@ -59,16 +89,23 @@ def main():
     arguments = parser.parse_args()
     path = arguments.sweep or Path(os.environ.get("SIGNOFF_DIR", ".")) / "offset.dat"
     try:
-        offsets, gains = level_offsets(read_sweep(path))
-    except OffsetError as error:
+        waves = read_waves(path)
+        offsets, gains = level_offsets(waves)
+        common = output_levels(waves)
+        margin = tail_margin(read_waves(Path(path).with_name("tails.dat")))
+    except ScoreError as error:
         print(f"array_offset failed: {error}", file=sys.stderr)
         return 1
     if arguments.levels:
-        for level, offset, gain in zip(LEVELS, offsets, gains):
-            print(f"level {level:+d}: offset {offset * 1e3:+.2f} mV, gain {gain:.3f}")
+        for level, offset, gain, cm in zip(LEVELS, offsets, gains, common):
+            print(f"level {level:+d}: offset {offset * 1e3:+.2f} mV, gain {gain:.3f}, output level {cm:.3f} V")
     print(f"offset_rms_mv = {np.sqrt(np.mean(offsets ** 2)) * 1e3:.4f}")
     print(f"offset_mean_mv = {np.mean(offsets) * 1e3:.4f}")
-    print(f"gain = {np.mean(gains):.4f}")
+    print(f"gain = {np.min(gains):.4f}")
+    print(f"gain_mean = {np.mean(gains):.4f}")
+    print(f"output_level_min_v = {np.min(common):.4f}")
+    print(f"output_level_max_v = {np.max(common):.4f}")
+    print(f"tail_margin_mv = {margin * 1e3:.2f}")
     return 0
 
 

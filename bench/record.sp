@@ -21,7 +21,7 @@ rpd pd_source pd 50
 .control
 save t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 code0 code1 code2 code3 valid
 + vvdda#branch vvddd#branch vvrefp#branch vvrefn#branch
-+ vdda_source vddd_source vrefp_source vrefn_source
++ vdda_source vddd_source vrefp_source vrefn_source vddd vssd
 tran 50p $&t_stop
 
 * SUPPLY AVERAGES FOR THE SCORE
@@ -37,6 +37,14 @@ echo "vdda $&i_vdda $&v_vdda" > supplies.txt
 echo "vddd $&i_vddd $&v_vddd" >> supplies.txt
 echo "vrefp $&i_vrefp $&v_vrefp" >> supplies.txt
 echo "vrefn $&i_vrefn $&v_vrefn" >> supplies.txt
+
+* LATCH SUPPLY DROOP
+* VDDD across the macro's own pins, lowest against its average over the record
+let vddd_local = v(vddd) - v(vssd)
+meas tran vddd_average avg vddd_local from=20n to=$&t_stop
+meas tran vddd_lowest min vddd_local from=20n to=$&t_stop
+let vddd_droop_mv = (vddd_average - vddd_lowest) * 1e3
+echo "vddd_droop_mv = $&vddd_droop_mv"
 
 * CODES FOR THE SCORE
 linearize t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 code0 code1 code2 code3 valid

@@ -20,12 +20,16 @@ rpd pd_source pd 50
 
 .control
 save t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 code0 code1 code2 code3 valid
++ xdut.bufp xdut.bufn xdut.ref_0
 tran 50p $&t_stop
 
 * CODES FOR THE SCORE
-linearize t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 code0 code1 code2 code3 valid
+let bufp = v(xdut.bufp)
+let bufn = v(xdut.bufn)
+let ref0 = v(xdut.ref_0)
+linearize t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 code0 code1 code2 code3 valid bufp bufn ref0
 set wr_singlescale
 set wr_vecnames
-wrdata channel.dat t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 code0 code1 code2 code3 valid
+wrdata channel.dat t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 code0 code1 code2 code3 valid bufp bufn ref0
 .endc
 .end

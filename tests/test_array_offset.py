@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 import array_offset
+from score import ScoreError, read_waves
 
 SWEEP = np.linspace(-0.42, 0.42, 211)
 
@@ -13,6 +14,7 @@ def sweep_with_offsets(offsets_v, gain=2.0, threshold_error_v=0.0):
         threshold = level * 0.05 + threshold_error_v
         waves[f"threshold_{name}"] = np.full_like(SWEEP, threshold)
         waves[f"out_{name}"] = 0.3 * np.tanh(gain * (SWEEP - threshold - offset) / 0.3)
+        waves[f"cm_{name}"] = 1.40 + 0.02 * level + 0.1 * SWEEP
     return waves
 
 
@@ -47,28 +49,96 @@ def test_gain_of_half_is_not_taken_for_two():
 def test_a_falling_output_fails():
     waves = sweep_with_offsets(np.zeros(15))
     waves["out_p2"] = -waves["out_p2"]
-    with pytest.raises(array_offset.OffsetError):
+    with pytest.raises(ScoreError):
         array_offset.level_offsets(waves)
 
 
 def test_a_level_that_never_crosses_fails():
     waves = sweep_with_offsets(np.zeros(15))
     waves["out_m7"] = np.full_like(SWEEP, 0.1)
-    with pytest.raises(array_offset.OffsetError):
+    with pytest.raises(ScoreError):
         array_offset.level_offsets(waves)
 
 
 def test_a_missing_level_fails():
     waves = sweep_with_offsets(np.zeros(15))
     del waves["threshold_0"]
-    with pytest.raises(array_offset.OffsetError):
+    with pytest.raises(ScoreError):
         array_offset.level_offsets(waves)
 
 
 def test_garbled_and_missing_files_fail(tmp_path):
-    with pytest.raises(array_offset.OffsetError):
-        array_offset.read_sweep(tmp_path / "offset.dat")
+    with pytest.raises(ScoreError):
+        read_waves(tmp_path / "offset.dat")
     path = tmp_path / "offset.dat"
     path.write_text(" v-sweep out_0\n -0.1 -0.2\n 0 nan?\n 0.1 0.2\n")
-    with pytest.raises(array_offset.OffsetError):
-        array_offset.read_sweep(path)
+    with pytest.raises(ScoreError):
+        read_waves(path)
+
+
+def test_output_level_is_read_at_each_crossing():
+    offsets = np.zeros(15)
+    offsets[0] = 20e-3
+    levels = array_offset.output_levels(sweep_with_offsets(offsets))
+    expected = 1.40 + 0.02 * np.arange(-7, 8) + 0.1 * (np.arange(-7, 8) * 0.05 + offsets)
+    assert np.allclose(levels, expected, atol=1e-5)
+    assert levels[0] < levels[-1]
+
+
+def test_missing_output_level_fails():
+    waves = sweep_with_offsets(np.zeros(15))
+    del waves["cm_p7"]
+    with pytest.raises(ScoreError):
+        array_offset.output_levels(waves)
+
+
+def tails(lowest=0.30, vdsat=0.12, low_tail="tailb_p7"):
+    columns = {"v-sweep": SWEEP, "tail_vdsat_v": np.full_like(SWEEP, vdsat)}
+    for level in array_offset.ALL_LEVELS:
+        for side in "ab":
+            columns[f"tail{side}_{array_offset.level_name(level)}"] = 0.45 + 0.1 * SWEEP
+    columns[low_tail] = lowest + 0.2 * (SWEEP - SWEEP[0])
+    return columns
+
+
+def write_columns(path, columns):
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        np.savetxt(handle, np.column_stack([columns[name] for name in names]))
+
+
+def test_tail_margin_is_the_least_tail_less_vdsat():
+    assert array_offset.tail_margin(tails(0.30, 0.12)) == pytest.approx(0.18, abs=1e-9)
+    assert array_offset.tail_margin(tails(0.10, 0.12, "taila_m10")) == pytest.approx(-0.02, abs=1e-9)
+
+
+def test_tail_margin_needs_every_tail_and_a_real_vdsat():
+    columns = tails()
+    del columns["taila_0"]
+    with pytest.raises(ScoreError):
+        array_offset.tail_margin(columns)
+    with pytest.raises(ScoreError):
+        array_offset.tail_margin(tails(vdsat=0.0))
+
+
+def test_least_gain_is_reported(tmp_path, capsys, monkeypatch):
+    waves = sweep_with_offsets(np.zeros(15))
+    weak = sweep_with_offsets(np.zeros(15), gain=1.5)
+    waves["out_p3"] = weak["out_p3"]
+    path = tmp_path / "offset.dat"
+    write_columns(path, waves)
+    write_columns(tmp_path / "tails.dat", tails(0.25, 0.10))
+    monkeypatch.setattr("sys.argv", ["array_offset", "--sweep", str(path)])
+    assert array_offset.main() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain"]) == pytest.approx(1.5, abs=0.02)
+    assert float(printed["gain_mean"]) == pytest.approx(2.0 - 0.5 / 15, abs=0.02)
+    assert float(printed["tail_margin_mv"]) == pytest.approx(150.0, abs=0.1)
+
+
+def test_missing_tail_file_fails(tmp_path, monkeypatch):
+    path = tmp_path / "offset.dat"
+    write_columns(path, sweep_with_offsets(np.zeros(15)))
+    monkeypatch.setattr("sys.argv", ["array_offset", "--sweep", str(path)])
+    assert array_offset.main() == 1

@@ -271,3 +271,46 @@ def test_score_without_logic_supply_fails(tmp_path, monkeypatch):
     path.write_text(" time code0\n 0 0\n 1e-9 1.8\n")
     with pytest.raises(score.ScoreError):
         score.score("record", path)
+
+
+# COMMON-MODE SETTLING
+
+def cm_waves(release_ns=20.0, start_error=0.2, tau_ns=15.0, sign=1.0):
+    time_ns = np.linspace(0, 200, 2001)
+    error = np.where(time_ns < release_ns, start_error,
+                     start_error * np.exp(-(time_ns - release_ns) / tau_ns))
+    ref0 = np.full_like(time_ns, 1.2)
+    return {"time": time_ns * 1e-9, "bufp": ref0 + sign * error + 0.1, "bufn": ref0 + sign * error - 0.1,
+            "ref0": ref0}
+
+
+@pytest.mark.parametrize("sign", [1.0, -1.0])
+def test_settle_time_of_an_exponential(sign):
+    # 200 mV decaying with 15 ns enters a 20 mV band after 15 ln 10 = 34.5 ns, from above or below
+    settled = score.settle_time(cm_waves(sign=sign), 20.0)
+    assert settled == pytest.approx(15.0 * np.log(10), abs=0.2)
+
+
+def test_settle_time_scales_with_the_time_constant():
+    assert score.settle_time(cm_waves(tau_ns=30.0), 20.0) == pytest.approx(30.0 * np.log(10), abs=0.2)
+
+
+def test_settle_time_counts_a_late_excursion():
+    waves = cm_waves()
+    time_ns = waves["time"] * 1e9
+    bump = (time_ns > 100) & (time_ns < 110)
+    waves["bufp"] = np.where(bump, waves["bufp"] + 0.05, waves["bufp"])
+    waves["bufn"] = np.where(bump, waves["bufn"] + 0.05, waves["bufn"])
+    assert score.settle_time(waves, 20.0) == pytest.approx(90.0, abs=0.2)
+
+
+def test_settle_time_fails_when_never_settled():
+    with pytest.raises(score.ScoreError):
+        score.settle_time(cm_waves(tau_ns=1e6), 20.0)
+
+
+def test_settle_time_needs_its_waveforms():
+    waves = cm_waves()
+    del waves["ref0"]
+    with pytest.raises(score.ScoreError):
+        score.settle_time(waves, 20.0)
