@@ -7,6 +7,7 @@ PENFLASH pd: power-down current with the clock running and the logic as kit cell
 .include spice/penflash_array.spice
 .include spice/penflash_latch.spice
 .include spice/penflash_clock.spice
+.include spice/penflash_decap.spice
 .include spice/penflash_channel.spice
 .include build/rtl/penflash_logic_cells.spice
 .param vdd=1.8 vddd=1.8

@@ -7,6 +7,7 @@ PENFLASH record: 64 samples of a 31/64 fs sine at 95% of full scale
 .include spice/penflash_array.spice
 .include spice/penflash_latch.spice
 .include spice/penflash_clock.spice
+.include spice/penflash_decap.spice
 .include spice/penflash_channel.spice
 .param vdd=1.8 vddd=1.8
 .option num_threads=1
@@ -22,7 +23,7 @@ rpd pd_source pd 50
 save t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 code0 code1 code2 code3 valid
 + vvdda#branch vvddd#branch vvrefp#branch vvrefn#branch
 + vdda_source vddd_source vrefp_source vrefn_source vddd vssd
-tran 50p $&t_stop
+tran 50p $&t_stop 0 100p
 
 * SUPPLY AVERAGES FOR THE SCORE
 meas tran i_vdda avg vvdda#branch from=20n to=$&t_stop

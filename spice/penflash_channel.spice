@@ -1,5 +1,8 @@
 .subckt penflash_channel VINP VINN VREFP VREFN CLK PD CLKI T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 VDDA VSSA VDDD VSSD
 
+* SUPPLY DECOUPLING
+xdecap VDDA VSSA VDDD VSSD penflash_decap
+
 * BIAS AND REFERENCES
 xbias PD NBIAS PBIAS VDDA VSSA penflash_bias
 xladder VREFP VREFN PD REF_M10 REF_M9 REF_M8 REF_M7 REF_M6 REF_M5 REF_M4 REF_M3 REF_M2 REF_M1 REF_0 REF_P1 REF_P2 REF_P3 REF_P4 REF_P5 REF_P6 REF_P7 REF_P8 REF_P9 REF_P10 VDDA VSSA penflash_ladder
