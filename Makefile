@@ -7,7 +7,7 @@ RTL = rtl/penflash_logic.sv
 
 .PHONY: all rtl synth stimuli sizing layout main test signoff clean
 
-all: rtl synth stimuli
+all: rtl synth stimuli layout
 
 # LOGIC
 rtl: $(BUILD)/penflash_logic.vvp

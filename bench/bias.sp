@@ -26,12 +26,16 @@ XMU unit_d nbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=
 VUNIT unit_d vssa 0.6
 
 .control
-save v(nbias) i(vsup) i(vunit)
+save v(nbias) v(vdda) v(xdut.kick) i(vsup) i(vunit)
 tran 0.2n 2.5u
 
 meas tran nb_ramp find v(nbias) at=1.45u
 meas tran nb_release find v(nbias) at=2.45u
+meas tran kick_ramp find v(xdut.kick) at=1.45u
+meas tran kick_release find v(xdut.kick) at=2.45u
+meas tran vdda_on find v(vdda) at=1.45u
 meas tran i_unit find i(vunit) at=1.45u
+meas tran i_unit_release find i(vunit) at=2.45u
 meas tran i_pd avg i(vsup) from=1.9u to=2u
 
 * NBIAS band of 1%, for each phase
@@ -42,7 +46,21 @@ let band_release = abs(v(nbias) - nb_release) - 0.01 * nb_release
 meas tran t_ramp when band_ramp=0 cross=last from=0 to=1.5u
 meas tran t_release when band_release=0 cross=last from=2u to=2.5u
 
-if ( t_ramp > 0 ) and ( t_release > 0 ) and ( nb_ramp > 0.3 ) and ( nb_release > 0.3 ) and ( i_unit < 0 ) and ( abs(i_pd) >= 0 )
+* OPERATING STATE
+* The false state seen at ss_cold held NBIAS near 0.62 V with 0.19 uA a unit.
+* The unit current follows 1/(mu R^2) and reads 7.2 to 13.6 uA over the corners,
+* so 6 to 16 uA is the band for a working core. KICK must sit within 5% of VDDA
+* of ground once started, or the branch still feeds the core.
+let iunit_ua = -i_unit * 1e6
+let iunit_release_ua = -i_unit_release * 1e6
+let kick_limit = 0.05 * vdda_on
+let pd_leak_na = -i_pd * 1e9
+let running = (nb_ramp gt 0.65) & (nb_release gt 0.65)
+let band = (iunit_ua gt 6) & (iunit_ua lt 16) & (abs(iunit_release_ua - iunit_ua) lt 0.1)
+let quiet = (kick_ramp lt kick_limit) & (kick_release lt kick_limit)
+let leak = (pd_leak_na gt -10) & (pd_leak_na lt 100)
+
+if ( t_ramp > 0 ) and ( t_release > 0 ) and ( running ) and ( band ) and ( quiet ) and ( leak )
   let ramp_ns = (t_ramp - 1u) * 1e9
   if ramp_ns < 0
     let ramp_ns = 0
@@ -52,13 +70,13 @@ if ( t_ramp > 0 ) and ( t_release > 0 ) and ( nb_ramp > 0.3 ) and ( nb_release >
   if release_ns > ramp_ns
     let startup_ns = release_ns
   end
-  let pd_leak_na = -i_pd * 1e9
-  let iunit_ua = -i_unit * 1e6
+  let kick_mv = kick_ramp * 1e3
   echo "ramp_ns = $&ramp_ns"
   echo "release_ns = $&release_ns"
   echo "startup_ns = $&startup_ns"
   echo "pd_leak_na = $&pd_leak_na"
   echo "iunit_ua = $&iunit_ua"
+  echo "kick_mv = $&kick_mv"
 end
 .endc
 

@@ -3,18 +3,14 @@ penflash buffer common-mode loop gain and output common-mode error
 .include spice/penflash_bias.spice
 .include spice/penflash_buffer.spice
 .include spice/penflash_ladder.spice
-.param vdd=1.8
+.param vdd=1.8 vddd=1.8
 .option num_threads=1
 
-* SUPPLIES
-VSUP sup 0 {vdd}
-RSUP sup sup_l 1
-LSUP sup_l vdda 1n
-RGND vssa gnd_l 1
-LGND gnd_l 0 1n
+.include bench/supplies.inc
 
 * BIAS
-VPD pd_src 0 0
+* PD is asserted from 0.5 us to 1 us, and the output common mode is timed from its release.
+VPD pd_src 0 pwl(0 0 0.5u 0 0.50005u {vdd} 1u {vdd} 1.00005u 0)
 RPD pd_src pd 50
 XBIAS pd nbias pbias vdda vssa penflash_bias
 
@@ -27,13 +23,7 @@ RINN inn_src vinn 50
 CINN vinn 0 30f
 
 * LADDER
-VREFP refp_src 0 1.45
-RREFP refp_src refp_l 1
-LREFP refp_l refp 1n
-VREFN refn_src 0 0.95
-RREFN refn_src refn_l 1
-LREFN refn_l refn 1n
-XLADDER refp refn pd ref_m10 ref_m9 ref_m8 ref_m7 ref_m6 ref_m5 ref_m4 ref_m3 ref_m2 ref_m1 vcm
+XLADDER vrefp vrefn pd ref_m10 ref_m9 ref_m8 ref_m7 ref_m6 ref_m5 ref_m4 ref_m3 ref_m2 ref_m1 vcm
 + ref_p1 ref_p2 ref_p3 ref_p4 ref_p5 ref_p6 ref_p7 ref_p8 ref_p9 ref_p10 vdda vssa penflash_ladder
 
 XDUT vinp vinn bufp bufn vcm nbias pbias pd vdda vssa penflash_buffer
@@ -51,6 +41,13 @@ save v(bufp) v(bufn) v(vcm) v(xdut.ctrl) i(vprobe)
 op
 let cm_out = (v(bufp) + v(bufn)) / 2
 let cm_err = (cm_out - v(vcm)) * 1e3
+
+* WAKE
+* The output common mode is settled once it stays within 10 mV of its operating value.
+tran 0.2n 1.5u
+let cm_wake = abs((v(bufp) + v(bufn)) / 2 - v(vcm) - op1.cm_err * 1e-3) - 0.01
+meas tran t_cm_wake when cm_wake=0 cross=last from=1u to=1.5u
+let wake_ns = (t_cm_wake - 1u) * 1e9
 
 alter r.xdut.rstrap resistance=1e12
 
@@ -72,15 +69,17 @@ meas ac dc_gain_db find loop_db at=1e3
 meas ac f_unity when loop_db=0 fall=1
 meas ac phase_unity find loop_deg when loop_db=0 fall=1
 
-if ( f_unity > 1e3 ) and ( dc_gain_db > 0 )
+if ( f_unity > 1e3 ) and ( dc_gain_db > 0 ) and ( tran1.wake_ns > 0 ) and ( tran1.wake_ns < 400 )
   let phase_margin_deg = 180 + phase_unity
   let unity_gain_mhz = f_unity / 1e6
   let cm_error_mv = op1.cm_err
   let loop_gain_db = dc_gain_db
+  let cm_wake_ns = tran1.wake_ns
   echo "phase_margin_deg = $&phase_margin_deg"
   echo "unity_gain_mhz = $&unity_gain_mhz"
   echo "cm_error_mv = $&cm_error_mv"
   echo "loop_gain_db = $&loop_gain_db"
+  echo "cm_wake_ns = $&cm_wake_ns"
 end
 .endc
 

@@ -11,7 +11,7 @@ PENFLASH pd: power-down current with the clock running and the logic as kit cell
 .include spice/penflash_channel.spice
 .include build/rtl/penflash_logic_cells.spice
 .param vdd=1.8 vddd=1.8
-.option num_threads=1
+.option num_threads=1 klu
 
 vsample_p sample_p 0 1.175
 vsample_n sample_n 0 1.125

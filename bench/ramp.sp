@@ -10,7 +10,7 @@ PENFLASH ramp: 256-sample staircase over 105% of full scale
 .include spice/penflash_decap.spice
 .include spice/penflash_channel.spice
 .param vdd=1.8 vddd=1.8
-.option num_threads=1
+.option num_threads=1 klu
 
 .include bench/stimuli/ramp.inc
 .include bench/harness.inc

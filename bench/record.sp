@@ -10,7 +10,7 @@ PENFLASH record: 64 samples of a 31/64 fs sine at 95% of full scale
 .include spice/penflash_decap.spice
 .include spice/penflash_channel.spice
 .param vdd=1.8 vddd=1.8
-.option num_threads=1
+.option num_threads=1 klu
 
 .include bench/stimuli/record.inc
 .include bench/harness.inc

@@ -10,7 +10,7 @@ PENFLASH wake: power-down release, then 50 held samples
 .include spice/penflash_decap.spice
 .include spice/penflash_channel.spice
 .param vdd=1.8 vddd=1.8
-.option num_threads=1
+.option num_threads=1 klu
 
 .include bench/stimuli/wake.inc
 .include bench/harness.inc

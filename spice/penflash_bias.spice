@@ -36,17 +36,21 @@ XRS DEGEN VSSA VSSA sky130_fd_pr__res_high_po w=1 l=2.7 $ about 1.25 kohm, 10 uA
 * injects nothing while the lines are held at their rails.
 * The kick lifts NBIAS from VDDA and pulls PBIAS down. Shorting PBIAS to NBIAS instead
 * leaves a stable state near 0.6 V at ss, -40 C.
-XMS1 KICK PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1 uA, 19.6 uA/um at L 1 scaled to L 8 (pfet tt)
-XMS2 KICK NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ trips near 0.7 V on NBIAS, gm/ID 14, 1.8 uA/um at L 1 (nfet tt)
-XMS3 VDDA KICK NBIAS VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMS4 PBIAS KICK VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMS5 KICK PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The sense device is four units wide against a 2 to 4 uA pull-up, so KICK falls once a unit
+* carries under a tenth of its current. The trip is 0.54 to 0.68 V, at least 0.12 V under
+* the operating NBIAS at every corner and supply. A lower trip leaves PBIAS high at hand-over
+* and the core then takes over 60 ns to settle.
+XMS1 KICK PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 2.1 to 3.8 uA pull-up
+XMS2 KICK NBIAS VSSA VSSA sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ four unit tails
+XMS3 VDDA KICK NBIAS VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ L 0.5, since a stronger kick overshoots and settles in 150 ns
+XMS4 PBIAS KICK VSSA VSSA sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half a unit, enough to open the PMOS mirrors
+XMS5 KICK PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum clamp
 
 * POWER-DOWN CLAMPS
-XMI1 PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMI2 PDB PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMCN NBIAS PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMCP PBIAS PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMI1 PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMI2 PDB PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum inverter
+XMCN NBIAS PD VSSA VSSA sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ clears the 3 pF of tail gates in 5 ns at ss, -40 C
+XMCP PBIAS PDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ clears the 2 pF of mirror gates in 10 ns at ss, -40 C
 
 * WIRING
 C1 NBIAS VSSA 20f $ core routing
