@@ -183,21 +183,23 @@ def valid_time(waves, release_ns, threshold):
     return float(time_ns[np.argmax(high)] - release_ns)
 
 
-def settle_time(waves, release_ns, band=CM_BAND_V):
-    """Time after release from which the buffer output common mode stays within band of R(0)."""
+def settle_time(waves, release_ns, edges_ns, band=CM_BAND_V):
+    """Time after release from which the buffer output common mode lies within band of R(0) at every strobe."""
     for name in ("bufp", "bufn", "ref0"):
         if name not in waves:
             raise ScoreError(f"waveform {name} is missing")
     time_ns = waves["time"] * 1e9
     error = np.abs((waves["bufp"] + waves["bufn"]) / 2 - waves["ref0"])
-    after = time_ns > release_ns
-    if not np.any(after) or error[-1] >= band:
+    strobes = np.asarray(edges_ns, dtype=float)
+    strobes = strobes[(strobes >= release_ns) & (strobes <= time_ns[-1])]
+    if len(strobes) == 0:
+        raise ScoreError("no strobe after release")
+    at_strobes = np.interp(strobes, time_ns, error)
+    if at_strobes[-1] >= band:
         raise ScoreError("the buffer output common mode never settled after release")
-    outside = np.flatnonzero(after & (error >= band))
-    if len(outside) == 0:
-        return 0.0
-    last = outside[-1]
-    return float(np.interp(band, [error[last + 1], error[last]], [time_ns[last + 1], time_ns[last]]) - release_ns)
+    outside = np.flatnonzero(at_strobes >= band)
+    first = 0 if len(outside) == 0 else outside[-1] + 1
+    return float(strobes[first] - release_ns)
 
 
 def early_codes(codes, ideal, edges_ns, valid_rise_ns, tolerance=1):
@@ -240,7 +242,7 @@ def score(name, waves_path, table=False):
         figures["wake_ns"] = round(wake_time(codes, ideal, edges, release), 2)
         figures["valid_ns"] = round(rise, 2)
         figures["early_codes"] = early_codes(codes, ideal, edges, release + rise)
-        figures["cm_settle_ns"] = round(settle_time(waves, release), 2)
+        figures["cm_settle_ns"] = round(settle_time(waves, release, edges), 2)
     else:
         raise ScoreError(f"no score for a record named {name}")
     return figures

@@ -47,7 +47,8 @@ def records():
     table["ramp"] = (ramp(256, 1.05), 12, None)
     table["agreement"] = (sine(128, 61, 0.95, 0.3), 13, None)
     wake_rng = np.random.default_rng(14)
-    table["wake"] = (uniform(50, wake_rng), 15, 20.0)
+    # The wake record holds its input common mode, so that the settling it prints is the loop's own.
+    table["wake"] = (uniform(50, wake_rng), None, 20.0)
     return table
 
 
@@ -57,9 +58,11 @@ def edge_time(index):
 
 
 def held_levels(differential, cm_seed):
-    rng = np.random.default_rng(cm_seed)
     lead = np.zeros(LEAD_SAMPLES)
     values = np.concatenate([lead, differential])
+    if cm_seed is None:
+        return values, np.full(len(values), CM_NOMINAL_V)
+    rng = np.random.default_rng(cm_seed)
     common = CM_NOMINAL_V + rng.uniform(-CM_STEP_V, CM_STEP_V, len(values))
     return values, common
 

@@ -284,15 +284,18 @@ def cm_waves(release_ns=20.0, start_error=0.2, tau_ns=15.0, sign=1.0):
             "ref0": ref0}
 
 
+STROBES = np.arange(20.0, 200.0, 5.0)
+
+
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_settle_time_of_an_exponential(sign):
-    # 200 mV decaying with 15 ns enters a 20 mV band after 15 ln 10 = 34.5 ns, from above or below
-    settled = score.settle_time(cm_waves(sign=sign), 20.0)
-    assert settled == pytest.approx(15.0 * np.log(10), abs=0.2)
+    # 200 mV decaying with 15 ns enters a 20 mV band 15 ln 10 = 34.5 ns after release, first seen at the strobe 35 ns after
+    settled = score.settle_time(cm_waves(sign=sign), 20.0, STROBES)
+    assert settled == pytest.approx(35.0, abs=0.01)
 
 
 def test_settle_time_scales_with_the_time_constant():
-    assert score.settle_time(cm_waves(tau_ns=30.0), 20.0) == pytest.approx(30.0 * np.log(10), abs=0.2)
+    assert score.settle_time(cm_waves(tau_ns=30.0), 20.0, STROBES) == pytest.approx(70.0, abs=0.01)
 
 
 def test_settle_time_counts_a_late_excursion():
@@ -301,16 +304,30 @@ def test_settle_time_counts_a_late_excursion():
     bump = (time_ns > 100) & (time_ns < 110)
     waves["bufp"] = np.where(bump, waves["bufp"] + 0.05, waves["bufp"])
     waves["bufn"] = np.where(bump, waves["bufn"] + 0.05, waves["bufn"])
-    assert score.settle_time(waves, 20.0) == pytest.approx(90.0, abs=0.2)
+    assert score.settle_time(waves, 20.0, STROBES) == pytest.approx(90.0, abs=0.01)
+
+
+def test_settle_time_ignores_a_spike_between_strobes():
+    waves = cm_waves()
+    time_ns = waves["time"] * 1e9
+    spike = (time_ns > 101) & (time_ns < 104)
+    waves["bufp"] = np.where(spike, waves["bufp"] + 0.05, waves["bufp"])
+    waves["bufn"] = np.where(spike, waves["bufn"] + 0.05, waves["bufn"])
+    assert score.settle_time(waves, 20.0, STROBES) == pytest.approx(35.0, abs=0.01)
 
 
 def test_settle_time_fails_when_never_settled():
     with pytest.raises(score.ScoreError):
-        score.settle_time(cm_waves(tau_ns=1e6), 20.0)
+        score.settle_time(cm_waves(tau_ns=1e6), 20.0, STROBES)
+
+
+def test_settle_time_fails_with_no_strobe_after_release():
+    with pytest.raises(score.ScoreError):
+        score.settle_time(cm_waves(), 20.0, np.arange(0.0, 20.0, 5.0))
 
 
 def test_settle_time_needs_its_waveforms():
     waves = cm_waves()
     del waves["ref0"]
     with pytest.raises(score.ScoreError):
-        score.settle_time(waves, 20.0)
+        score.settle_time(waves, 20.0, STROBES)
