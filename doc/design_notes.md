@@ -7,39 +7,66 @@ Each entry is a failure met while designing PENFLASH, with its cause and the fix
 - **Unit current differed between plain ngspice and sign-off.** A plain `ngspice -b` run does not load the kit's `ngbehavior=hsa` setting, and without it an nf=4 device carried 16% more current per finger than a single unit (10.95 uA against 9.95 uA). We tune every block under `signoff sim` only, and build the bias diode and mirror from separate unit instances.
 - **False stable state at ss_cold.** The first start-up kick tied PBIAS to NBIAS, which held both near 0.62 V with 0.19 uA a unit. The kick now pushes NBIAS up from VDDA and pulls PBIAS down through a separate device.
 - **Slow recovery after power-down.** A 40 uA core took 88 ns to recharge NBIAS with 3 pF of tail gates. The core now runs at 80 uA with a mirror ratio of 8, which gives about 47 ns at tt and 53 ns at ss_cold.
+- **Start-up branch left on at ss, -40 C, 1.89 V.** The sense device of the kick tripped too close to the operating NBIAS, so KICK sat at 0.88 V and the unit current followed VDDA (9.48 uA against 7.24 uA at 1.71 V). The sense device is now four units wide against a 2 to 4 uA pull-up, which puts the trip at 0.53 to 0.67 V, at least 0.12 V under the operating NBIAS. KICK now reads 3.4 to 9.2 mV in operation at every corner and crossing run.
+- **The bias bench could not fail on a false state.** Its guards were NBIAS above 0.3 V, a negative unit current and `abs(i_pd) >= 0`. The bench now prints nothing unless NBIAS is above 0.65 V in both phases, the unit current lies in 6 to 16 uA (7.24 to 13.62 uA over the corners and crossings, 0.19 uA in the false state), KICK is within 5% of VDDA of ground, and the power-down current is under 100 nA. On copies of the netlist, removing the kick pull-down and PBIAS pull-down together, or the sense device, left the bench silent at tt, ss_cold and ff_hot. Removing the kick pull-down alone did not, because the PBIAS pull-down still starts the core.
 
 ## Buffer
 
 - **Gain of 1.67 instead of 2.** The sizing tables are swept with no source-to-body voltage, so 2/gm came out near 470 ohm rather than 250 ohm. The degeneration resistor was cut from 950 to 736 ohm.
-- **Low CM loop gain at ff, 85 C, 1.71 V.** With 35 fixed and 15 loop-driven unit tails the loop-driven tails nearly switched off, leaving 18.6 dB of loop gain. The split is now 30 fixed and 20 loop-driven, giving 27.4 dB.
-- **Phase margin of 60.8 degrees at ss, -40 C, 1.89 V.** The loop capacitor was raised from 0.65 pF to 0.9 pF, which gives at least 66 degrees at every corner and crossing run.
-- **Residual CM error of about 7 mV at ss_cold and ff_hot.** This is a systematic offset of the error amplifier, whose two transistors sit at different drain voltages. The crossed preamplifier pairs cancel a common CM shift to first order, so it was left as it is.
+- **Gain followed supply and temperature.** With fixed tails and a CM loop on part of the tail current, the loop set the pair current to about (VDDA - R(0))/RL, so 2/gm, 39% of the gain's denominator, moved with supply and temperature: 1.79 at ff, 85 C, 1.71 V and 2.18 at ss, -40 C, 1.89 V. The pair current now comes from a beta-multiplier built from fingers of the pair itself (same L, current density and source level), so 2/gm tracks a res_high_po resistor, and the CM loop drives PMOS sources at the loads. The gain is 1.969 to 2.029 over the corners and crossings.
+- **Replica core held in its zero state.** The first wake hand-over tied CTRL to the core's PMOS line while the tails were off. The CM amplifier then saw both outputs at VDDA and held that line at the rail, which kept the core off at ss, -40 C, 1.89 V. CTRL now ties to its own diode of load-source fingers (HREF) fed from NBIAS units, and the amplifier's output stage is clamped while the hand-over lasts.
+- **Pair current moved 17 to 20% with the supply.** The core's K = 4 device sat with 0.06 to 0.17 V across it. The core PMOS are now lvt at L 2 and the K device has an lvt cascode, so the pair current moves 2.7 to 3.2% over the supply range.
+- **Gain compressed at ff, 85 C, 1.71 V.** The 180 um load sources needed 0.3 V with 0.32 V left at the top of the swing. They are now 360 um wide (0.22 V).
+- **Slow CM recovery with long core devices.** Core PMOS at L 4 put 5 pF on their gate line and the output CM took 300 ns to settle. They are at L 2, and four PBIAS units push the core while the hand-over lasts.
+- **Phase margin of 60.8 degrees at ss, -40 C, 1.89 V** in the first cut. The load-source gates now give the dominant pole, and the margin is 72.5 to 80 degrees over the corners and crossings.
+- **Output CM moves with input CM steps.** A 50 mV step of input common mode shifts the output CM by about a third of the step at the next strobe (up to 33 mV for a 92 mV step), and the preamplifiers reject it. The wake record therefore holds its input common mode, so that the settling it prints is the loop's own. The record and ramp keep their common-mode steps.
 - ngspice does not accept `*` comments at the end of a device line, so trailing comments use `$`.
 
 ## Ladder and array
 
 - **No drive for a switch at the 0.95 V end.** At ss, -40 C, 1.71 V a transmission gate at VREFN stays near 2.6 kohm even at 40/80 um, because both devices sit near threshold. Only the VREFP end is switched, by a PMOS with its gate on PD, and the VREFN end gets two parallel res_high_po resistors equal to the switch's 81 ohm. REF_0 stays within 0.4 mV of 1.20 V at the three corners, and the switch resistance remains a gain error only.
 - **Pair mismatch too large at L = 0.15 um.** Pairs of 1.7/0.15 um gave 21.6 mV of raw offset and 9.5 mV after averaging, with a gain of 1.7. The pairs moved to 2.9/0.25 um at gm/ID 14, which gives about 5 mV after averaging and a gain of about 2.0.
-- **Systematic offset at the outer levels.** At levels +/-7 the pair B tails of the neighbouring levels sit at 0.22 to 0.24 V, at the edge of saturation, so neighbouring gains differ and the outer levels carry a few mV of systematic offset. It is inside the offset row and is not fixed yet.
-- **Preamplifier output level at ff, 85 C, 1.71 V.** The constant-gm bias raises the tail current when hot, and the output level falls to 1.31 V, below the latch's 1.35 V input window. The record and ramp rows pass at ff_hot (1.89 V). This crossing is not run on the channel yet.
+- **Least level gain of 1.77 at ss, -40 C, with low resistors.** The array_gain row was judged on the mean of the levels, which hid the weakest level, and the ss crossing with low resistors had not been run. With the row on the least level, that crossing gave 1.766 on the extracted array, with 16 mV of tail margin. The pairs were widened from 2.9 to 3.6 um, which raises gm/ID, lowers their gate drive and gives the tails more room. On the schematic the least level gain there went from 1.806 to 1.954 and the tail margin from 17 to 31 mV.
+- **Outer-level tails at the edge of saturation.** The pair B tails of levels +/-7 sat at 0.22 to 0.24 V. The offset bench now prints the least margin of any tail above its own saturation voltage (from a replica tail at the same bias), and a row holds it above zero at every corner and at both supply ends of ss_cold and ff_hot.
+- **Preamplifier output level at ff, 85 C, 1.71 V.** The constant-gm bias raises the tail current when hot, and the output level falls to about 1.33 V. The latch was resized to work from 1.30 to 1.62 V of input common mode (1.62 V is the level at ss, -40 C, 1.89 V), and a row holds the lowest level above 1.30 V.
+- **Wire loads and junctions estimated twice.** Once the array was drawn, the 20 fF output and 2 fF tail estimates left the schematic, since the channel benches now simulate the capacitance extracted from the layout.
 
 ## Latch
 
 - **Results lost between runs of the latch bench.** Values computed before a `reset` vanished because each run opens a new plot. They are now carried across in ngspice variables.
 - **Wrong decisions at +/-1 mV for some seeds.** Returning from a 350 mV input through 8 kohm left about 2 mV unsettled at the next strobe. The bench now steps back from full-scale inputs early in the high phase, which leaves 4.3 ns to settle.
 - **Time step moved the threshold.** A 50 ps step shifted the found threshold by 2 mV, so the threshold ramps of the latch bench run at 20 ps.
-- **Offset sigma of 4.2 mV in the first sizing.** The cross-coupled pairs contributed a real share, so they moved to L = 0.25 um, which gives 3.7 mV over 12 seeds.
-- **Decision of 972 ps at ss_cold.** The path that sets Q passed a 0.42 um PMOS and the stacked NOR PMOS. Widening them to 1.5 um and 3 um gave 798 ps.
-- **Latch offset sigma of 6.05 mV under sign-off.** Plain ngspice runs of the latch bench, which lack the kit's hsa setting, gave 3.7 mV over 12 seeds. The sign-off runs give 6.05 mV over 10 seeds at tt (offsets from -8.25 to +8.75 mV), over the latch's 5 mV. The DNL and INL rows, which include the latch offset, are met with 0.31 and 0.36 LSB at worst. Enlarging the input and cross-coupled pairs would slow the decision, which is already 962 ps at ss_cold against 1000 ps, so the row stays open until the corner and mismatch closure.
-- **Large kickback, not fixed yet.** The input pair's gate charge kicks the inputs by about 344 mV in common mode and 8 to 13 mV differentially, settling with a time constant of about 0.4 ns, well before the next strobe.
+- **Offset sigma of 6.05 mV under sign-off.** Plain ngspice runs, which lack the kit's hsa setting, gave 3.7 mV; the sign-off runs gave 6.05 mV over 10 seeds. The input pair was 3 um^2 and the cross-coupled nfets referred to the input at about 0.35. The pair is now 13/0.6 um (gm/ID 6) and the cross-coupled nfets 6/0.3 um, which gives 3.38 mV over the same 10 seeds.
+- **Regeneration stalled at ss_cold.** The nfet threshold and a standard pfet threshold add up to about VDDD at -40 C, so the regeneration nodes sat near 0.8 V with both pairs weak (a time constant of about 170 ps). The cross-coupled pfets are lvt devices, which hold no voltage in reset and add no power-down leakage.
+- **The NOR output latch cost about 210 ps at ss_cold.** Q waited for QB and then rose through two series hvt pfets. Q and QB are now driven directly from set and reset and held by minimum keepers. The decision at ss_cold went from 962 ps to 620 ps.
+- **Hysteresis of 0.2 mV and one wrong first decision.** Gating the Q pull-up from the regeneration node loaded it by the state of Q. The pull-ups now take buffered set and reset, and the threshold moves 0.05 mV between the two previous decisions.
+- **Kickback grew with the pair.** The larger pair kicks its inputs by about 434 mV in common mode and 39 mV differentially at tt, against 345 mV and 8 mV before. A softer tail and a longer pair each bought about 10% and cost delay, so the kick was left. It decays before the next strobe.
 
 ## Channel
 
-- **On-chip decoupling slowed the channel benches.** 20 pF of MIM capacitance on each supply halved the time steps of the first 20 ns of a record run, when the supply inductors ring hardest, but the whole record then took 502 s of CPU against 373 s without it. The lightly damped LC of the package inductance and the decoupling rings for longer at the lower frequency. The channel carries no decoupling for now. A damped decoupling network is to be tried with the layout.
+- **Undamped decoupling slowed the channel benches.** 20 pF of bare MIM capacitance on each supply took the whole record from 373 s to 502 s of CPU, because the package inductance and the capacitance rang for longer at a lower frequency. The decoupling is now damped (see the next section).
 - **The record bench did not finish in 15 minutes.** `tran 5p` also set the largest internal step to 5 ps, so a 20 ns stretch took 4,119 time points. The channel benches now give a 50 ps step and leave the step to the truncation-error control, which takes 1,166 points for the same stretch.
-- **The first channel run drew 1.78 mA in power-down at ff_hot.** With NBIAS clamped, the buffer's CM amplifier had no tail current, its PMOS mirror floated CTRL up, and the loop tails turned fully on. PD now holds CTRL at VSSA. Holding CTRL low then drew 54 uA from the mirror through the amplifier pair, so PD also opens the mirror's supply with an hvt header. The pd bench then read 0.11 uA at ff_hot.
+- **The first channel run drew 1.78 mA in power-down at ff_hot.** With NBIAS clamped, the buffer's CM amplifier had no tail current, its PMOS mirror floated CTRL up, and the loop tails turned fully on. PD then held CTRL at VSSA and opened the mirror's supply. That cure left CTRL at the rail, and after release the output CM sat 100 to 220 mV above R(0) for 40 ns. The present buffer parks CTRL on a replica diode (HREF) until the tails conduct, and the output CM is within 20 mV of R(0) at every strobe 50 to 80 ns after release over the three corners, with and without mismatch. The wake-up count went from 28 to 24 edges, which puts VALID near 126 ns.
 - **VDDD leaked 3.6 uA in power-down at ff_hot.** The latch's output inverters and SR latch used standard pfets, which leaked about 0.25 uA a latch while held in reset. Those pfets are now hvt devices, and VDDD reads 0.06 uA with the logic as kit cells.
 - **The offset bench spent most of its time in gmin stepping.** With the 15 latches held in reset in the DC sweep, a run took 110 s, against 28 s without them. A latch in reset draws no gate current, so it loads nothing at DC, and the offset bench now leaves the latches out. The sweep step also went from 1 mV to 4 mV, since the crossings are interpolated on smooth curves. A run now takes about 10 s.
+
+## Simulation time
+
+A channel cycle cost 4 to 7.6 CPU s. Counting accepted and rejected time points with `rusage` on a 120 ns stretch of the tt record showed where it went: at every strobe the latch kickback steps the preamplifier outputs, and the bare 1 nH on each supply and reference pin rings at GHz for the rest of the cycle. With those inductors at 1 pH the stretch took 4,157 accepted and 774 rejected points against 9,735 and 3,853.
+
+The macro now carries the damped decoupling that it would have on silicon (`spice/penflash_decap.spice`): on VDDA 7.3 pF local and 29 pF in series with 10 ohm, on VDDD 14.5 pF local at the latch row and 29 pF in series with 11 ohm, about 40,000 um^2 of MIM. Each damping resistor is the optimum for its bulk-to-local ratio against the 2 nH loop of a pin and its return. The latches' bursts are carried by the undamped local capacitance, so they never flow through a damping resistor, and the VDDD droop at the strobes fell from 120 mV to 30 mV at tt. We also tried a 10 ohm tie between VSSA and VSSD and damped caps on the reference pins. The tie cut another 15% of the points, but the substrate between the two grounds is far more than 10 ohm, so it was not kept.
+
+Two bench settings went with it. The channel decks cap the internal step at 100 ps, where they had 50 ps. The extracted array brings 504 devices and 1,079 coupling capacitors, against 126 devices in the schematic, and doubled the time of a record run (325 s against 157 s). KLU, ngspice's other direct solver, took that back by about a third with the same time points. Every step was checked against the run before it on the same netlist. The record codes and thermometer words at tt were the same sample for sample, and the ramp at tt gave the same codes with DNL and INL of 0.1667 LSB both before and after.
+
+| Change, nominal run at tt | Record CPU (70 cycles) | s a cycle | Ramp CPU (262 cycles) | s a cycle |
+|---|---|---|---|---|
+| First cut, schematic array, 50 ps step limit | 290 s | 4.15 | 947 s | 3.61 |
+| Damped decoupling | 194 s | 2.77 | 652 s | 2.49 |
+| Step limit 100 ps | 157 s | 2.24 | 422 s | 1.61 |
+| Extracted array, sparse solver | 325 s | 4.64 | | |
+| Extracted array, KLU | 202 s | 2.88 | | |
+
+The figures are the user CPU time of ngspice on the deck of one `signoff sim` run, measured with `/usr/bin/time` while other runs shared the cores, so they carry about 10% of noise. The last ramp row also has KLU.
 
 ## Crossings run so far
 
