@@ -86,7 +86,7 @@ the project today. Figures quoted by a run are in the README's results table.
      - With R(0) at 1.30 V the top dummies have no drain headroom at ff, 85 C, 1.71 V.
      - serious
      - R(0) lowered to 1.20 V and the load drop held to 0.34 V.
-     - ``offset_sigma`` at ff_hot; the ff/85 C/1.71 V crossing on the array, not run yet
+     - ``offset_sigma`` at ff_hot; ``array_tail_margin_supply`` at ff_hot and 1.71 V
      - yes
    * - DR13
      - Two pairs a level give 14 mV raw, not 10 mV, so the offset budget is 7.2 mV.
@@ -109,12 +109,73 @@ the project today. Figures quoted by a run are in the README's results table.
    * - R2
      - Only the DC offset bench would see the extracted array, so a 250 fF output node (2.1 ns time constant, about 1.4 LSB after 3.5 ns) would pass every row.
      - serious
-     - Once the array is drawn, the record bench runs at every corner with the extracted array in the channel and schematic latches attached, held to the codes and bubbles rows.
-     - ``codes`` and ``bubbles`` on the extracted array
-     - no (the array is not drawn yet)
+     - The array is drawn, and every channel bench runs at every corner with the extracted array (capacitance only) in the channel and schematic latches attached, held to the codes, bubbles, DNL and INL rows.
+     - ``codes``, ``bubbles``, ``dnl`` and ``inl`` on the extracted array
+     - yes
    * - R3
      - Powering up with PD low leaves the counter and VALID uninitialised, so VALID can be high while the bias and CM loop are still starting.
      - minor
      - PD must be held high until both supplies are in range. VALID has no meaning before the first PD release. The README and datasheet state this under the ports.
      - none: a documented rule of use
+     - yes
+
+A second review of the first cut ran its own decks at the crossings of the specification's ranges and read the netlists and benches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 20 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Exists
+   * - DR15
+     - The buffer gain was not a resistor ratio. The CM loop set the pair current, so 2/gm moved with supply and temperature (1.79 at ff, 85 C, 1.71 V, 2.18 at ss, -40 C, 1.89 V).
+     - serious
+     - The pair current comes from a replica core built from pair fingers at the pair's length, density and source level, so 2/gm tracks a res_high_po resistor. PMOS sources at the loads take the CM loop and carry less than the pair current everywhere (a share of 0.15 to 0.56). While the tails start, CTRL is parked on a replica diode of load-source fingers.
+     - ``buffer_gain`` at every corner; ``buffer_gain_supply`` at ss_cold and ff_hot, each at 1.71 and 1.89 V; ``bench/buffer.sp`` prints nothing if a source carries more than its pair
+     - yes
+   * - DR16
+     - The start-up branch stayed on at ss, -40 C, 1.89 V, and the bias bench could not fail on a false state or a branch left on.
+     - serious
+     - The kick's sense device trips 0.12 V or more under the operating NBIAS. The bench prints nothing on a false state, on KICK above 5% of VDDA, on a unit current outside 6 to 16 uA, or on power-down leakage above 100 nA. The guard that could not fail is gone.
+     - ``bias_startup`` at every corner; the planted fault ``bias_resistor_length``; the crossings in the design notes
+     - yes
+   * - DR17
+     - After PD the buffer output CM sat 100 to 220 mV above R(0) for 40 ns and settled only after 80 ns, and the wake bench ran without mismatch.
+     - minor
+     - The CM loop's control node is parked on a replica level until the tails conduct. The wake bench prints the time from release after which the output CM lies within 20 mV of R(0) at every strobe, and runs with mismatch at the slow corner. The wake-up count is 24 edges, about 40% past the slowest settling seen.
+     - ``cm_settle`` at every corner; ``cm_settle_mismatch`` with two seeds at ss_cold; ``valid_time``, ``valid_safe``
+     - yes
+   * - DR18
+     - The latch offset sigma was 6.05 mV against 5 mV, and the latch decision at ss_cold took 962 ps against 1000 ps.
+     - serious
+     - A larger input pair (13/0.6 um), wider cross-coupled nfets, lvt cross-coupled pfets and a direct set/reset output latch.
+     - ``latch_offset_sigma``; ``latch_delay`` at every corner
+     - yes
+   * - DR19
+     - At ff, 85 C, 1.71 V the preamplifier output level fell to 1.31 V, and the outer-level tails sat at the edge of saturation. The array gain row averaged the levels.
+     - minor
+     - The latch works from 1.30 to 1.62 V of input CM. The offset bench prints the least tail margin and the lowest output level, and ``array_gain`` judges the least level's gain. The pairs were widened to 3.6 um after the ss crossing with low resistors gave 1.77 on the least level.
+     - ``array_tail_margin``, ``array_output_level`` and ``array_gain`` at every corner; their ``_supply`` rows at both supply ends of ss_cold and ff_hot; the crossings in the design notes
+     - yes
+   * - DR20
+     - The supply and reference sources of the harness were repeated in five decks.
+     - minor
+     - One include, ``bench/supplies.inc``, serves the channel decks, the offset bench and the buffer and CM loop benches. The bias bench keeps its own supply, which ramps, and the latch bench feeds VDDD alone.
+     - reading the benches
+     - yes
+   * - DR21
+     - A channel cycle cost 4 to 7.6 CPU s, because the bare supply inductance rang at every strobe.
+     - serious
+     - Damped on-chip decoupling, a 100 ps step limit and the KLU solver. The codes of record and ramp at tt stayed the same at each step.
+     - the README's verification table; the simulation time section of the design notes
+     - yes
+   * - DR22
+     - The damping resistor of the decoupling would carry the latches' bursts.
+     - minor
+     - The damping is sized for the 2 nH loop of a pin and its return, and undamped local capacitance at the latch row carries the bursts.
+     - ``record`` prints ``vddd_droop_mv`` at every corner
      - yes
