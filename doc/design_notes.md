@@ -68,15 +68,29 @@ Two bench settings went with it. The channel decks cap the internal step at 100 
 
 The figures are the user CPU time of ngspice on the deck of one `signoff sim` run, measured with `/usr/bin/time` while other runs shared the cores, so they carry about 10% of noise. The last ramp row also has KLU.
 
-## Crossings run so far
+## Crossings
 
-The cmloop and bias benches were run once outside CI on the schematic at two crossings of the specification's ranges.
+Each block's shortest bench and the channel's record were run once at the crossings of the specification's ranges, with `signoff sim bench/crossings.toml BENCH --corner NAME` (nominal devices, array extracted). The input CM cases run the record at tt with `-D cm=110` and `-D cm=120`, which hold the input common mode at 1.10 V and 1.20 V for the whole record, and the buffer bench at tt with `--at vcm_in=1.10` and `1.20`.
 
-| Bench | ss, -40 C, 1.89 V | ff, 85 C, 1.71 V |
+| Bench and figure | ss, -40 C, 1.89 V | ff, 85 C, 1.71 V | ss, -40 C, 1.71 V, R and C low | ff, 85 C, 1.89 V, R and C high |
+|---|---|---|---|---|
+| buffer gain | 2.003 | 1.969 | 1.973 | 2.028 |
+| buffer source share of the pair current | 0.15 | 0.56 | 0.38 | 0.40 |
+| cmloop output CM less R(0) (mV) | -3.6 | -11.2 | -12.7 | -0.3 |
+| cmloop phase margin (deg) | 80.0 | 75.1 | 76.8 | 72.5 |
+| bias start-up (ns) | 31.5 | 59.4 | 44.4 | 54.3 |
+| bias unit current (uA), KICK in operation (mV) | 7.59, 6.5 | 13.08, 5.3 | 10.32, 3.4 | 9.54, 9.2 |
+| offset, least level gain | 2.010 | 2.114 | 1.910 | 2.240 |
+| offset, lowest output level (V) | 1.619 | 1.325 | 1.434 | 1.514 |
+| offset, least tail margin (mV) | 57.9 | 37.5 | 30.8 | 76.8 |
+| latch decision (ps) | 489 | 504 | 620 | 420 |
+| record, codes beyond 1 LSB and bubbles | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
+| record, VDDD droop at the strobes (mV) | 40.2 | 36.5 | 29.5 | 47.0 |
+| wake, CM settled and VALID (ns) | 85 and 126.4 | | | |
+
+| Input CM held at | 1.10 V | 1.20 V |
 |---|---|---|
-| cmloop phase margin | 66.4 deg | 83.5 deg |
-| cmloop output CM less R(0) | 2.5 mV | -4.3 mV |
-| cmloop loop gain | not recorded | 27.4 dB |
-| bias start-up | 56.5 ns | 41.4 ns |
+| record at tt, codes beyond 1 LSB and bubbles | 0 and 0 | 0 and 0 |
+| buffer gain at tt, 1.71 / 1.80 / 1.89 V | 1.996 / 2.019 / 2.035 | 1.970 / 1.992 / 2.008 |
 
-Both blocks work at these crossings. The bias start-up at ss, -40 C, 1.89 V is the slowest seen, and stays well inside the 200 ns row.
+One crossing failed and was mended. The ss crossing with low resistors gave a least level gain of 1.766 on the extracted array before the pairs were widened (Ladder and array, above). The supply crossings of ss_cold and ff_hot are now rows for the buffer gain, the tail margin and the output level, which CI runs. The resistor crossings cannot be rows, because a row's `at` sets supplies and parameters but not the resistor corner, so they stay as runs recorded here.
