@@ -298,22 +298,21 @@ def test_settle_time_scales_with_the_time_constant():
     assert score.settle_time(cm_waves(tau_ns=30.0), 20.0, STROBES) == pytest.approx(70.0, abs=0.01)
 
 
-def test_settle_time_counts_a_late_excursion():
+def bumped(start_ns, stop_ns, height=0.05):
     waves = cm_waves()
     time_ns = waves["time"] * 1e9
-    bump = (time_ns > 100) & (time_ns < 110)
-    waves["bufp"] = np.where(bump, waves["bufp"] + 0.05, waves["bufp"])
-    waves["bufn"] = np.where(bump, waves["bufn"] + 0.05, waves["bufn"])
-    assert score.settle_time(waves, 20.0, STROBES) == pytest.approx(90.0, abs=0.01)
+    bump = (time_ns > start_ns) & (time_ns < stop_ns)
+    for name in ("bufp", "bufn"):
+        waves[name] = np.where(bump, waves[name] + height, waves[name])
+    return waves
+
+
+def test_settle_time_counts_a_late_excursion():
+    assert score.settle_time(bumped(100, 110), 20.0, STROBES) == pytest.approx(90.0, abs=0.01)
 
 
 def test_settle_time_ignores_a_spike_between_strobes():
-    waves = cm_waves()
-    time_ns = waves["time"] * 1e9
-    spike = (time_ns > 101) & (time_ns < 104)
-    waves["bufp"] = np.where(spike, waves["bufp"] + 0.05, waves["bufp"])
-    waves["bufn"] = np.where(spike, waves["bufn"] + 0.05, waves["bufn"])
-    assert score.settle_time(waves, 20.0, STROBES) == pytest.approx(35.0, abs=0.01)
+    assert score.settle_time(bumped(101, 104), 20.0, STROBES) == pytest.approx(35.0, abs=0.01)
 
 
 def test_settle_time_fails_when_never_settled():
