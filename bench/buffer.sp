@@ -6,7 +6,7 @@ penflash buffer gain over full scale with the preamplifier array as its load
 .include spice/penflash_preamp.spice
 .include spice/penflash_array.spice
 .param vdd=1.8 vddd=1.8 vcm_in=1.15
-.option num_threads=1
+.option num_threads=1 klu
 
 .include bench/supplies.inc
 
@@ -39,7 +39,8 @@ let i_source = @m.xdut.xmlp.msky130_fd_pr__pfet_01v8[id]
 let cm_zero = (v(bufp) + v(bufn)) / 2 - v(ref_0)
 let vdda_op = v(vdda)
 
-dc vdiff -0.2 0.2 0.005
+* The gain needs only both ends of the full scale and its middle.
+dc vdiff -0.2 0.2 0.2
 let vout = v(bufp) - v(bufn)
 meas dc out_low find vout at=-0.2
 meas dc out_high find vout at=0.2

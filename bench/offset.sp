@@ -5,7 +5,7 @@ PENFLASH offset: DC sweep of the array input against the ladder
 .include spice/penflash_preamp.spice
 .include spice/penflash_array.spice
 .param vdd=1.8 vddd=1.8
-.option num_threads=1
+.option num_threads=1 klu
 
 .include bench/supplies.inc
 vpd pd_source 0 0
@@ -45,7 +45,9 @@ save diff op_m7 on_m7 op_m6 on_m6 op_m5 on_m5 op_m4 on_m4 op_m3 on_m3 op_m2 on_m
 + v(xarray.xpre_m10.taila) v(xarray.xpre_m10.tailb) v(xarray.xpre_m9.taila) v(xarray.xpre_m9.tailb) v(xarray.xpre_m8.taila) v(xarray.xpre_m8.tailb) v(xarray.xpre_m7.taila) v(xarray.xpre_m7.tailb) v(xarray.xpre_m6.taila) v(xarray.xpre_m6.tailb) v(xarray.xpre_m5.taila) v(xarray.xpre_m5.tailb) v(xarray.xpre_m4.taila) v(xarray.xpre_m4.tailb)
 + v(xarray.xpre_m3.taila) v(xarray.xpre_m3.tailb) v(xarray.xpre_m2.taila) v(xarray.xpre_m2.tailb) v(xarray.xpre_m1.taila) v(xarray.xpre_m1.tailb) v(xarray.xpre_0.taila) v(xarray.xpre_0.tailb) v(xarray.xpre_p1.taila) v(xarray.xpre_p1.tailb) v(xarray.xpre_p2.taila) v(xarray.xpre_p2.tailb) v(xarray.xpre_p3.taila) v(xarray.xpre_p3.tailb)
 + v(xarray.xpre_p4.taila) v(xarray.xpre_p4.tailb) v(xarray.xpre_p5.taila) v(xarray.xpre_p5.tailb) v(xarray.xpre_p6.taila) v(xarray.xpre_p6.tailb) v(xarray.xpre_p7.taila) v(xarray.xpre_p7.tailb) v(xarray.xpre_p8.taila) v(xarray.xpre_p8.tailb) v(xarray.xpre_p9.taila) v(xarray.xpre_p9.tailb) v(xarray.xpre_p10.taila) v(xarray.xpre_p10.tailb)
-dc vdiff -0.42 0.42 4m
+* Steps of 8 mV, since the crossings are interpolated on smooth curves. Against 4 mV steps
+* they moved the offset by 0.0002 mV and the least gain by 0.06%, in a quarter of the time.
+dc vdiff -0.42 0.42 8m
 
 * LEVEL OUTPUTS AND THRESHOLDS
 let out_m7 = v(op_m7) - v(on_m7)

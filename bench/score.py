@@ -198,8 +198,12 @@ def settle_time(waves, release_ns, edges_ns, band=CM_BAND_V):
     if at_strobes[-1] >= band:
         raise ScoreError("the buffer output common mode never settled after release")
     outside = np.flatnonzero(at_strobes >= band)
-    first = 0 if len(outside) == 0 else outside[-1] + 1
-    return float(strobes[first] - release_ns)
+    if len(outside) == 0:
+        return float(strobes[0] - release_ns)
+    last = outside[-1]
+    # the band is crossed between the last strobe outside it and the next one
+    entry = np.interp(band, [at_strobes[last + 1], at_strobes[last]], [strobes[last + 1], strobes[last]])
+    return float(entry - release_ns)
 
 
 def early_codes(codes, ideal, edges_ns, valid_rise_ns, tolerance=1):

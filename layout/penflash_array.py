@@ -6,7 +6,7 @@ import gdstk
 
 # DEVICE SIZES
 # Widths are totals per device. The finger orders below split them.
-PAIR = {"w": 3.6, "l": 0.25}      # each input device
+PAIR = {"w": 4.4, "l": 0.25}      # each input device
 TAIL = {"w": 8.0, "l": 0.5}       # each tail
 LOAD = {"w": 1.0, "l": 25.0}      # res_high_po
 AVERAGE = {"w": 1.0, "l": 10.0}   # res_high_po

@@ -6,14 +6,14 @@ xrlp VDDA OUTP VSSA sky130_fd_pr__res_high_po w=1 l=25
 xrln VDDA OUTN VSSA sky130_fd_pr__res_high_po w=1 l=25
 
 * PAIR A
-* gm/ID 15, 5.6 uA/um at L 0.25 (nfet tt), 20 uA a side. Widened from 2.9 um, which left the
-* least level gain at 1.77 with ss devices and low resistors.
-xma1 OUTN INP TAILA VSSA sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 nf=2 ad=0.9 as=0.9 pd=4.6 ps=4.6
-xma2 OUTP REFP TAILA VSSA sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 nf=2 ad=0.9 as=0.9 pd=4.6 ps=4.6
+* gm/ID 16, 4.5 uA/um at L 0.25 (nfet tt), 20 uA a side. At 2.9 um the least level gain was
+* 1.77 with ss devices and low resistors, and at 3.6 um 1.74 for one mismatch seed at ss_cold.
+xma1 OUTN INP TAILA VSSA sky130_fd_pr__nfet_01v8 w=4.4 l=0.25 nf=2 ad=1.1 as=1.1 pd=5.4 ps=5.4
+xma2 OUTP REFP TAILA VSSA sky130_fd_pr__nfet_01v8 w=4.4 l=0.25 nf=2 ad=1.1 as=1.1 pd=5.4 ps=5.4
 
 * PAIR B
-xmb1 OUTN REFN TAILB VSSA sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 nf=2 ad=0.9 as=0.9 pd=4.6 ps=4.6
-xmb2 OUTP INN TAILB VSSA sky130_fd_pr__nfet_01v8 w=3.6 l=0.25 nf=2 ad=0.9 as=0.9 pd=4.6 ps=4.6
+xmb1 OUTN REFN TAILB VSSA sky130_fd_pr__nfet_01v8 w=4.4 l=0.25 nf=2 ad=1.1 as=1.1 pd=5.4 ps=5.4
+xmb2 OUTP INN TAILB VSSA sky130_fd_pr__nfet_01v8 w=4.4 l=0.25 nf=2 ad=1.1 as=1.1 pd=5.4 ps=5.4
 
 * TAILS
 * four unit tails each as one nf=4 device, 4 x 10 uA

@@ -289,13 +289,14 @@ STROBES = np.arange(20.0, 200.0, 5.0)
 
 @pytest.mark.parametrize("sign", [1.0, -1.0])
 def test_settle_time_of_an_exponential(sign):
-    # 200 mV decaying with 15 ns enters a 20 mV band 15 ln 10 = 34.5 ns after release, first seen at the strobe 35 ns after
+    # 200 mV decaying with 15 ns enters a 20 mV band 15 ln 10 = 34.5 ns after release,
+    # between the strobes 30 ns and 35 ns after it
     settled = score.settle_time(cm_waves(sign=sign), 20.0, STROBES)
-    assert settled == pytest.approx(35.0, abs=0.01)
+    assert settled == pytest.approx(15.0 * np.log(10), abs=0.3)
 
 
 def test_settle_time_scales_with_the_time_constant():
-    assert score.settle_time(cm_waves(tau_ns=30.0), 20.0, STROBES) == pytest.approx(70.0, abs=0.01)
+    assert score.settle_time(cm_waves(tau_ns=30.0), 20.0, STROBES) == pytest.approx(30.0 * np.log(10), abs=0.3)
 
 
 def bumped(start_ns, stop_ns, height=0.05):
@@ -308,11 +309,12 @@ def bumped(start_ns, stop_ns, height=0.05):
 
 
 def test_settle_time_counts_a_late_excursion():
-    assert score.settle_time(bumped(100, 110), 20.0, STROBES) == pytest.approx(90.0, abs=0.01)
+    # 50.7 mV at the strobe 85 ns after release and 0.5 mV at 90 ns put the entry at 88.06 ns
+    assert score.settle_time(bumped(100, 110), 20.0, STROBES) == pytest.approx(88.06, abs=0.02)
 
 
 def test_settle_time_ignores_a_spike_between_strobes():
-    assert score.settle_time(bumped(101, 104), 20.0, STROBES) == pytest.approx(35.0, abs=0.01)
+    assert score.settle_time(bumped(101, 104), 20.0, STROBES) == pytest.approx(15.0 * np.log(10), abs=0.3)
 
 
 def test_settle_time_fails_when_never_settled():
