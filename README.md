@@ -73,22 +73,23 @@ The project's sign-off is the `signoff` command, which must be installed on the 
 
 PD must be held high until both supplies are within range. The logic has no other reset, so VALID has no meaning before the first release of PD.
 
-The ideal code is clip(floor((VINP - VINN) / 25 mV) + 8, 0, 15). CODE for the sample strobed at rising edge k appears after edge k+2. The latch word is captured on the falling edge of the internal clock, when every decision has settled, and re-registered on the next rising edge, so the encoder has a full period. After PD is released, the release passes two flops on the internal clock and the counter then counts 28 rising edges before VALID rises.
+The ideal code is clip(floor((VINP - VINN) / 25 mV) + 8, 0, 15). CODE for the sample strobed at rising edge k appears after edge k+2. The latch word is captured on the falling edge of the internal clock, when every decision has settled, and re-registered on the next rising edge, so the encoder has a full period. After PD is released, the release passes two flops on the internal clock and the counter then counts 24 rising edges before VALID rises. The count puts VALID about 40% past the slowest settling of the buffer output common mode seen after release (85 ns at ss, -40 C, 1.89 V).
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one block a file: buffer, ladder, preamplifier, array, latch, bias, clock driver, and the channel top |
+| `spice/` | one block a file: buffer, ladder, preamplifier, array, latch, bias, clock driver, supply decoupling, and the channel top |
 | `bench/` | ngspice decks, the seeded stimulus generator and the scoring of the channel runs |
 | `rtl/` | the logic in SystemVerilog and its wrapper for ngspice's d_cosim |
 | `flow/` | synthesis to sky130_fd_sc_hd and conversion of the netlist to kit cells for the power-down bench |
 | `sizing/` | gm/ID sweeps of nfet_01v8 and pfet_01v8 and their look-up |
-| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `layout/` | the gdstk script that draws the preamplifier array and averaging ring, and its picture |
+| `signoff/` | sign-off configurations of the channel and the drawn array, locked limits, planted faults and the pending list |
 | `tests/` | pytest tests of every measurement the project writes |
 | `doc/` | design review table, design notes and the plot script |
 
-The behavioural model (`model/`) and the drawn array (`layout/`) are not built yet, and are listed in `signoff/pending`.
+The behavioural model (`model/`) is not built yet, and is listed in `signoff/pending`.
 
 ## Verification
 
