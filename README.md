@@ -11,41 +11,54 @@ VREFN ──► balance R ──┘      BIAS (constant-gm, start-up, PD collaps
 
 ## Results
 
-Every figure below is from the schematic (transistors with estimated wire loads and junction areas) in the CI run of `signoff run signoff/penflash.toml` made on 2026-12-22, which leaves the same table in `build/signoff/penflash/spec/table.md`. A range is the spread over the mismatch seeds of that corner.
+Every figure below is from the CI run of `signoff run signoff/penflash.toml` made on 2026-12-23 from a clean clone, which leaves the same table in `build/signoff/penflash/spec/table.md`. Every bench that contains the preamplifier array runs on the array extracted from its layout (capacitance only), with schematic latches, buffer, ladder and bias (transistors with junction areas and estimated wire loads). A range is the spread over the mismatch seeds of that corner.
 
 | Row | Limit | tt | ss_cold | ff_hot | Status |
 |---|---|---|---|---|---|
-| Offset sigma after averaging, mean of 10 seeds (mV) | 10 (stretch 7) | 5.04 | 5.05 | 5.20 | met on the schematic; the array is not drawn yet |
-| Peak DNL, 256-sample ramp, 2 seeds (LSB) | 0.7 | 0.17 to 0.19 | 0.16 to 0.21 | 0.21 to 0.31 | met |
-| Peak INL, endpoint, 2 seeds (LSB) | 0.6 | 0.22 to 0.30 | 0.19 to 0.36 | 0.30 to 0.31 | met |
+| Offset sigma after averaging, mean of 10 seeds (mV) | 10 (stretch 7) | 3.70 | 3.63 | 3.94 | met on the extracted array |
+| Peak DNL, 256-sample ramp, 2 seeds (LSB) | 0.7 | 0.19 to 0.22 | 0.21 to 0.28 | 0.18 to 0.21 | met |
+| Peak INL, endpoint, 2 seeds (LSB) | 0.6 | 0.26 to 0.36 | 0.30 to 0.36 | 0.29 to 0.31 | met |
 | Codes beyond 1 LSB, 64-sample record | 0 | 0 | 0 | 0 | met |
 | Thermometer words with a bubble, 64-sample record | 0 | 0 | 0 | 0 | met |
-| Active power (mW) | 16 | 6.22 | | | met |
-| Power-down current, all supply and reference pins (uA) | 2 | 0.010 | 0.012 | 0.111 | met |
-| Release of PD to codes within 1 LSB (ns) | 200 | 15 | 20 | 10 | met |
-| Release of PD to VALID (ns) | 200 | 146.3 | 146.5 | 146.3 | met |
+| Active power (mW) | 16 | 8.16 | | | met |
+| Power-down current, all supply and reference pins (uA) | 2 | 0.023 | 0.021 | 0.163 | met |
+| Release of PD to codes within 1 LSB (ns) | 200 | 50 | 70 | 40 | met |
+| Release of PD to VALID (ns) | 200 | 126.3 | 126.5 | 126.3 | met |
 | Wrong codes while VALID is asserted | 0 | 0 | 0 | 0 | met |
-| Bias start-up (ns) | 200 | 46.8 | 53.4 | 39.8 | met |
-| CM loop phase margin (deg) | 60 | 73.8 | 72.7 | 74.7 | met |
-| Buffer output CM less R(0) (mV), project row | +/-20 | 1.0 | 7.6 | -5.7 | met |
-| Array gain at the thresholds, 10 seeds, project row | 1.8 | 1.96 to 2.13 | 1.89 to 2.08 | 2.02 to 2.17 | met |
-| Latch offset sigma, 10 seeds (mV), project row | 5 | 6.05 | | | missed, listed in `signoff/pending` |
+| Bias start-up (ns) | 200 | 50.3 | 36.0 | 53.6 | met |
+| CM loop phase margin (deg) | 60 | 74.8 | 74.7 | 75.6 | met |
+| Buffer gain, project row (and at 1.71 and 1.89 V) | 1.9 to 2.1 | 2.003 | 1.973 (1.973, 2.003) | 2.029 (1.969, 2.029) | met |
+| Buffer output CM less R(0) (mV), project row | +/-20 | -6.3 | -9.4 | -3.5 | met |
+| CM settled within 20 mV of R(0) after release (ns), project row | 120 | 50.0 | 76.2 (2 seeds: 76.6 to 78.0) | 52.5 | met |
+| Least level gain of the array, 10 seeds, project row | 1.8 | 2.05 to 2.25 | 1.86 to 2.10 | 2.19 to 2.37 | met |
+| Least tail margin above saturation (mV), project row (and at 1.71 and 1.89 V) | 0 | 65.0 | 71.4 (71.4, 69.6) | 44.6 (47.9, 44.6) | met |
+| Lowest preamplifier output level (V), project row (and at 1.71 and 1.89 V) | 1.30 | 1.473 | 1.451 (1.451, 1.619) | 1.489 (1.324, 1.489) | met |
+| Latch offset sigma, 10 seeds (mV), project row | 5 | 3.38 | | | met |
+| Latch decision for 1 mV (ps), project rows | 1000 (850 at ss_cold) | 496 | 620 | 420 | met |
 | SNDR and SFDR of the model, model agreement | 23 dB, 1.5 dB | | | | the model is not built yet |
 | Logic bench, reset test, flow slack and violations | | | | | not built yet |
 
-The decision time of one latch for a 1 mV input, from the latch bench on the schematic, is 526 ps at tt, 962 ps at ss_cold and 386 ps at ff_hot in the CI run (limit 1000 ps, project row).
+The drawn array passes its own configuration, `signoff run signoff/penflash_array.toml`, with SIGNOFF PASS: Magic and KLayout DRC clean, netgen LVS against `spice/penflash_array.spice`, and an offset sigma of 3.94 mV at worst on the extracted array (10 seeds at each corner). The array is 252.6 x 40.6 um (10,258 um^2), one row of 21 levels in the order -10, +10, -9, +9, ..., -1, +1, 0, with the averaging ring and the load resistors above the transistors. The picture is drawn from the GDS by `layout/plot_layout.py`.
 
-![Codes of the 64-sample record against the ideal, schematic at tt](doc/record_tt.png)
+![Preamplifier array as drawn](doc/array_layout.png)
 
-![Transfer curve from the 256-sample ramp, schematic at tt, no mismatch](doc/ramp_tt.png)
+![Codes of the 64-sample record against the ideal, extracted array at tt](doc/record_tt.png)
 
-Both plots are drawn by `doc/plots.py` from the nominal `signoff sim` runs of the record and ramp benches at tt (schematic, no mismatch).
+![Transfer curve from the 256-sample ramp, extracted array at tt, no mismatch](doc/ramp_tt.png)
+
+Both plots are drawn by `doc/plots.py` from the nominal `signoff sim` runs of the record and ramp benches at tt (extracted array, no mismatch).
+
+Three rows hold with less than 15% margin:
+
+- The least level gain of the array is 1.86 for one seed at ss_cold, 3% over its 1.8. The row takes the weakest of 21 levels in every seed, and that seed's weakest level sits 10% under the nominal 2.06 at ss_cold. The array gain divides the latch offset (3.38 mV sigma), so the latch's input-referred share is 1.8 mV at worst.
+- The lowest preamplifier output level is 1.324 V at ff, 85 C, 1.71 V, 2% over the 1.30 V down to which the latch has been run. The constant-gm bias raises the tail current when hot, and the load drop is fixed by the gain. The latch decides in 527 ps at that level.
+- The buffer gain lies within 1.5% of 2 at every corner and supply end, so it is at least 3.5% from either end of its +/-5% band. The band is the row's, and the spread inside it is 3%.
 
 Rows not met or not yet built are listed in `signoff/pending`, which CI prints.
 
 ## Quick start
 
-On a fresh machine with the PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys and the `signoff` command installed:
+On a fresh machine with the PDK under `$PDK_ROOT`, ngspice, Icarus Verilog, Yosys, Magic, netgen, KLayout and the `signoff` command installed (`make main` also needs the Python packages that `.ci/run` installs):
 
 ```
 make main        # 64-sample record at tt, printing every code against the ideal
@@ -93,23 +106,24 @@ The behavioural model (`model/`) is not built yet, and is listed in `signoff/pen
 
 ## Verification
 
-Benches are plain ngspice decks in `bench/`. Every input is fed through a source impedance (50 ohm and a 30 fF hold node on VINP and VINN, 50 ohm with 50 ps edges on CLK and PD, 1 ohm and 1 nH on supplies and references), and CODE and VALID are loaded with 10 fF. Held samples and common-mode steps of +/-50 mV about 1.15 V are seeded PWL sources written by `bench/stimulus.py`. The logic runs from its RTL in d_cosim, except in `pd`, where the synthesised sky130_fd_sc_hd netlist runs as kit transistors so that its leakage counts. A bench prints its figures only when it has measured its whole record, and the scoring in `bench/score.py` and `bench/array_offset.py` fails on a missing or garbled waveform file.
+Benches are plain ngspice decks in `bench/`. Every input is fed through a source impedance (50 ohm and a 30 fF hold node on VINP and VINN, 50 ohm with 50 ps edges on CLK and PD, 1 ohm and 1 nH on every supply and reference pin, from one include, `bench/supplies.inc`), and CODE and VALID are loaded with 10 fF. The macro carries its own damped decoupling on VDDA and VDDD (`spice/penflash_decap.spice`). Held samples and common-mode steps of +/-50 mV about 1.15 V are seeded PWL sources written by `bench/stimulus.py`. The wake record holds its input common mode, so that the common-mode settling it prints is the loop's own. The logic runs from its RTL in d_cosim, except in `pd`, where the synthesised sky130_fd_sc_hd netlist runs as kit transistors so that its leakage counts. A bench prints its figures only when it has measured its whole record, and the scoring in `bench/score.py` and `bench/array_offset.py` fails on a missing or garbled waveform file. Two planted faults, each a patch applied to a copy, must be caught: a bias resistor drawn ten times too long (`bias_startup` fails) and misplaced vias in the layout (LVS fails).
 
-| Bench | Circuit and stimulus | Rows | Runs in CI | CPU of one run | CPU a channel cycle |
+| Bench | Circuit and stimulus | Rows | Runs in CI | CPU in CI, all runs | CPU a channel cycle in CI |
 |---|---|---|---|---|---|
-| offset | ladder, array, bias; DC sweep of the array input | offset_sigma, array_gain | 30 | 10 s | |
-| ramp | channel; 256-sample staircase over 105% of full scale | dnl, inl | 6 | about 1,980 s | 7.6 s |
-| record | channel; 64 samples of a 31/64 fs sine at 95% of full scale | codes_tt, codes, bubbles, power | 3 | 396 s | 5.8 s |
-| wake | channel; PD high, released at 20 ns, then 50 samples | wake, valid_time, valid_safe | 3 | 282 s (before the last power-down fixes) | 5.0 s |
-| pd | channel with the logic as kit cells; PD high, CLK running | pd_current | 3 | 172 s | |
-| bias | bias alone with its loads; supply ramp, and PD release from the clamped state | bias_startup | 3 | 3 s | |
-| cmloop | buffer with its loads, loop opened at a metal strap (Tian's method) | cm_loop_phase_margin, cm_error | 3 | 1 s | |
-| latch | clock driver and one latch with 14 dummy loads; threshold search and 1 mV decision | latch_offset_sigma, latch_delay | 13 | 70 s | |
+| offset | ladder, extracted array, bias; DC sweep of the array input | offset_sigma, array_gain, array_tail_margin, array_output_level | 37, and 30 in the array's configuration | 1,249 s and 814 s | |
+| ramp | channel; 256-sample staircase over 105% of full scale | dnl, inl | 6 | 7,410 s | 4.7 s |
+| record | channel; 64 samples of a 31/64 fs sine at 95% of full scale | codes_tt, codes, bubbles, power | 3 | 961 s | 4.6 s |
+| wake | channel; PD high, released at 20 ns, then 50 samples | wake, valid_time, valid_safe, cm_settle | 5 | 1,138 s | 4.1 s |
+| pd | channel with the logic as kit cells; PD high, CLK running | pd_current | 3 | 188 s | |
+| bias | bias alone with its loads; supply ramp, and PD release from the clamped state | bias_startup | 3 | 6 s | |
+| buffer | buffer with the extracted array as load and the ladder; DC at three inputs | buffer_gain | 7 | 19 s | |
+| cmloop | buffer with its loads, loop opened at a metal strap (Tian's method) | cm_loop_phase_margin, cm_error | 3 | 10 s | |
+| latch | clock driver and one latch with 14 dummy loads; threshold search and 1 mV decision | latch_offset_sigma, latch_delay | 13 | 698 s | |
 
-CPU times are the user time of one nominal `signoff sim` run at tt, measured with `/usr/bin/time` while other runs shared the 8 cores, except the ramp's, which is the CPU time of its ngspice process run alone. The channel benches take 5.0 to 7.6 s a channel cycle against a budget of 3 s, so the ramp is the longest bench at about 33 minutes a nominal run. Its mismatch runs in CI finished sooner. The last two whole CI runs took 27 and 32 minutes of wall time on 8 cores, the first of them 202 CPU minutes. On a 2-core machine the same run would take about 100 minutes, close to CI's limit of 120, so the channel's simulation time must come down before CI moves to a smaller machine.
+The CPU figures are the time of each run in the CI run above, summed over its runs, while signoff kept all 8 cores busy. The whole CI run took 29.3 minutes of wall time on 8 cores and 201.6 CPU minutes (user time of `.ci/run` and every process under it). On a 2-core machine that is at least 101 minutes of wall time, unless a run costs less CPU with fewer neighbours, as it does here: the same record deck at tt takes 251 s of CPU alone on a quiet machine (3.6 s a cycle), against 320 s in CI. Both budgets of the corner closure are therefore missed: a channel cycle costs 3.6 CPU s alone against 3 s, and the whole run 202 CPU minutes against 150. The design notes give the time a cycle took at each step (4.15 s for the first cut, 2.24 s with damped decoupling and a 100 ps step limit on the schematic array, 2.88 s with the extracted array and KLU), and the reasons for what the resized latch and the wider preamplifier pairs added.
 
-The crossings of the specification's ranges (ss at -40 C and 1.89 V, ff at 85 C and 1.71 V, resistor corners against transistor corners, input CM at 1.10 and 1.20 V) have been run outside CI on the CM loop and the bias generator alone, and their figures are in `doc/design_notes.md`. They are not yet run on the channel or the other blocks, and stand in `signoff/pending`.
+The crossings of the specification's ranges (ss at -40 C and 1.89 V, ff at 85 C and 1.71 V, resistor corners against transistor corners, input CM at 1.10 and 1.20 V) run outside CI from `bench/crossings.toml`, and their figures are in the design notes. The supply crossings of ss_cold and ff_hot are also rows of `signoff/penflash.toml` for the buffer gain, the tail margin and the output level.
 
 ## Tools
 
-ngspice 45 (with d_cosim and Icarus Verilog), Yosys, Python 3 with numpy, scipy and pytest, and `signoff`. `.ci/run` installs the Python packages (numpy, scipy, pytest, matplotlib for the plot script) and the Debian packages it uses.
+ngspice 45 (with d_cosim and Icarus Verilog), Yosys, Magic, netgen and KLayout (called by `signoff` for DRC, LVS and extraction), Python 3 with numpy, scipy, pytest and gdstk, and `signoff`. `.ci/run` installs the Python packages (numpy, scipy, pytest, gdstk, and matplotlib for the plot scripts) and the Debian packages it uses.

@@ -26,7 +26,7 @@ Each entry is a failure met while designing PENFLASH, with its cause and the fix
 
 - **No drive for a switch at the 0.95 V end.** At ss, -40 C, 1.71 V a transmission gate at VREFN stays near 2.6 kohm even at 40/80 um, because both devices sit near threshold. Only the VREFP end is switched, by a PMOS with its gate on PD, and the VREFN end gets two parallel res_high_po resistors equal to the switch's 81 ohm. REF_0 stays within 0.4 mV of 1.20 V at the three corners, and the switch resistance remains a gain error only.
 - **Pair mismatch too large at L = 0.15 um.** Pairs of 1.7/0.15 um gave 21.6 mV of raw offset and 9.5 mV after averaging, with a gain of 1.7. The pairs moved to 2.9/0.25 um at gm/ID 14, which gives about 5 mV after averaging and a gain of about 2.0.
-- **Least level gain of 1.77 at ss, -40 C, with low resistors.** The array_gain row was judged on the mean of the levels, which hid the weakest level, and the ss crossing with low resistors had not been run. With the row on the least level, that crossing gave 1.766 on the extracted array, with 16 mV of tail margin. The pairs were widened from 2.9 to 3.6 um, which raises gm/ID, lowers their gate drive and gives the tails more room. On the schematic the least level gain there went from 1.806 to 1.954 and the tail margin from 17 to 31 mV.
+- **Least level gain of 1.77 at ss, -40 C, with low resistors.** The array_gain row was judged on the mean of the levels, which hid the weakest level, and the ss crossing with low resistors had not been run. With the row on the least level, that crossing gave 1.766 on the extracted array, with 16 mV of tail margin. Widening the pairs from 2.9 to 3.6 um raised gm/ID, lowered their gate drive and gave the tails more room, and the crossing went to 1.910. The first whole CI run then found one mismatch seed at ss_cold with a least level gain of 1.743. At 4.4 um that seed gives 1.906, the ss crossing with low resistors 2.09, and the lowest output level at ff, 85 C, 1.71 V stays at 1.333 V.
 - **Outer-level tails at the edge of saturation.** The pair B tails of levels +/-7 sat at 0.22 to 0.24 V. The offset bench now prints the least margin of any tail above its own saturation voltage (from a replica tail at the same bias), and a row holds it above zero at every corner and at both supply ends of ss_cold and ff_hot.
 - **Preamplifier output level at ff, 85 C, 1.71 V.** The constant-gm bias raises the tail current when hot, and the output level falls to about 1.33 V. The latch was resized to work from 1.30 to 1.62 V of input common mode (1.62 V is the level at ss, -40 C, 1.89 V), and a row holds the lowest level above 1.30 V.
 - **Wire loads and junctions estimated twice.** Once the array was drawn, the 20 fF output and 2 fF tail estimates left the schematic, since the channel benches now simulate the capacitance extracted from the layout.
@@ -48,7 +48,9 @@ Each entry is a failure met while designing PENFLASH, with its cause and the fix
 - **The record bench did not finish in 15 minutes.** `tran 5p` also set the largest internal step to 5 ps, so a 20 ns stretch took 4,119 time points. The channel benches now give a 50 ps step and leave the step to the truncation-error control, which takes 1,166 points for the same stretch.
 - **The first channel run drew 1.78 mA in power-down at ff_hot.** With NBIAS clamped, the buffer's CM amplifier had no tail current, its PMOS mirror floated CTRL up, and the loop tails turned fully on. PD then held CTRL at VSSA and opened the mirror's supply. That cure left CTRL at the rail, and after release the output CM sat 100 to 220 mV above R(0) for 40 ns. The present buffer parks CTRL on a replica diode (HREF) until the tails conduct, and the output CM is within 20 mV of R(0) at every strobe 50 to 80 ns after release over the three corners, with and without mismatch. The wake-up count went from 28 to 24 edges, which puts VALID near 126 ns.
 - **VDDD leaked 3.6 uA in power-down at ff_hot.** The latch's output inverters and SR latch used standard pfets, which leaked about 0.25 uA a latch while held in reset. Those pfets are now hvt devices, and VDDD reads 0.06 uA with the logic as kit cells.
-- **The offset bench spent most of its time in gmin stepping.** With the 15 latches held in reset in the DC sweep, a run took 110 s, against 28 s without them. A latch in reset draws no gate current, so it loads nothing at DC, and the offset bench now leaves the latches out. The sweep step also went from 1 mV to 4 mV, since the crossings are interpolated on smooth curves. A run now takes about 10 s.
+- **The offset bench spent most of its time in gmin stepping.** With the 15 latches held in reset in the DC sweep, a run took 110 s, against 28 s without them. A latch in reset draws no gate current, so it loads nothing at DC, and the offset bench now leaves the latches out. The sweep step also went from 1 mV to 4 mV, since the crossings are interpolated on smooth curves. A run then took about 10 s.
+- **The offset bench took 66 s on the extracted array.** More than half of the sweep points fell back to gmin stepping, on the schematic as well, once the pairs were widened. In the first whole CI run the 67 offset runs of both configurations cost 70 CPU minutes. Steps of 8 mV moved the offset by 0.0002 mV and the least gain by 0.06% against 4 mV, and KLU gave the same figures, so the bench runs both and takes 14 s. The buffer bench needs only the ends and the middle of full scale, and sweeps three points.
+- **The power-down bench read 5.7 uA at ss_cold.** The latch outputs are held by symmetric keepers, and the operating point with PD high from the start left all 15 at their mid-rail balance (0.73 V), where the keeper and the logic inputs draw current. No real latch holds that balance. The bench now holds the outputs low with `.ic` while the operating point is found, and reads 0.021 uA at ss_cold and 0.163 uA at ff_hot.
 
 ## Simulation time
 
@@ -68,6 +70,16 @@ Two bench settings went with it. The channel decks cap the internal step at 100 
 
 The figures are the user CPU time of ngspice on the deck of one `signoff sim` run, measured with `/usr/bin/time` while other runs shared the cores, so they carry about 10% of noise. The last ramp row also has KLU.
 
+### Where it stands
+
+The resized latch and the wider preamplifier pairs took the cost back up. The latch kicks its inputs harder and has four more devices, and the record deck at tt took 251 s of CPU alone (3.6 s a cycle, pairs at 3.6 um). In the last CI run, with all 8 cores busy, a cycle cost 4.1 to 4.7 s and the whole run 202 CPU minutes, so both budgets are missed. On the final netlist, setting the inductance of one group of pins to 1 pH on a 120 ns stretch showed where the steps go now: the reference pins cut the accepted points from 6,865 to 4,986, VDDD to 5,455 and VDDA to 5,796. The kickback reaches the reference pins through the preamplifiers' reference gates and the ladder. What we tried there did not help:
+
+- Damped MIM from VREFP and VREFN to VSSA (1.8 pF local with 7.3 pF through 12 ohm, and twice both through 8 ohm) raised the points to 7,500 and 7,786, because it ties the references to the bouncing VSSA.
+- 7.3 pF between VREFP and VREFN cut them by 5%.
+- Doubling the local capacitance on VDDD or on VDDA left them within 1%.
+
+The next steps are a kickback-cancelling latch input (cross-coupled neutralising devices), which removes the cause, and sharing the pair-row dummies between neighbouring levels, which would drop 42 of the array's 504 extracted devices.
+
 ## Crossings
 
 Each block's shortest bench and the channel's record were run once at the crossings of the specification's ranges, with `signoff sim bench/crossings.toml BENCH --corner NAME` (nominal devices, array extracted). The input CM cases run the record at tt with `-D cm=110` and `-D cm=120`, which hold the input common mode at 1.10 V and 1.20 V for the whole record, and the buffer bench at tt with `--at vcm_in=1.10` and `1.20`.
@@ -80,9 +92,9 @@ Each block's shortest bench and the channel's record were run once at the crossi
 | cmloop phase margin (deg) | 80.0 | 75.1 | 76.8 | 72.5 |
 | bias start-up (ns) | 31.5 | 59.4 | 44.4 | 54.3 |
 | bias unit current (uA), KICK in operation (mV) | 7.59, 6.5 | 13.08, 5.3 | 10.32, 3.4 | 9.54, 9.2 |
-| offset, least level gain | 2.010 | 2.114 | 1.910 | 2.240 |
-| offset, lowest output level (V) | 1.619 | 1.325 | 1.434 | 1.514 |
-| offset, least tail margin (mV) | 57.9 | 37.5 | 30.8 | 76.8 |
+| offset, least level gain | 2.131 | 2.248 | 2.042 | 2.357 |
+| offset, lowest output level (V) | 1.618 | 1.324 | 1.433 | 1.513 |
+| offset, least tail margin (mV) | 69.6 | 47.9 | 43.2 | 86.3 |
 | latch decision (ps) | 489 | 504 | 620 | 420 |
 | record, codes beyond 1 LSB and bubbles | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
 | record, VDDD droop at the strobes (mV) | 40.2 | 36.5 | 29.5 | 47.0 |
@@ -93,4 +105,4 @@ Each block's shortest bench and the channel's record were run once at the crossi
 | record at tt, codes beyond 1 LSB and bubbles | 0 and 0 | 0 and 0 |
 | buffer gain at tt, 1.71 / 1.80 / 1.89 V | 1.996 / 2.019 / 2.035 | 1.970 / 1.992 / 2.008 |
 
-One crossing failed and was mended. The ss crossing with low resistors gave a least level gain of 1.766 on the extracted array before the pairs were widened (Ladder and array, above). The supply crossings of ss_cold and ff_hot are now rows for the buffer gain, the tail margin and the output level, which CI runs. The resistor crossings cannot be rows, because a row's `at` sets supplies and parameters but not the resistor corner, so they stay as runs recorded here.
+The offset rows are from the 4.4 um pairs. One crossing failed and was mended: the ss crossing with low resistors gave a least level gain of 1.766 on the extracted array before the pairs were widened (Ladder and array, above). The supply crossings of ss_cold and ff_hot are now rows for the buffer gain, the tail margin and the output level, which CI runs. The resistor crossings cannot be rows, because a row's `at` sets supplies and parameters but not the resistor corner, so they stay as runs recorded here.
