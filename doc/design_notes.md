@@ -97,12 +97,12 @@ Each block's shortest bench and the channel's record were run once at the crossi
 | offset, least tail margin (mV) | 69.6 | 47.9 | 43.2 | 86.3 |
 | latch decision (ps) | 489 | 504 | 620 | 420 |
 | record, codes beyond 1 LSB and bubbles | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
-| record, VDDD droop at the strobes (mV) | 40.2 | 36.5 | 29.5 | 47.0 |
-| wake, CM settled and VALID (ns) | 85 and 126.4 | | | |
+| record, VDDD droop at the strobes (mV) | 40.5 | 36.8 | 29.8 | 47.5 |
+| wake, CM settled and VALID (ns) | 85.0 and 126.4 | | | |
 
 | Input CM held at | 1.10 V | 1.20 V |
 |---|---|---|
 | record at tt, codes beyond 1 LSB and bubbles | 0 and 0 | 0 and 0 |
 | buffer gain at tt, 1.71 / 1.80 / 1.89 V | 1.996 / 2.019 / 2.035 | 1.970 / 1.992 / 2.008 |
 
-The offset rows are from the 4.4 um pairs. One crossing failed and was mended: the ss crossing with low resistors gave a least level gain of 1.766 on the extracted array before the pairs were widened (Ladder and array, above). The supply crossings of ss_cold and ff_hot are now rows for the buffer gain, the tail margin and the output level, which CI runs. The resistor crossings cannot be rows, because a row's `at` sets supplies and parameters but not the resistor corner, so they stay as runs recorded here.
+The offset, record and wake rows are from the final netlists with the 4.4 um pairs, and the buffer, CM loop, bias and latch rows from the final block netlists. One crossing failed and was mended: the ss crossing with low resistors gave a least level gain of 1.766 on the extracted array before the pairs were widened (Ladder and array, above). The supply crossings of ss_cold and ff_hot are now rows for the buffer gain, the tail margin and the output level, which CI runs. The resistor crossings cannot be rows, because a row's `at` sets supplies and parameters but not the resistor corner, so they stay as runs recorded here.
