@@ -146,7 +146,7 @@ A second review of the first cut ran its own decks at the crossings of the speci
    * - DR17
      - After PD the buffer output CM sat 100 to 220 mV above R(0) for 40 ns and settled only after 80 ns, and the wake bench ran without mismatch.
      - minor
-     - The CM loop's control node is parked on a replica level until the tails conduct. The wake bench prints the time from release after which the output CM lies within 20 mV of R(0) at every strobe, and runs with mismatch at the slow corner. The wake-up count is 24 edges, about 40% past the slowest settling seen.
+     - The CM loop's control node is parked on a replica level until the tails conduct. The wake bench prints the time from release after which the output CM lies within 20 mV of R(0) at every strobe, and runs with mismatch at the slow corner. The wake-up count is 24 edges, about 50% past the slowest settling seen.
      - ``cm_settle`` at every corner; ``cm_settle_mismatch`` with two seeds at ss_cold; ``valid_time``, ``valid_safe``
      - yes
    * - DR18

@@ -50,7 +50,7 @@ Both plots are drawn by `doc/plots.py` from the nominal `signoff sim` runs of th
 
 Three rows hold with less than 15% margin:
 
-- The least level gain of the array is 1.86 for one seed at ss_cold, 3% over its 1.8. The row takes the weakest of 21 levels in every seed, and that seed's weakest level sits 10% under the nominal 2.06 at ss_cold. The array gain divides the latch offset (3.38 mV sigma), so the latch's input-referred share is 1.8 mV at worst.
+- The least level gain of the array is 1.86 for one seed at ss_cold, 3% over its 1.8. The row takes the weakest of 21 levels in every seed, and that seed's weakest level sits 9% under the nominal 2.05 at ss_cold. The array gain divides the latch offset (3.38 mV sigma), so the latch's input-referred share is 1.8 mV at worst.
 - The lowest preamplifier output level is 1.324 V at ff, 85 C, 1.71 V, 2% over the 1.30 V down to which the latch has been run. The constant-gm bias raises the tail current when hot, and the load drop is fixed by the gain. The latch decides in 527 ps at that level.
 - The buffer gain lies within 1.5% of 2 at every corner and supply end, so it is at least 3.5% from either end of its +/-5% band. The band is the row's, and the spread inside it is 3%.
 
@@ -86,7 +86,7 @@ The project's sign-off is the `signoff` command, which must be installed on the 
 
 PD must be held high until both supplies are within range. The logic has no other reset, so VALID has no meaning before the first release of PD.
 
-The ideal code is clip(floor((VINP - VINN) / 25 mV) + 8, 0, 15). CODE for the sample strobed at rising edge k appears after edge k+2. The latch word is captured on the falling edge of the internal clock, when every decision has settled, and re-registered on the next rising edge, so the encoder has a full period. After PD is released, the release passes two flops on the internal clock and the counter then counts 24 rising edges before VALID rises. The count puts VALID about 40% past the slowest settling of the buffer output common mode seen after release (85 ns at ss, -40 C, 1.89 V).
+The ideal code is clip(floor((VINP - VINN) / 25 mV) + 8, 0, 15). CODE for the sample strobed at rising edge k appears after edge k+2. The latch word is captured on the falling edge of the internal clock, when every decision has settled, and re-registered on the next rising edge, so the encoder has a full period. After PD is released, the release passes two flops on the internal clock and the counter then counts 24 rising edges before VALID rises. The count puts VALID about 50% past the slowest settling of the buffer output common mode seen after release (85 ns at ss, -40 C, 1.89 V).
 
 ## Layout of the project
 
