@@ -120,7 +120,7 @@ Benches are plain ngspice decks in `bench/`. Every input is fed through a source
 | cmloop | buffer with its loads, loop opened at a metal strap (Tian's method) | cm_loop_phase_margin, cm_error | 3 | 10 s | |
 | latch | clock driver and one latch with 14 dummy loads; threshold search and 1 mV decision | latch_offset_sigma, latch_delay | 13 | 698 s | |
 
-The CPU figures are the time of each run in the CI run above, summed over its runs, while signoff kept all 8 cores busy. The whole CI run took 29.3 minutes of wall time on 8 cores and 201.6 CPU minutes (user time of `.ci/run` and every process under it). On a 2-core machine that is at least 101 minutes of wall time, unless a run costs less CPU with fewer neighbours, as it does here: the same record deck at tt takes 251 s of CPU alone on a quiet machine (3.6 s a cycle), against 320 s in CI. Both budgets of the corner closure are therefore missed: a channel cycle costs 3.6 CPU s alone against 3 s, and the whole run 202 CPU minutes against 150. The design notes give the time a cycle took at each step (4.15 s for the first cut, 2.24 s with damped decoupling and a 100 ps step limit on the schematic array, 2.88 s with the extracted array and KLU), and the reasons for what the resized latch and the wider preamplifier pairs added.
+The CPU figures are the time of each run in the CI run above, summed over its runs, while signoff kept all 8 cores busy. The whole CI run took 29.3 minutes of wall time on 8 cores and 201.6 CPU minutes (user time of `.ci/run` and every process under it). On a 2-core machine that is at least 101 minutes of wall time, unless a run costs less CPU with fewer neighbours, as it does here: the same record deck at tt takes 219 s of CPU alone on a quiet machine (3.1 s a cycle), against 320 s in CI. Both budgets of the corner closure are therefore missed: a channel cycle costs 3.1 CPU s alone against 3 s, and the whole run 202 CPU minutes against 150. The design notes give the time a cycle took at each step (4.15 s for the first cut, 2.24 s with damped decoupling and a 100 ps step limit on the schematic array, 2.88 s with the extracted array and KLU), and the reasons for what the resized latch and the wider preamplifier pairs added.
 
 The crossings of the specification's ranges (ss at -40 C and 1.89 V, ff at 85 C and 1.71 V, resistor corners against transistor corners, input CM at 1.10 and 1.20 V) run outside CI from `bench/crossings.toml`, and their figures are in the design notes. The supply crossings of ss_cold and ff_hot are also rows of `signoff/penflash.toml` for the buffer gain, the tail margin and the output level.
 
