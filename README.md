@@ -7,6 +7,7 @@ VINP/VINN ──► BUFFER ──► BUFP/BUFN ──► PREAMP j=-10..+10 ─�
  (held)      gain 2       ▲ CM loop to R(0)        ▲                                   ▲                            ▲
 VREFP ──► PD switch ──► LADDER R(-10)..R(+10) ─────┘           CLK ──► NAND(CLK, not PD) ──► clock driver ──┴────────────┘
 VREFN ──► balance R ──┘      BIAS (constant-gm, start-up, PD collapse) ──► every tail
+VDDA, VDDD ──► damped MIM decoupling (local and bulk, on chip)
 ```
 
 ## Results
