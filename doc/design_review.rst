@@ -170,7 +170,7 @@ A second review of the first cut ran its own decks at the crossings of the speci
    * - DR21
      - A channel cycle cost 4 to 7.6 CPU s, because the bare supply inductance rang at every strobe.
      - serious
-     - Damped on-chip decoupling, a 100 ps step limit and the KLU solver, which took a cycle from 4.15 s to 2.24 s on the schematic array with the codes of record and ramp at tt unchanged. The extracted array, the resized latch and the wider pairs then raised it to 3.1 s alone and 4.1 to 4.7 s in CI, and the whole CI run to 202 CPU minutes, so both budgets are still missed (design notes, simulation time).
+     - Damped on-chip decoupling, a 100 ps step limit and the KLU solver, which took a cycle from 4.15 s to 2.24 s on the schematic array with the codes of record and ramp at tt unchanged. The extracted array, the resized latch and the wider pairs then raised it to 3.1 s alone and 2.9 to 3.1 s in CI. The whole CI run takes 143.5 CPU minutes, within 150, and the record is still 4% over 3 s a cycle (design notes, simulation time).
      - the README's verification table; the simulation time section of the design notes
      - yes
    * - DR22

@@ -111,17 +111,17 @@ Benches are plain ngspice decks in `bench/`. Every input is fed through a source
 
 | Bench | Circuit and stimulus | Rows | Runs in CI | CPU in CI, all runs | CPU a channel cycle in CI |
 |---|---|---|---|---|---|
-| offset | ladder, extracted array, bias; DC sweep of the array input | offset_sigma, array_gain, array_tail_margin, array_output_level | 37, and 30 in the array's configuration | 1,249 s and 814 s | |
-| ramp | channel; 256-sample staircase over 105% of full scale | dnl, inl | 6 | 7,410 s | 4.7 s |
-| record | channel; 64 samples of a 31/64 fs sine at 95% of full scale | codes_tt, codes, bubbles, power | 3 | 961 s | 4.6 s |
-| wake | channel; PD high, released at 20 ns, then 50 samples | wake, valid_time, valid_safe, cm_settle | 5 | 1,138 s | 4.1 s |
-| pd | channel with the logic as kit cells; PD high, CLK running | pd_current | 3 | 188 s | |
+| offset | ladder, extracted array, bias; DC sweep of the array input | offset_sigma, array_gain, array_tail_margin, array_output_level | 37, and 30 in the array's configuration | 908 s and 754 s | |
+| ramp | channel; 256-sample staircase over 105% of full scale | dnl, inl | 6 | 4,725 s | 3.0 s |
+| record | channel; 64 samples of a 31/64 fs sine at 95% of full scale | codes_tt, codes, bubbles, power | 3 | 660 s | 3.1 s |
+| wake | channel; PD high, released at 20 ns, then 50 samples | wake, valid_time, valid_safe, cm_settle | 5 | 804 s | 2.9 s |
+| pd | channel with the logic as kit cells; PD high, CLK running | pd_current | 3 | 146 s | |
 | bias | bias alone with its loads; supply ramp, and PD release from the clamped state | bias_startup | 3 | 6 s | |
 | buffer | buffer with the extracted array as load and the ladder; DC at three inputs | buffer_gain | 7 | 19 s | |
-| cmloop | buffer with its loads, loop opened at a metal strap (Tian's method) | cm_loop_phase_margin, cm_error | 3 | 10 s | |
-| latch | clock driver and one latch with 14 dummy loads; threshold search and 1 mV decision | latch_offset_sigma, latch_delay | 13 | 698 s | |
+| cmloop | buffer with its loads, loop opened at a metal strap (Tian's method) | cm_loop_phase_margin, cm_error | 3 | 9 s | |
+| latch | clock driver and one latch with 14 dummy loads; threshold search and 1 mV decision | latch_offset_sigma, latch_delay | 13 | 616 s | |
 
-The CPU figures are the time of each run in the CI run above, summed over its runs, while signoff kept all 8 cores busy. The whole CI run took 29.3 minutes of wall time on 8 cores and 201.6 CPU minutes (user time of `.ci/run` and every process under it). On a 2-core machine that is at least 101 minutes of wall time, unless a run costs less CPU with fewer neighbours, as it does here: the same record deck at tt takes 219 s of CPU alone on a quiet machine (3.1 s a cycle), against 320 s in CI. Both budgets of the corner closure are therefore missed: a channel cycle costs 3.1 CPU s alone against 3 s, and the whole run 202 CPU minutes against 150. The design notes give the time a cycle took at each step (4.15 s for the first cut, 2.24 s with damped decoupling and a 100 ps step limit on the schematic array, 2.88 s with the extracted array and KLU), and the reasons for what the resized latch and the wider preamplifier pairs added.
+The CPU figures are the time of each run in the last CI run, from a clean clone of the final netlists on 2026-12-23, summed over its runs while signoff kept all 8 cores busy. That run took 20.5 minutes of wall time on 8 cores and 143.5 CPU minutes (user time of `.ci/run` and every process under it), within the budget of 150. On a 2-core machine it would take about 72 minutes of wall time. A channel cycle costs 2.9 to 3.1 CPU s in CI, and the record deck at tt takes 219 s alone on a quiet machine (3.1 s a cycle), so the record is 4% over the budget of 3 s a cycle and stays in `signoff/pending`. The design notes give the time a cycle took at each step (4.15 s for the first cut, 2.24 s with damped decoupling and a 100 ps step limit on the schematic array, 2.88 s with the extracted array and KLU), and what the resized latch and the wider preamplifier pairs added. An earlier CI run of the same netlists, made while other simulations shared the machine, took 202 CPU minutes, so these figures hold only for a machine that runs CI alone.
 
 The crossings of the specification's ranges (ss at -40 C and 1.89 V, ff at 85 C and 1.71 V, resistor corners against transistor corners, input CM at 1.10 and 1.20 V) run outside CI from `bench/crossings.toml`, and their figures are in the design notes. The supply crossings of ss_cold and ff_hot are also rows of `signoff/penflash.toml` for the buffer gain, the tail margin and the output level.
 

@@ -72,7 +72,7 @@ The figures are the user CPU time of ngspice on the deck of one `signoff sim` ru
 
 ### Where it stands
 
-The resized latch and the wider preamplifier pairs took the cost back up. The latch kicks its inputs harder and has four more devices, and the final record deck at tt takes 219 s of CPU alone on a quiet machine (3.1 s a cycle). In the last CI run, with all 8 cores busy, a cycle cost 4.1 to 4.7 s and the whole run 202 CPU minutes, so both budgets are missed. On the final netlist, setting the inductance of one group of pins to 1 pH on a 120 ns stretch showed where the steps go now: the reference pins cut the accepted points from 6,865 to 4,986, VDDD to 5,455 and VDDA to 5,796. The kickback reaches the reference pins through the preamplifiers' reference gates and the ladder. What we tried there did not help:
+The resized latch and the wider preamplifier pairs took some of it back. The latch kicks its inputs harder and has four more devices, and the final record deck at tt takes 219 s of CPU alone on a quiet machine (3.1 s a cycle). In the last CI run, which had the machine to itself, a cycle cost 2.9 to 3.1 s and the whole run 143.5 CPU minutes. An earlier CI run of the same netlists, made while other simulations shared the cores, took 202 CPU minutes, so the CPU cost of a run depends on its neighbours. On the final netlist, setting the inductance of one group of pins to 1 pH on a 120 ns stretch showed where the steps go now: the reference pins cut the accepted points from 6,865 to 4,986, VDDD to 5,455 and VDDA to 5,796. The kickback reaches the reference pins through the preamplifiers' reference gates and the ladder. What we tried there did not help:
 
 - Damped MIM from VREFP and VREFN to VSSA (1.8 pF local with 7.3 pF through 12 ohm, and twice both through 8 ohm) raised the points to 7,500 and 7,786, because it ties the references to the bouncing VSSA.
 - 7.3 pF between VREFP and VREFN cut them by 5%.
