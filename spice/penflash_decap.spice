@@ -12,5 +12,5 @@ XRDA DAMPA VSSA sky130_fd_pr__res_generic_po w=4.8 l=1 $ 10 ohm damping
 * latch row carries, so the burst never flows through the damping resistor.
 XCLD VDDD VSSD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=8 $ 14.5 pF local, at the latch row
 XCBD VDDD DAMPD sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=16 $ 29 pF bulk
-XRDD DAMPD VSSD sky130_fd_pr__res_generic_po w=4.8 l=1 $ 11 ohm damping, optimum for a bulk twice the local
+XRDD DAMPD VSSD sky130_fd_pr__res_generic_po w=4.8 l=1 $ 10 ohm damping, near the 11 ohm optimum for a bulk twice the local
 .ends penflash_decap
