@@ -86,7 +86,7 @@ the project today. Figures quoted by a run are in the README's results table.
      - With R(0) at 1.30 V the top dummies have no drain headroom at ff, 85 C, 1.71 V.
      - serious
      - R(0) lowered to 1.20 V and the load drop held to 0.34 V.
-     - ``offset_sigma`` at ff_hot; ``array_tail_margin_supply`` at ff_hot and 1.71 V
+     - ``offset_sigma`` at ff_hot; ``array_tail_margin_fast_low`` at ff_hot and 1.71 V
      - yes
    * - DR13
      - Two pairs a level give 14 mV raw, not 10 mV, so the offset budget is 7.2 mV.
@@ -135,7 +135,7 @@ A second review of the first cut ran its own decks at the crossings of the speci
      - The buffer gain was not a resistor ratio. The CM loop set the pair current, so 2/gm moved with supply and temperature (1.79 at ff, 85 C, 1.71 V, 2.18 at ss, -40 C, 1.89 V).
      - serious
      - The pair current comes from a replica core built from pair fingers at the pair's length, density and source level, so 2/gm tracks a res_high_po resistor. PMOS sources at the loads take the CM loop and carry less than the pair current everywhere (a share of 0.15 to 0.56). While the tails start, CTRL is parked on a replica diode of load-source fingers.
-     - ``buffer_gain`` at every corner; ``buffer_gain_supply`` at ss_cold and ff_hot, each at 1.71 and 1.89 V; ``bench/buffer.sp`` prints nothing if a source carries more than its pair
+     - ``buffer_gain`` at every corner; ``buffer_gain_slow_high`` at ss_cold and 1.89 V and ``buffer_gain_fast_low`` at ff_hot and 1.71 V; ``bench/buffer.sp`` prints nothing if a source carries more than its pair
      - yes
    * - DR16
      - The start-up branch stayed on at ss, -40 C, 1.89 V, and the bias bench could not fail on a false state or a branch left on.
@@ -159,7 +159,7 @@ A second review of the first cut ran its own decks at the crossings of the speci
      - At ff, 85 C, 1.71 V the preamplifier output level fell to 1.31 V, and the outer-level tails sat at the edge of saturation. The array gain row averaged the levels.
      - minor
      - The latch works from 1.30 to 1.62 V of input CM. The offset bench prints the least tail margin and the lowest output level, and ``array_gain`` judges the least level's gain. The pairs were widened to 3.6 um after the ss crossing with low resistors gave 1.77 on the least level.
-     - ``array_tail_margin``, ``array_output_level`` and ``array_gain`` at every corner; their ``_supply`` rows at both supply ends of ss_cold and ff_hot; the crossings in the design notes
+     - ``array_tail_margin``, ``array_output_level`` and ``array_gain`` at every corner; their ``_slow_high`` rows at ss_cold and 1.89 V and ``_fast_low`` rows at ff_hot and 1.71 V; the crossings in the design notes
      - yes
    * - DR20
      - The supply and reference sources of the harness were repeated in five decks.

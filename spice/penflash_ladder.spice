@@ -32,4 +32,11 @@ xrseg16 REF_M6 REF_M7 VSSA sky130_fd_pr__res_high_po w=4 l=4.9
 xrseg17 REF_M7 REF_M8 VSSA sky130_fd_pr__res_high_po w=4 l=4.9
 xrseg18 REF_M8 REF_M9 VSSA sky130_fd_pr__res_high_po w=4 l=4.9
 xrseg19 REF_M9 REF_M10 VSSA sky130_fd_pr__res_high_po w=4 l=4.9
+* END DECOUPLING
+* The latch kickback reaches the ladder ends through the preamplifier reference gates. MIM here
+* holds the ends, and the switch and balance resistors damp it against the pin inductance, which
+* took the channel benches' time points down by a sixth with the same codes.
+XCEND REF_P10 REF_M10 sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=2 $ 3.6 pF across the ends
+XCENP REF_P10 VSSA sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+XCENN REF_M10 VSSA sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
 .ends penflash_ladder

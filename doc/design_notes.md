@@ -70,15 +70,36 @@ Two bench settings went with it. The channel decks cap the internal step at 100 
 
 The figures are the user CPU time of ngspice on the deck of one `signoff sim` run, measured with `/usr/bin/time` while other runs shared the cores, so they carry about 10% of noise. The last ramp row also has KLU.
 
-### Where it stands
+### Reference pins
 
-The resized latch and the wider preamplifier pairs took some of it back. The latch kicks its inputs harder and has four more devices, and the final record deck at tt takes 219 s of CPU alone on a quiet machine (3.1 s a cycle). In the last CI run, which had the machine to itself, a cycle cost 2.9 to 3.1 s and the whole run 143.5 CPU minutes. An earlier CI run of the same netlists, made while other simulations shared the cores, took 202 CPU minutes, so the CPU cost of a run depends on its neighbours. On the final netlist, setting the inductance of one group of pins to 1 pH on a 120 ns stretch showed where the steps go now: the reference pins cut the accepted points from 6,865 to 4,986, VDDD to 5,455 and VDDA to 5,796. The kickback reaches the reference pins through the preamplifiers' reference gates and the ladder. What we tried there did not help:
+The resized latch and the wider preamplifier pairs took some of it back. The latch kicks its inputs harder and has four more devices, and the record deck at tt then took 219 s of CPU alone on a quiet machine (3.1 s a cycle). In the CI run that had the machine to itself, a cycle cost 2.9 to 3.1 s and the whole run 143.5 CPU minutes. An earlier CI run of the same netlists, made while other simulations shared the cores, took 202 CPU minutes, so the CPU cost of a run depends on its neighbours. Setting the inductance of one group of pins to 1 pH on a 120 ns stretch showed where the steps went: the reference pins cut the accepted points from 6,865 to 4,986, VDDD to 5,455 and VDDA to 5,796. The kickback reaches the reference pins through the preamplifiers' reference gates and the ladder. These did not help:
 
 - Damped MIM from VREFP and VREFN to VSSA (1.8 pF local with 7.3 pF through 12 ohm, and twice both through 8 ohm) raised the points to 7,500 and 7,786, because it ties the references to the bouncing VSSA.
 - 7.3 pF between VREFP and VREFN cut them by 5%.
 - Doubling the local capacitance on VDDD or on VDDA left them within 1%.
 
-The next steps are a kickback-cancelling latch input (cross-coupled neutralising devices), which removes the cause, and sharing the pair-row dummies between neighbouring levels, which would drop 42 of the array's 504 extracted devices.
+The fix is at the ladder ends rather than at the pins. The PD switch at the top and the balance resistors at the bottom (81 ohm each) sit between the pins and the ladder, so MIM on the ladder ends is damped by them against the pin inductance and needs no resistor of its own. We ran the whole record at tt with each variant, four at a time (time points accepted and rejected):
+
+| Variant, whole tt record | Accepted | Rejected | Codes against the present ladder |
+|---|---|---|---|
+| Present ladder | 21,207 | 8,503 | |
+| References at 1 pH, bench only | 15,230 | 5,137 | |
+| 15 ohm in series with each reference pin | 20,571 | 8,022 | moved (gain error) |
+| 15 ohm in series, 7.3 pF across the pins | 19,660 | 7,565 | moved (gain error) |
+| 30 ohm in series, 3.6 pF across the pins | 19,251 | 7,155 | moved (gain error) |
+| 3.6 pF across the ladder ends | 20,349 | 7,857 | same |
+| 7.3 pF across the ladder ends | 20,359 | 7,862 | same |
+| 2 pF from each ladder end to VSSA | 19,013 | 7,447 | same |
+| 6 pF from each ladder end to VSSA | 19,554 | 7,592 | same |
+| 3.6 pF across the ends, 3 pF from each end to VSSA | 19,192 | 7,281 | same |
+| 3.6 pF across the ends, 1 pF from each end to VSSA | 18,600 | 7,137 | same |
+| 7.3 pF across the ends, 1 pF from each end to VSSA | 18,587 | 7,088 | same |
+| 1.8 pF across the ends, 1 pF from each end to VSSA | 18,624 | 7,138 | same |
+| 3.6 pF across the ends, 0.5 pF from each end to VSSA | 18,348 | 6,574 | same |
+
+A series resistor at a pin works as well but takes ladder current and shrinks full scale, so codes near the thresholds moved. The ladder now carries the last variant (`spice/penflash_ladder.spice`, about 2,300 um^2 of MIM). Its charge adds nothing to the power-down current and settles through the 81 ohm ends within a nanosecond of release. The record at tt gives the same codes and thermometer words sample for sample, and its deck took 168 s alone against 187 s on the same quiet machine. The ramp at tt moved by less than 0.04 LSB (DNL 0.1887 and 0.2150 before, 0.1776 and 0.2113 after, INL 0.2547 and 0.3551 before, 0.2243 and 0.3521 after, for its two seeds). Some of the ramp's codes moved by one near the thresholds. The MIM model draws its own mismatch, so three more capacitors change the draws of the devices instanced after them, which we take to be the cause, since the nominal record did not move.
+
+Two bench settings did not help and were not kept. Gear integration in place of the trapezoidal rule took 27,745 accepted points against 21,207. A step limit of 200 ps in place of 100 ps saved about 2%.
 
 ## Crossings
 
