@@ -5,7 +5,7 @@ LIBERTY = $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 BUILD = build/rtl
 RTL = rtl/penflash_logic.sv
 
-.PHONY: all rtl synth stimuli sizing layout main test signoff clean
+.PHONY: all rtl synth stimuli sizing layout main test signoff setup logic flow plots clean
 
 all: rtl synth stimuli layout
 
@@ -49,6 +49,22 @@ test: all
 
 signoff: all
 	signoff run signoff/penflash.toml
+
+# LOGIC BENCH AND FLOW
+logic:
+	$(PYTHON) bench/logic/run_logic.py
+
+flow:
+	$(PYTHON) flow/run_flow.py
+
+# DATASHEET PLOTS
+# Drawn from the run folders of the last `signoff run signoff/penflash.toml`
+plots:
+	$(PYTHON) doc/plots.py build/signoff/penflash
+
+# Held-sample setup at ss_cold and ff_hot, outside CI; results in build/setup/results.md
+setup: all
+	$(PYTHON) bench/setup_sweep.py
 
 clean:
 	rm -rf build

@@ -75,12 +75,12 @@ def pwl(name, node, times, levels):
     return lines
 
 
-def write(name, differential, cm_seed, release_ns, folder=STIMULI):
+def write(name, differential, cm_seed, release_ns, folder=STIMULI, update_before_edge_ns=UPDATE_BEFORE_EDGE_NS):
     values, common = held_levels(differential, cm_seed)
     step = common - CM_NOMINAL_V
     times, level_diff, level_step = [0.0], [values[0]], [step[0]]
     for index in range(1, len(values)):
-        update = edge_time(index - LEAD_SAMPLES) - UPDATE_BEFORE_EDGE_NS
+        update = edge_time(index - LEAD_SAMPLES) - update_before_edge_ns
         times += [update, update + EDGE_NS]
         level_diff += [values[index - 1], values[index]]
         level_step += [step[index - 1], step[index]]
@@ -109,7 +109,19 @@ def write(name, differential, cm_seed, release_ns, folder=STIMULI):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args()
+    parser.add_argument("--update-ns", type=float, default=None,
+                        help="write only the record, with the held sample changing this long before each edge")
+    parser.add_argument("--out", type=Path, default=None, help="folder for the record written by --update-ns")
+    arguments = parser.parse_args()
+    if arguments.update_ns is not None:
+        if arguments.out is None or not 0 < arguments.update_ns < PERIOD_NS:
+            parser.error("--update-ns takes a time inside the period and an --out folder")
+        arguments.out.mkdir(parents=True, exist_ok=True)
+        differential, cm_seed, release_ns = records()["record"]
+        stem = f"record_{round(arguments.update_ns * 1000)}ps"
+        write(stem, differential, cm_seed, release_ns, arguments.out, arguments.update_ns)
+        print(f"wrote {arguments.out / stem}.inc")
+        return
     STIMULI.mkdir(exist_ok=True)
     for name, (differential, cm_seed, release_ns) in records().items():
         write(name, differential, cm_seed, release_ns)

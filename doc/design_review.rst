@@ -20,8 +20,8 @@ the project today. Figures quoted by a run are in the README's results table.
      - Encoding in half a period (T on the falling edge, CODE on the rising edge) leaves about 0.95 ns of negative setup slack at ss, 100 C, 1.60 V.
      - serious
      - The encoder has a full period. T is taken on the falling edge of the internal clock, re-registered on the rising edge, and encoded over the next period (see R1 below for why the first capture is on the falling edge).
-     - ``record`` at ss_cold (setup) and at ff_hot (hold); ``flow_setup`` once the flow exists
-     - record yes, flow no
+     - ``record`` at ss_cold (setup) and at ff_hot (hold); ``flow_setup`` from the routed logic at the slow Liberty corner
+     - yes
    * - DR2
      - A latency that is one edge off pairs every CODE with the wrong sample of a 31/64 fs sine.
      - minor
@@ -62,14 +62,14 @@ the project today. Figures quoted by a run are in the README's results table.
      - The counter's clear release races the gated clock and VALID can rise one period early.
      - minor
      - The release passes two flops on the internal clock, and the count N is at least ceil(t_wake / 5 ns) + 2.
-     - ``valid_safe`` at every corner; the logic bench with PD released at several clock phases
-     - valid_safe yes, logic bench no
+     - ``valid_safe`` at every corner; ``logic_bench``, with PD released at twelve phases of CLK and VALID checked against the full count
+     - yes
    * - DR9
      - T flops keep stale or unknown values through PD, so the first CODE after release is X.
      - minor
      - PD clears T, CODE, the counter and VALID.
-     - ``logic_reset``
-     - no
+     - ``logic_reset``, which asserts PD from an unknown start; the logic bench checks that CODE is 0 for two edges after each release
+     - yes
    * - DR10
      - A 20 uA reference recharges 0.7 to 2 pF of bias lines in 55 to 150 ns.
      - minor
@@ -97,15 +97,15 @@ the project today. Figures quoted by a run are in the README's results table.
    * - DR14
      - A DC sweep makes no latch decision, so the offset row leaves out the latch.
      - minor
-     - The offset row is the array's averaged offset. The latch offset enters the ramp rows and, later, the model through a latch-alone threshold search.
+     - The offset row is the array's averaged offset. The latch offset enters the ramp rows, and the model takes it from a threshold search of the 15 latches alone.
      - ``dnl``, ``inl``; ``latch`` bench prints the latch offset
      - yes
    * - R1
      - The capture of T on the rising edge that starts the next decision relies on T staying still for about 0.4 ns. A clock tree lagging the latch clock by 0.3 ns at ff_hot would capture the next word.
      - serious
      - T is captured on the falling edge of the internal clock, when every decision has settled and is held for more than 2.5 ns, then re-registered on the rising edge. The CODE alignment is unchanged.
-     - ``record`` at ff_hot; ``flow_hold`` once the flow exists
-     - record yes, flow no
+     - ``record`` at ff_hot; ``flow_hold`` from the routed logic at the fast Liberty corner
+     - yes
    * - R2
      - Only the DC offset bench would see the extracted array, so a 250 fF output node (2.1 ns time constant, about 1.4 LSB after 3.5 ns) would pass every row.
      - serious

@@ -2,5 +2,5 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-for folder in ("bench", "flow", "sizing"):
+for folder in ("bench", "flow", "sizing", "model"):
     sys.path.insert(0, str(ROOT / folder))

@@ -101,6 +101,38 @@ A series resistor at a pin works as well but takes ladder current and shrinks fu
 
 Two bench settings did not help and were not kept. Gear integration in place of the trapezoidal rule took 27,745 accepted points against 21,207. A step limit of 200 ps in place of 100 ps saved about 2%.
 
+## Model and agreement
+
+The model (`model/penflash_model.py`) takes the buffer's transfer as an offset and odd terms to the fifth order, each level's threshold and gain at the array input, each latch's threshold divided by its level's gain, a Gaussian comparator noise, and the fraction of the previous held sample left at the strobe. The `model` bench fits them at each corner and seed from four short runs: a DC sweep of the buffer with the extracted array as its load (the level crossings come from the same sweep), a threshold search of the 15 latches on one rising ramp of 1 mV a strobe, `.noise` of the middle level with a latch in reset on its outputs, and a full-scale held step through the buffer. The noise is an estimate, because ngspice's devices are silent in transient and it has no periodic noise analysis. We integrate the output noise of the middle level from 1 kHz to 100 GHz and divide by the level's gain, which gave 0.42 mV at the array input at tt. The latch's own noise during regeneration is not in it.
+
+The `agreement` bench runs the 128-sample sine on the channel at tt with the logic left out, scores the latch words with the logic's correction and encoder, then sweeps the same circuit in DC in the same ngspice run for the level crossings, so the model's array and buffer come from the same netlist and mismatch draw as the transient. The latch thresholds come from the latch search at the same seed, which draws its devices in its own order, so they are not the channel's own latches.
+
+- **The DC sweeps are slow under the kit's compatibility mode.** With `ngbehavior=hsa`, which signoff sets, the offset sweep needed gmin stepping at 94 of its 106 points (15,254 iterations), and reltol of 1e-2, abstol, vntol and itl2 of 400 changed nothing. Without that mode the same deck converged in 264 iterations with no gmin stepping. We did not find the device behind it. The model's buffer sweep therefore runs at 10 mV steps and supplies the level crossings too, so that the model bench needs one DC sweep and not two.
+- **An ideal 4-bit quantizer does not reach 6.02 N + 1.76 dB.** A full-scale coherent sine through the exact staircase gives 25.59 dB, against 25.84 dB from the uniform-error rule, because at 4 bits the error follows the signal. The model tests check 25.59 dB from an independent sine fit, and keep the 25.8 +/- 0.2 dB case as a listed miss.
+
+## Logic and flow
+
+The logic bench (`bench/logic/`) drives every clean thermometer word, every word one flip away and every word two flips away (1,936 words), checks CODE two edges later against a reference of its own, and releases PD at twelve phases of CLK. The reset test starts with every flop unknown and asserts PD. The flow (`flow/run_flow.py`) runs the stock ORFS flow on sky130hd at the ss, -40 C, 1.60 V and ff, -40 C, 1.95 V libraries, the nearest to the supply range that the kit has, with a 5% derate and the latch decision times as T's input delays.
+
+- **Two bubbles can still give a wrong code.** The majority correction with the OR encoder leaves more than one step in 324 of the 1,680 two-flip words, and 288 of them give a code more than 1 LSB from the word without the flips. The bench's reference follows the encoder there, so these words pass. The transistor records show no bubble at any corner, so we kept the encoder.
+
+## Held-sample setup
+
+`make setup` runs the 64-sample record with the held sample changing earlier or later before each strobing edge, at ss_cold and ff_hot (`bench/setup_sweep.py`). It is outside CI.
+
+| Update before the edge (ps) | ss_cold | ff_hot |
+|---|---|---|
+| 3500 | 0 errors, 0 bubbles | 0 errors, 0 bubbles |
+| 3000 | 1 error, 0 bubbles | 0 errors, 0 bubbles |
+| 2500 | 7 errors, 0 bubbles | 0 errors, 0 bubbles |
+| 2000 | 17 errors, 0 bubbles | 2 errors, 0 bubbles |
+| 1500 | 25 errors, 0 bubbles | 17 errors, 0 bubbles |
+| 1000 | 43 errors, 0 bubbles | 35 errors, 0 bubbles |
+| 750 | 49 errors, 0 bubbles | 48 errors, 0 bubbles |
+| 500 | 55 errors, 0 bubbles | 54 errors, 0 bubbles |
+
+- **The slow corner has no setup margin.** At ss_cold the record is clean only when the sample is held 3.5 ns before the edge, which is exactly what the sampler gives, and 3.0 ns already leaves one error. The buffer and the array settle to within about 1/8 LSB in 3.5 ns at tt (a residue of 0.16% from the model's step run), and more slowly at ss with high resistors. A faster buffer or a later strobe would buy margin, and neither is done yet.
+
 ## Crossings
 
 Each block's shortest bench and the channel's record were run once at the crossings of the specification's ranges, with `signoff sim bench/crossings.toml BENCH --corner NAME` (nominal devices, array extracted). The input CM cases run the record at tt with `-D cm=110` and `-D cm=120`, which hold the input common mode at 1.10 V and 1.20 V for the whole record, and the buffer bench at tt with `--at vcm_in=1.10` and `1.20`.
