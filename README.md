@@ -36,8 +36,9 @@ Every figure below is from the CI run of `signoff run signoff/penflash.toml` mad
 | Lowest preamplifier output level (V), project row (and at 1.71 and 1.89 V) | 1.30 | 1.473 | 1.451 (1.451, 1.619) | 1.489 (1.324, 1.489) | met |
 | Latch offset sigma, 10 seeds (mV), project row | 5 | 3.38 | | | met |
 | Latch decision for 1 mV (ps), project rows | 1000 (850 at ss_cold) | 496 | 620 | 420 | met |
-| SNDR and SFDR of the model, model agreement | 23 dB, 1.5 dB | | | | the model is not built yet |
-| Logic bench, reset test, flow slack and violations | | | | | not built yet |
+| SNDR and SFDR of the model, 2 seeds (dB), from a `signoff sim` run at tt | 23 (SFDR 32 stretch) | 25.46 to 25.73 (SFDR 37.4 to 37.8) | | | met at tt; every corner in CI |
+| Model SNDR less transistor SNDR, 128-sample sine, 2 seeds (dB), from a `signoff sim` run | 1.5 | 0.89 to 1.12 | | | met |
+| Logic bench failures, reset unknowns, flow setup and hold slack (ns), route violations | 0, 0, 0, 0, 0 | 0, 0, 0.589, 0.204, 0 | | | met |
 
 The drawn array passes its own configuration, `signoff run signoff/penflash_array.toml`, with SIGNOFF PASS: Magic and KLayout DRC clean, netgen LVS against `spice/penflash_array.spice`, and an offset sigma of 3.94 mV at worst on the extracted array (10 seeds at each corner). The array is 252.6 x 40.6 um (10,258 um^2), one row of 21 levels in the order -10, +10, -9, +9, ..., -1, +1, 0, with the averaging ring and the load resistors above the transistors. The picture is drawn from the GDS by `layout/plot_layout.py`.
 
@@ -121,7 +122,7 @@ Benches are plain ngspice decks in `bench/`. Every input is fed through a source
 | cmloop | buffer with its loads, loop opened at a metal strap (Tian's method) | cm_loop_phase_margin, cm_error | 3 | 9 s | |
 | latch | clock driver and one latch with 14 dummy loads; threshold search and 1 mV decision | latch_offset_sigma, latch_delay | 13 | 616 s | |
 
-The CPU figures are the time of each run in the last CI run, from a clean clone of the final netlists on 2026-12-23, summed over its runs while signoff kept all 8 cores busy. That run took 20.5 minutes of wall time on 8 cores and 143.5 CPU minutes (user time of `.ci/run` and every process under it), within the budget of 150. On a 2-core machine it would take about 72 minutes of wall time. A channel cycle costs 2.9 to 3.1 CPU s in CI, and the record deck at tt takes 219 s alone on a quiet machine (3.1 s a cycle), so the record is 4% over the budget of 3 s a cycle and stays in `signoff/pending`. The design notes give the time a cycle took at each step (4.15 s for the first cut, 2.24 s with damped decoupling and a 100 ps step limit on the schematic array, 2.88 s with the extracted array and KLU), and what the resized latch and the wider preamplifier pairs added. An earlier CI run of the same netlists, made while other simulations shared the machine, took 202 CPU minutes, so these figures hold only for a machine that runs CI alone.
+The CPU figures in this table are from the CI run of the previous netlists. The CI run of 2026-12-23 on a clean clone of the present netlists, with the model, agreement, logic and flow benches added and the machine to itself, took 22.4 minutes of wall time on 8 cores and 145.2 CPU minutes (user time of `.ci/run` and every process under it), within the budget of 150, so about 73 minutes of wall time on 2 cores. It gave SIGNOFF PASS for both configurations and 245 passed tests with one listed miss. The record deck at tt takes 168 s alone on a quiet machine (2.4 CPU s a channel cycle, against 3 s), after the ladder end decoupling described in the design notes. The per-bench figures of the new run are not yet in this table.
 
 The crossings of the specification's ranges (ss at -40 C and 1.89 V, ff at 85 C and 1.71 V, resistor corners against transistor corners, input CM at 1.10 and 1.20 V) run outside CI from `bench/crossings.toml`, and their figures are in the design notes. The supply crossings of ss_cold and ff_hot are also rows of `signoff/penflash.toml` for the buffer gain, the tail margin and the output level.
 
