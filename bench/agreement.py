@@ -48,14 +48,8 @@ def main():
         # BLOCK RUNS FOR THE REST OF THE MODEL
         for deck in ("latches.sp", "noise.sp", "step.sp"):
             model_fit.simulate(model_fit.compose(model_fit.DECKS / deck, header, netlist, folder), folder)
-        buffer, thresholds, gains = model_fit.transfer_parameters(read_waves(folder / "crossings.dat"))
-        latches = model_fit.latch_thresholds(read_waves(folder / "latches.dat"), supply)
-        middle = list(model_fit.array_offset.LEVELS).index(0)
-        noise = model_fit.noise_parameter(folder, gains[middle])
-        residue = model_fit.settling_parameter(folder)
-
-        parameters = model_fit.parameters_of(os.environ.get("SIGNOFF_CORNER", ""), seed, buffer, thresholds,
-                                             gains, latches, noise, residue)
+        parameters = model_fit.fitted_parameters(folder, "crossings.dat", supply,
+                                                 os.environ.get("SIGNOFF_CORNER", ""), seed)
         (folder / "parameters.json").write_text(json.dumps(parameters, indent=1) + "\n")
         fitted = model.parse(parameters)
         predicted = model.quantize(differential, fitted)

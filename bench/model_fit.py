@@ -137,6 +137,16 @@ def parameters_of(corner, seed, buffer, thresholds, gains, latches, noise, resid
     }
 
 
+def fitted_parameters(folder, transfer, supply, corner, seed):
+    """Every model parameter from the block runs in folder, with the buffer and levels from transfer."""
+    buffer, thresholds, gains = transfer_parameters(read_waves(Path(folder) / transfer))
+    latches = latch_thresholds(read_waves(Path(folder) / "latches.dat"), supply)
+    middle = list(array_offset.LEVELS).index(0)
+    noise = noise_parameter(folder, gains[middle])
+    residue = settling_parameter(folder)
+    return parameters_of(corner, seed, buffer, thresholds, gains, latches, noise, residue)
+
+
 def main():
     try:
         folder = Path(setting("SIGNOFF_DIR"))
@@ -149,17 +159,11 @@ def main():
         for deck in ("buffer.sp", "latches.sp", "noise.sp", "step.sp"):
             simulate(compose(DECKS / deck, header, netlist, folder), folder)
 
-        # FITS
-        buffer, thresholds, gains = transfer_parameters(read_waves(folder / "buffer.dat"))
-        latches = latch_thresholds(read_waves(folder / "latches.dat"), supply)
-        middle = list(array_offset.LEVELS).index(0)
-        noise = noise_parameter(folder, gains[middle])
-        residue = settling_parameter(folder)
+        parameters = fitted_parameters(folder, "buffer.dat", supply, corner, seed)
     except (BenchError, ScoreError, model.ModelError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1
 
-    parameters = parameters_of(corner, seed, buffer, thresholds, gains, latches, noise, residue)
     path = folder / "parameters.json"
     path.write_text(json.dumps(parameters, indent=1) + "\n")
     result = subprocess.run([sys.executable, str(ROOT / "model" / "penflash_model.py"), str(path),

@@ -50,8 +50,8 @@ def latest_update(results, corner):
     """Shortest update time before the edge at which this corner and every longer time ran clean."""
     clean = None
     for update_ps in sorted({update for name, update, _ in results if name == corner}, reverse=True):
-        outcome = next(figures for name, update, figures in results if name == corner and update == update_ps)
-        if outcome is None or outcome != (0, 0):
+        figures = next(figures for name, update, figures in results if name == corner and update == update_ps)
+        if figures != (0, 0):
             break
         clean = update_ps
     return clean
