@@ -115,8 +115,8 @@ the project today. Figures quoted by a run are in the README's results table.
    * - R3
      - Powering up with PD low leaves the counter and VALID uninitialised, so VALID can be high while the bias and CM loop are still starting.
      - minor
-     - PD must be held high until both supplies are in range. VALID has no meaning before the first PD release. The README and datasheet state this under the ports.
-     - none: a documented rule of use
+     - PD must be held high until both supplies are in range. VALID has no meaning before the first PD release. The README states this under the ports and the datasheet under power-up.
+     - ``logic_reset``, which starts the logic with every flop unknown and fails on any unknown output while PD is high
      - yes
 
 A second review of the first cut ran its own decks at the crossings of the specification's ranges and read the netlists and benches.

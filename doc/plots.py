@@ -197,7 +197,7 @@ def ramp_data(build):
 def model_data(build):
     folder = run_folder(build, "model", "tt_sample_1")
     frequency, power = read_spectrum(folder / "spectrum.csv")
-    figures = log_figures(folder / "run.log", ("sndr_db", "sfdr_db"))
+    figures = log_figures(folder / "command.log", ("sndr_db", "sfdr_db"))
     return {"folders": [folder], "frequency": frequency, "power": power, "figures": figures}
 
 

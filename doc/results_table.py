@@ -38,7 +38,7 @@ def limit(row):
 
 
 def number(value):
-    return f"{value:.4g}"
+    return f"{value:.0f}" if abs(value) >= 1000 else f"{value:.4g}"
 
 
 def cell(values):
@@ -58,11 +58,11 @@ def table(values_path):
     lines = ["| Row | Limit | Unit | tt | ss_cold | ff_hot | From |", "|---|---|---|---|---|---|---|"]
     for row in rows():
         measured = found.get(row["name"], {})
-        if not measured:
-            continue
         bench = row["figure"].split(".")[0]
         cells = [cell(measured.get(corner, [])) for corner in CORNERS]
-        if not any(cells):
+        if not measured:
+            cells[0] = "not run"
+        elif not any(cells):
             cells[0] = cell(next(iter(measured.values())))
         lines.append(f"| {row['about']} (`{row['name']}`) | {limit(row)} | {row.get('unit', '')} | "
                      + " | ".join(cells) + f" | {SOURCES.get(bench, CHANNEL)} |")

@@ -2,7 +2,7 @@
 `timescale 1ns / 1ps
 
 module penflash_logic #(
-    parameter int WAKE_COUNT = 24                // rising edges from synchronised release to VALID, 50% past the slowest CM settling
+    parameter int WAKE_COUNT = 24                // rising edges from synchronised release to VALID, 40% past the slowest CM settling seen
 ) (
     input  logic        clk,                     // internal clock, low while pd is high
     input  logic        pd,                      // asynchronous power-down, active high

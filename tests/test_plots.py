@@ -87,7 +87,7 @@ def replace_text(old, new):
     ("spec/offset/tt_sample_3/offset.dat", garble_last_row),
     ("spec/model/tt_sample_1/spectrum.csv", replace_text("bin,frequency_fs,power_dbfs\n", "")),
     ("spec/model/tt_sample_1/spectrum.csv", replace_text("\n1,", "\n1,0.5,")),
-    ("spec/model/tt_sample_1/run.log", replace_text("sndr_db = ", "sndr_db = high ")),
+    ("spec/model/tt_sample_1/command.log", replace_text("sndr_db = ", "sndr_db = high ")),
     ("spec/record/tt/run.sp", replace_text("vddd=1.8", "vddd=")),
     ("spec/wake/tt/cells.spice", lambda path: path.unlink()),
 ])

@@ -148,14 +148,18 @@ Each block's shortest bench and the channel's record were run once at the crossi
 | offset, least level gain | 2.131 | 2.248 | 2.042 | 2.357 |
 | offset, lowest output level (V) | 1.618 | 1.324 | 1.433 | 1.513 |
 | offset, least tail margin (mV) | 69.6 | 47.9 | 43.2 | 86.3 |
+| offset sigma, mean of 10 seeds (mV) | | | 4.14 | 4.21 |
+| offset, least level gain over 10 seeds | | | 1.861 | 2.184 |
 | latch decision (ps) | 489 | 504 | 620 | 420 |
 | record, codes beyond 1 LSB and bubbles | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
-| record, VDDD droop at the strobes (mV) | 40.5 | 36.8 | 29.8 | 47.5 |
-| wake, CM settled and VALID (ns) | 85.0 and 126.4 | | | |
+| record, VDDD droop at the strobes (mV) | 40.0 | 36.8 | 29.6 | 46.8 |
+| record, power (mW) | 7.00 | 9.62 | 7.78 | 8.51 |
+| wake, CM settled and VALID (ns) | 84.9 and 126.4 | | | |
+| wake, 2 seeds, codes within 1 LSB and CM settled (ns) | 70 to 75 and 80.8 to 90.0 | | | |
 
 | Input CM held at | 1.10 V | 1.20 V |
 |---|---|---|
 | record at tt, codes beyond 1 LSB and bubbles | 0 and 0 | 0 and 0 |
 | buffer gain at tt, 1.71 / 1.80 / 1.89 V | 1.996 / 2.019 / 2.035 | 1.970 / 1.992 / 2.008 |
 
-The offset, record and wake rows are from the final netlists with the 4.4 um pairs, and the buffer, CM loop, bias and latch rows from the final block netlists. One crossing failed and was mended: the ss crossing with low resistors gave a least level gain of 1.766 on the extracted array before the pairs were widened (Ladder and array, above). The supply crossings of ss_cold and ff_hot are now rows for the buffer gain, the tail margin and the output level, which CI runs. The resistor crossings cannot be rows, because a row's `at` sets supplies and parameters but not the resistor corner, so they stay as runs recorded here.
+The offset, record and wake rows at the crossings and the input CM records were run again after the ladder end decoupling (Reference pins, above), and the buffer, CM loop, bias and latch rows are from the final block netlists, which the decoupling did not change. The model and agreement benches have not been run at the crossings. One crossing failed and was mended: the ss crossing with low resistors gave a least level gain of 1.766 on the extracted array before the pairs were widened (Ladder and array, above). The supply crossings of ss_cold and ff_hot are now rows for the buffer gain, the tail margin and the output level, which CI runs. The resistor crossings cannot be rows, because a row's `at` sets supplies and parameters but not the resistor corner, so they stay as runs recorded here.

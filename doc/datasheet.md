@@ -1,0 +1,186 @@
+# PENFLASH datasheet
+
+PENFLASH is a 4-bit, 200 MS/s flash quantizer channel for SKY130, delivered as a transistor-level hard macro. It is the back end of one lane of a time-interleaved digitizer. An upstream sampler holds a differential sample on VINP and VINN, and PENFLASH returns its binary code two clock edges later, from 1.71 to 1.89 V and from -40 to 85 C, with no trim. A power-down pin stops the channel between bursts and a VALID flag marks the codes after wake-up.
+
+The input is amplified by 2 in a degenerated buffer and compared against a res_high_po reference ladder by 21 preamplifiers. Their outputs are joined by a res_high_po averaging ring, which divides the offset of each level among its neighbours, and the 15 main levels drive StrongARM latches. A bubble-correcting encoder turns the thermometer word into CODE.
+
+```
+VINP/VINN ──► BUFFER ──► BUFP/BUFN ──► PREAMP j=-10..+10 ──► AVERAGING RING ──► LATCH j=-7..+7 ──► T[14:0] ──► LOGIC ──► CODE[3:0], VALID
+ (held)      gain 2       ▲ CM loop to R(0)        ▲                                   ▲                            ▲
+VREFP ──► PD switch ──► LADDER R(-10)..R(+10) ─────┘           CLK ──► NAND(CLK, not PD) ──► clock driver ──┴────────────┘
+VREFN ──► balance R ──┘      BIAS (constant-gm, start-up, PD collapse) ──► every tail
+VDDA, VDDD ──► damped MIM decoupling (local and bulk, on chip)
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDDA, VSSA | supply | buffer, ladder, preamplifiers and bias |
+| VDDD, VSSD | supply | latches, clock driver and logic |
+| VINP, VINN | input | held differential sample |
+| VREFP, VREFN | input | ladder ends, driven from outside the macro |
+| CLK | input | sample clock, the latches strobe on its rising edge |
+| PD | input | power-down, active high, asynchronous |
+| CODE[3:0] | output | binary code, registered on the rising edge of CLK |
+| VALID | output | asserted by the wake-up counter, cleared by PD |
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| VDDA, VDDD | 1.71 | 1.80 | 1.89 | V |
+| Junction temperature | -40 | 25 | 85 | C |
+| Differential input full scale, VINP - VINN | -0.2 | | 0.2 | V |
+| Input common mode | 1.10 | 1.15 | 1.20 | V |
+| VREFP | | 1.45 | | V |
+| VREFN | | 0.95 | | V |
+| CLK frequency | | 200 | | MHz |
+| CLK duty cycle | | 50 | | % |
+| Load on CODE and VALID | | 10 | | fF |
+
+The figures below were taken with every input driven through a source impedance: 50 ohm onto a 30 fF hold node on VINP and VINN, 50 ohm with 50 ps edges on CLK and PD, and 1 ohm with 1 nH on every supply and reference pin. The held sample moves its common mode by up to 50 mV at each sample. The three corners are tt (1.80 V, 25 C), ss_cold (ss devices, high resistors and capacitors, 1.71 V, -40 C) and ff_hot (ff devices, low resistors and capacitors, 1.89 V, 85 C).
+
+## Transfer function
+
+With Vd = VINP - VINN, the ideal code is clip(floor(Vd / 25 mV) + 8, 0, 15). The 15 thresholds lie at j x 25 mV for j = -7 to +7, and the ladder tap R(j) = (VREFP + VREFN)/2 + j x 25 mV sets each of them after the buffer's gain of 2. The LSB is 25 mV at the input and 50 mV at the comparator inputs, where every offset below is referred. Inputs beyond full scale give code 0 or 15. The buffer holds its output common mode at R(0), so the input common mode is free within its range.
+
+## Timing
+
+| Parameter | Value | Source |
+|---|---|---|
+| Held sample settled before the rising edge of CLK that strobes it | at least 3.5 ns | `make setup`, schematic with the extracted array |
+| Latency | CODE for the sample strobed at rising edge k is registered at edge k+2 | RTL |
+| CODE read after the registering edge in every channel bench | 2.5 ns | channel benches |
+| Latch decision after the internal clock edge, 1 mV input | 420 to 620 ps | latch bench, schematic |
+| Setup and hold slack of the routed logic, latch decision times at its inputs and the 2.5 ns read at CODE | 0.589 ns and 0.204 ns | flow bench, routed logic at the kit's ss, -40 C, 1.60 V and ff, -40 C, 1.95 V libraries, 5% derate |
+| PD asserted to CODE and VALID cleared | asynchronous | RTL |
+| PD released to codes within 1 LSB | 40 to 70 ns | wake bench |
+| PD released to VALID | 126.3 to 126.5 ns | wake bench |
+
+The sampler must settle the held value 3.5 ns before the rising edge that strobes it. This has no margin at ss_cold. There, a held value that moves 3.0 ns before the edge already gives one code beyond 1 LSB in the 64-sample record, while ff_hot stays clean down to 2.5 ns (design notes, Held-sample setup).
+
+The latches evaluate while the internal clock is high and reset while it is low. The logic captures the thermometer word on the falling edge of the internal clock and re-registers it on the next rising edge, so CODE follows the sample by two edges. The channel benches run the logic from its RTL on the internal clock, and the routed logic is timed from that clock in the flow. The delay of the clock driver from the CLK pin is inside the transistor runs but has not been combined with the routed logic's delays in one run.
+
+## Power-up and power-down
+
+PD must be held high until both supplies are within range. It is the logic's only reset, so VALID has no meaning before the first release of PD.
+
+While PD is high, the bias lines are pulled to their off rails, the ladder is opened at its VREFP end, the internal clock is held low so the latches sit in reset, and CODE, VALID and the wake-up counter are cleared. CLK may keep running. The current from every supply and reference pin together is then at most 0.17 uA (ff_hot).
+
+After PD falls, the bias restarts within 54 ns, and the buffer's output common mode settles within 20 mV of R(0) within 79 ns at the three corners. At ss, -40 C, 1.89 V, a crossing run outside CI, it takes up to 90 ns with mismatch. Codes are within 1 LSB from 70 ns at the latest at the three corners, and from 75 ns at that crossing. The release passes two flops on the internal clock, and the counter then counts 24 rising edges before VALID rises, about 126 ns after the release. The wake-up plot below shows one release at tt.
+
+## Power
+
+| Pin | Current at tt (mA) |
+|---|---|
+| VDDA | 3.58 |
+| VDDD | 0.94 |
+| VREFP, into the ladder | 0.049 |
+
+The channel draws 8.16 mW at tt and 200 MS/s, from the record bench. At the crossings of the ranges, run outside CI, it draws from 7.0 mW (ss, -40 C, 1.89 V) to 9.6 mW (ff, 85 C, 1.71 V).
+
+## Results
+
+Every row of the specification and every row the project adds, with its limit and its value at each corner. A range is the spread over the mismatch seeds of that corner. The last column says whether the figure comes from the model, the schematic or an extracted layout. Every bench that contains the preamplifier array runs on the array extracted from its layout (capacitance only), with the buffer, ladder, latches and bias as schematic transistors with junction areas and estimated wire loads.
+
+The table is written by `doc/results_table.py` from the values of the CI run of `.ci/run` on 2026-12-23 (commit 519cd8a), which gave SIGNOFF PASS.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|---|
+| Offset sigma after averaging on the extracted array, at the comparator inputs (`offset_sigma`) | at most 10 | mV | 4.151 | 4.179 | 4.276 | extracted array |
+| Offset sigma after averaging, stretch goal (`offset_sigma_stretch`) | at most 7 (stretch) | mV | 4.151 | 4.179 | 4.276 | extracted array |
+| Peak DNL from a 256-cycle ramp on transistors, fixed mismatch seeds (`dnl`) | at most 0.7 | LSB | 0.1776 to 0.2113 | 0.1721 to 0.2258 | 0.1887 to 0.243 | schematic with extracted array |
+| Peak INL from a 256-cycle ramp on transistors, fixed mismatch seeds (`inl`) | at most 0.6 | LSB | 0.2243 to 0.3521 | 0.2581 to 0.3209 | 0.1887 to 0.271 | schematic with extracted array |
+| Codes more than 1 LSB from ideal, 64 samples at 200 MS/s on transistors, typical (`codes_tt`) | at most 0 | codes | 0 |  |  | schematic with extracted array |
+| Codes more than 1 LSB from ideal, 64 samples at 200 MS/s on transistors (`codes`) | at most 0 | codes | 0 | 0 | 0 | schematic with extracted array |
+| Thermometer words with a bubble, 64 samples at 200 MS/s on transistors (`bubbles`) | at most 0 | codes | 0 | 0 | 0 | schematic with extracted array |
+| Active power from the supply and reference pins at 200 MS/s (`power`) | at most 16 | mW | 8.159 |  |  | schematic with extracted array |
+| Power-down current from the supply and reference pins together (`pd_current`) | at most 2 | uA | 0.0249 | 0.0255 | 0.1699 | schematic with extracted array |
+| Power-down release to codes within 1 LSB (`wake`) | at most 200 | ns | 50 | 70 | 40 | schematic with extracted array |
+| Power-down release to VALID asserted (`valid_time`) | at most 200 | ns | 126.3 | 126.5 | 126.3 | schematic with extracted array |
+| Codes more than 1 LSB from ideal while VALID is asserted (`valid_safe`) | at most 0 | codes | 0 | 0 | 0 | schematic with extracted array |
+| Bias generator start-up, worst of supply ramp and power-down release (`bias_startup`) | at most 200 | ns | 50.3 | 35.96 | 53.58 | schematic |
+| Phase margin of the buffer output common-mode loop (`cm_loop_phase_margin`) | at least 60 | deg | 74.8 | 74.71 | 75.6 | schematic |
+| SNDR near Nyquist from an 8192-point FFT of the model (`sndr`) | at least 23 | dB | 25.46 to 25.73 | 25.18 to 25.79 | 25.58 to 25.64 | model, fitted to block runs |
+| SFDR near Nyquist from an 8192-point FFT of the model, stretch goal (`sfdr_stretch`) | at least 32 (stretch) | dB | 37.37 to 37.85 | 37.42 to 38.54 | 37.05 to 38.17 | model, fitted to block runs |
+| Model SNDR against a 128-sample coherent-sine transistor run, same record (`model_agreement`) | at most 1.5 | dB | 0.888 to 1.124 |  |  | schematic with extracted array, and model |
+| Failed checks of the self-checking logic bench (`logic_bench`) | at most 0 | checks | 0 |  |  | RTL in Icarus |
+| Output bits unknown after reset (`logic_reset`) | at most 0 | bits | 0 |  |  | RTL in Icarus |
+| Worst setup slack of the routed logic (`flow_setup`) | at least 0 | ns | 0.589 |  |  | routed logic |
+| Worst hold slack of the routed logic (`flow_hold`) | at least 0 | ns | 0.204 |  |  | routed logic |
+| Routing and DRC violations of the routed logic (`flow_violations`) | at most 0 | violations | 0 |  |  | routed logic |
+| Area of the drawn preamplifier array with its averaging network (`array_area`) | reported (stretch) | um2 | 10258 |  |  | drawn array |
+| Core area of the routed logic (`logic_area`) | reported (stretch) | um2 | 3468 |  |  | routed logic |
+| Input-referred offset sigma of one StrongARM latch, from a threshold search (`latch_offset_sigma`) | at most 5 | mV | 3.375 |  |  | schematic |
+| StrongARM decision time from the internal clock edge for a 1 mV input (`latch_delay`) | at most 1000 | ps | 496.5 | 620.2 | 420.4 | schematic |
+| StrongARM decision time at the slow corner, with room for the capture flop (`latch_delay_slow`) | at most 850 | ps |  | 620.2 |  | schematic |
+| Least margin of any preamplifier tail above its saturation voltage, at the thresholds (`array_tail_margin`) | at least 0 | mV | 65.03 | 71.38 | 44.63 | extracted array |
+| Tail margin at ss and -40 C with the supply at 1.89 V (`array_tail_margin_slow_high`) | at least 0 | mV |  | 69.6 |  | extracted array |
+| Tail margin at ff and 85 C with the supply at 1.71 V (`array_tail_margin_fast_low`) | at least 0 | mV |  |  | 47.85 | extracted array |
+| Lowest preamplifier output common mode at a threshold, against the latch's input range (`array_output_level`) | at least 1.3 | V | 1.472 | 1.45 | 1.488 | extracted array |
+| Preamplifier output level at ss and -40 C with the supply at 1.89 V (`array_output_level_slow_high`) | at least 1.3 | V |  | 1.618 |  | extracted array |
+| Preamplifier output level at ff and 85 C with the supply at 1.71 V (`array_output_level_fast_low`) | at least 1.3 | V |  |  | 1.324 | extracted array |
+| Buffer differential gain over full scale, with the array as its load (`buffer_gain`) | 1.9 to 2.1 | V/V | 2.003 | 1.973 | 2.029 | schematic, extracted array as load |
+| Buffer gain at ss and -40 C with the supply at 1.89 V (`buffer_gain_slow_high`) | 1.9 to 2.1 | V/V |  | 2.003 |  | schematic, extracted array as load |
+| Buffer gain at ff and 85 C with the supply at 1.71 V (`buffer_gain_fast_low`) | 1.9 to 2.1 | V/V |  |  | 1.969 | schematic, extracted array as load |
+| Power-down release to the buffer output CM within 20 mV of R(0) at every strobe, before VALID at about 126 ns (`cm_settle`) | at most 120 | ns | 50 | 76.12 | 52.55 | schematic with extracted array |
+| CM settling after power-down release with mismatch, at the slow corner (`cm_settle_mismatch`) | at most 120 | ns |  | 74.15 to 78.49 |  | schematic with extracted array |
+| Buffer output common mode less R(0) (`cm_error`) | -20 to 20 | mV | -6.287 | -9.447 | -3.493 | schematic |
+| Array gain after averaging at each level's threshold (`array_gain`) | at least 1.8 | V/V | 2.034 to 2.234 | 1.852 to 2.071 | 2.173 to 2.357 | extracted array |
+
+Three rows hold with less than 15% margin:
+- The least level gain of the array is 1.852 for one seed at ss_cold, 3% over its 1.8. The row takes the weakest of 21 levels in every seed.
+- The lowest preamplifier output level is 1.324 V at ff, 85 C, 1.71 V, 2% over the 1.30 V down to which the latch has been run. The latch still decides in 527 ps at that level.
+- The buffer gain lies within 1.6% of 2 at every corner and supply end, so it is at least 3.4% from either end of its +/-5% band.
+
+At tt, the model's SNDR is 0.9 to 1.1 dB above that of a transistor run of the same 128-sample record. The agreement run is made at tt alone. If the gap is the same at the other corners, the model's worst SNDR of 25.18 dB puts the channel above 24 dB near Nyquist. The comparator noise in the model, 0.42 mV at the array input at tt, is an estimate from `.noise` of one preamplifier level with its latch input, because ngspice's devices are silent in transient.
+
+## Area
+
+| Part | Size | Source |
+|---|---|---|
+| Preamplifier array with the averaging ring | 252.6 x 40.6 um (10,258 um^2) | drawn by `layout/penflash_array.py`, DRC and LVS clean |
+| Logic | 3,468 um^2 core | routed by the flow bench on sky130_fd_sc_hd |
+| Supply and ladder decoupling | 41,912 um^2 of MIM plates (48 plates) | schematic; the plates sit on metal 3 and can cover other blocks |
+
+The buffer, ladder, latches, bias generator and clock driver are not drawn, so the macro has no outline yet.
+
+## Curves
+
+![Transfer curve from the ramp](ramp_tt.png)
+
+Codes of the 256-sample ramp bench at tt for mismatch samples 1 and 2, schematic with the extracted array.
+
+![DNL and INL from the ramp](linearity_tt.png)
+
+DNL and endpoint INL of the same two runs.
+
+![Model spectrum](spectrum_tt.png)
+
+The model's 8192-point spectrum of a 4093/8192 fs sine at 95% of full scale, tt, mismatch sample 1, with the parameters fitted to the block runs of the same seed.
+
+![Offset of each level](offset_tt.png)
+
+Averaged offset of each main level over the 10 mismatch seeds of the offset bench at tt, on the extracted array.
+
+![Wake-up](wake_tt.png)
+
+Release of PD at tt without mismatch: CODE against the ideal, VALID, and the buffer's output common mode less R(0).
+
+![Codes of the 64-sample record](record_tt.png)
+
+The 64-sample record at tt without mismatch, against the ideal codes.
+
+![Preamplifier array as drawn](array_layout.png)
+
+The drawn array, one row of 21 levels in the order -10, +10, -9, +9, ..., -1, +1, 0, with the averaging ring and the load resistors above the transistors. The picture is drawn from the GDS by `layout/plot_layout.py`.
+
+Every curve except the layout is drawn by `doc/plots.py` from the run folders of the same CI run (`make plots`).
+
+## Limitations
+
+- The held sample has no setup margin at ss_cold (see Timing).
+- The encoder corrects one bubble. Of the 1,680 thermometer words with two flipped bits, 288 give a code more than 1 LSB from the word without the flips (logic bench). No transistor record at any corner has shown a bubble.
+- The crossings of the ranges with resistors against transistors run outside CI. Their figures are in the design notes, Crossings.
+- The comparator noise is an estimate, so the model's SNDR is too.
