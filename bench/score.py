@@ -155,6 +155,17 @@ def linearity(edges):
     return float(np.max(np.abs(dnl))), float(np.max(np.abs(inl)))
 
 
+def offset_and_gain(edges):
+    """Mean shift of the 15 transitions from j x 1 LSB (in LSB), and the endpoint gain error (in %)."""
+    edges = np.asarray(edges, dtype=float)
+    if len(edges) != LEVELS:
+        raise ScoreError(f"{len(edges)} transitions, expected {LEVELS}")
+    ideal = (np.arange(1, LEVELS + 1) - 8) * stimulus.INPUT_LSB_V
+    offset = np.mean(edges - ideal) / stimulus.INPUT_LSB_V
+    gain = (edges[-1] - edges[0]) / (ideal[-1] - ideal[0]) - 1
+    return float(offset), float(gain * 100)
+
+
 def power_mw(supplies):
     """Power delivered by the supply and reference sources (a source's branch current is negative when it delivers)."""
     return float(sum(-current * voltage for current, voltage in supplies.values()) * 1e3)
@@ -237,9 +248,13 @@ def score(name, waves_path, table=False):
         if name == "record":
             figures["power_mw"] = round(power_mw(read_supplies(folder / "supplies.txt")), 3)
     elif name == "ramp":
-        dnl, inl = linearity(transitions(codes, differential))
+        edges_v = transitions(codes, differential)
+        dnl, inl = linearity(edges_v)
+        offset, gain = offset_and_gain(edges_v)
         figures["dnl_lsb"] = round(dnl, 4)
         figures["inl_lsb"] = round(inl, 4)
+        figures["offset_lsb"] = round(offset, 4)
+        figures["gain_error_pct"] = round(gain, 3)
     elif name == "wake":
         release = stimulus.records()["wake"][2]
         rise = valid_time(waves, release, threshold)

@@ -23,6 +23,7 @@ TEXT = {M1: (68, 5), M2: (69, 5), M3: (70, 5)}
 ORDER = [level for k in range(10, 0, -1) for level in (-k, k)] + [0]
 CELL_WIDTH = 12.0
 STRIP = 0.5              # source and drain width between gates
+POLY_TO_DIFF = 0.075     # field poly to diffusion
 TAP_HALF = 0.17
 TRACK_PITCH = 0.9
 TRACKS = ["rise_p", "rise_n", "fall_p", "fall_n", "ref_a", "ref_b", "INP", "INN", "NBIAS"]
@@ -32,9 +33,12 @@ COLUMN = {"OUTP": 2.5, "FARP": 4.81, "OUTN": 8.0, "FARN": 9.5}
 RESISTOR_X = {"LOADP": 1.75, "AVERAGEP": 4.25, "AVERAGEN": 7.75, "LOADN": 10.25}
 
 # FINGER ORDERS
-# Pair A and pair B are each ABBA, and the tails are AABBBBAA, with a dummy at both row ends.
-PAIR_GATES = ["dummy", "INP", "REFP", "REFP", "INP", "REFN", "INN", "INN", "REFN", "dummy"]
-PAIR_STRIPS = ["OUTN", "OUTN", "TAILA", "OUTP", "TAILA", "OUTN", "TAILB", "OUTP", "TAILB", "OUTN", "OUTN"]
+# Pair A and pair B are each ABBA on its own diffusion, mirrored so that OUTP and OUTN each get
+# one shared strip and two end strips. The pair dummies stand on field oxide between and beside
+# them. Any junction that OUTN carries alone turns the latch kickback into an offset (0.64 LSB
+# from dummies on OUTN, 0.17 LSB from one extra end strip).
+PAIR_GATES = ["dummy", "INP", "REFP", "REFP", "INP", "dummy", "INN", "REFN", "REFN", "INN", "dummy"]
+PAIR_STRIPS = [None, "OUTN", "TAILA", "OUTP", "TAILA", "OUTN", "OUTP", "TAILB", "OUTN", "TAILB", "OUTP", None]
 TAIL_GATES = ["dummy"] + ["NBIAS"] * 8 + ["dummy"]
 TAIL_STRIPS = ["VSSA", "VSSA", "TAILA", "VSSA", "TAILB", "VSSA", "TAILB", "VSSA", "TAILA", "VSSA", "VSSA"]
 PAIR_FINGER = PAIR["w"] / PAIR_GATES.count("INP")
@@ -120,19 +124,28 @@ def via_stack(canvas, x, y):
     canvas.square(VIA1, x, y, 0.15)
 
 
-def draw_row(canvas, gates, strips, width, length, bottom, top_bar, bottom_bar, up, lines, pads):
+def draw_row(canvas, gates, strips, width, length, bottom, top_bar, bottom_bar, up, lines, pads, field_dummies=False):
     """One diffusion row with vertical fingers, its gate bars and straps."""
     pitch = length + STRIP
     row_length = len(gates) * pitch + STRIP
     left = (CELL_WIDTH - row_length) / 2
     top = bottom + width
-    canvas.rect(DIFF, left, bottom, left + row_length, top)
+    if field_dummies:
+        dummies = [k for k, net in enumerate(gates) if net == "dummy"]
+        for first, last in zip(dummies, dummies[1:]):
+            start = left + STRIP + first * pitch + length + POLY_TO_DIFF
+            stop = left + STRIP + last * pitch - POLY_TO_DIFF
+            canvas.rect(DIFF, start, bottom, stop, top)
+    else:
+        canvas.rect(DIFF, left, bottom, left + row_length, top)
     canvas.rect(NSDM, left - 0.125, bottom - 0.125, left + row_length + 0.125, top + 0.125)
 
     # straps
     cuts = contacts(bottom, top)
     landings = []
     for k, net in enumerate(strips):
+        if net is None:
+            continue
         middle = left + k * pitch + STRIP / 2
         for y in cuts:
             canvas.square(LICON, middle, y, 0.17)
@@ -196,15 +209,16 @@ def draw_transistors(canvas):
         canvas, PAIR_GATES, PAIR_STRIPS, PAIR_FINGER, PAIR["l"], Y["pair_bottom"],
         top_bar={"INP": Y["pair_bar_top"], "INN": Y["pair_bar_top"], "dummy": Y["pair_bar_top"]},
         bottom_bar={"REFP": Y["pair_bar_bottom"], "REFN": Y["pair_bar_bottom"]},
-        up={"OUTP", "OUTN"}, lines=lines, pads={"INP": 1, "REFP": 2, "REFN": 5, "INN": 6})
-    # Pair dummies sit on OUTN at both ends, so their gates go to OUTN too and LVS drops them as shorted.
+        up={"OUTP", "OUTN"}, lines=lines, pads={"INP": 1, "REFP": 2, "INN": 6, "REFN": 7}, field_dummies=True)
+    # Each field dummy is tied to the output strip beside it, so no poly floats. Field poly adds
+    # about a tenth of a femtofarad, so OUTN may hold two of the three.
     y = Y["pair_bar_top"]
-    for k in (0, len(PAIR_GATES) - 1):
+    for k in (0, 5, len(PAIR_GATES) - 1):
         x = pair_centres[k]
-        outer = x - pitch_pair / 2 if k == 0 else x + pitch_pair / 2
+        inner = x + pitch_pair / 2 if k == 0 else x - pitch_pair / 2
         gate_contact(canvas, x, y)
         canvas.rect(POLY, x - 0.175, y - 0.175, x + 0.175, y + 0.175)
-        canvas.rect(LI, min(x, outer) - 0.085, y - 0.085, max(x, outer) + 0.085, y + 0.085)
+        canvas.rect(LI, min(x, inner) - 0.085, y - 0.085, max(x, inner) + 0.085, y + 0.085)
         canvas.rect(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
 
     # lines between the rows and above the pairs
@@ -232,8 +246,8 @@ def draw_transistors(canvas):
             kept.append(x)
             canvas.square(MCON, x, y, 0.17)
 
-    columns = {"INP": pair_centres[1], "REFP": pair_centres[2], "REFN": pair_centres[5],
-               "INN": pair_centres[6], "NBIAS": tail_centres[4]}
+    columns = {"INP": pair_centres[1], "REFP": pair_centres[2], "INN": pair_centres[6],
+               "REFN": pair_centres[7], "NBIAS": tail_centres[4]}
     pads = {"INP": Y["pair_bar_top"], "INN": Y["pair_bar_top"], "REFP": Y["pair_bar_bottom"],
             "REFN": Y["pair_bar_bottom"], "NBIAS": Y["tail_bar"]}
     return columns, pads

@@ -92,6 +92,38 @@ def test_linearity_is_relative_to_the_endpoints():
     assert inl == pytest.approx(0, abs=1e-9)
 
 
+def test_offset_and_gain_of_ideal_edges_are_zero():
+    offset, gain = score.offset_and_gain(ideal_edges())
+    assert offset == pytest.approx(0, abs=1e-9)
+    assert gain == pytest.approx(0, abs=1e-9)
+
+
+@pytest.mark.parametrize("shift", [0.3, -0.6])
+def test_offset_keeps_its_sign_and_size(shift):
+    offset, gain = score.offset_and_gain(ideal_edges() + shift * LSB)
+    assert offset == pytest.approx(shift, abs=1e-9)
+    assert gain == pytest.approx(0, abs=1e-9)
+
+
+def test_gain_error_from_the_endpoints():
+    offset, gain = score.offset_and_gain(ideal_edges() * 1.04)
+    assert gain == pytest.approx(4.0, abs=1e-9)
+    assert offset == pytest.approx(0, abs=1e-9)
+
+
+def test_offset_of_one_moved_edge_is_its_share():
+    edges = ideal_edges()
+    edges[0] -= 1.5 * LSB
+    offset, gain = score.offset_and_gain(edges)
+    assert offset == pytest.approx(-0.1, abs=1e-9)
+    assert gain == pytest.approx(1.5 / 14 * 100, abs=1e-9)
+
+
+def test_offset_rejects_a_short_edge_list():
+    with pytest.raises(score.ScoreError):
+        score.offset_and_gain(ideal_edges()[:14])
+
+
 def test_transitions_of_an_ideal_quantizer():
     inputs = np.linspace(-0.21, 0.21, 256)
     codes = [stimulus.ideal_code(value) for value in inputs]

@@ -29,6 +29,7 @@ Each entry is a failure met while designing PENFLASH, with its cause and the fix
 - **Least level gain of 1.77 at ss, -40 C, with low resistors.** The array_gain row was judged on the mean of the levels, which hid the weakest level, and the ss crossing with low resistors had not been run. With the row on the least level, that crossing gave 1.766 on the extracted array, with 16 mV of tail margin. Widening the pairs from 2.9 to 3.6 um raised gm/ID, lowered their gate drive and gave the tails more room, and the crossing went to 1.910. The first whole CI run then found one mismatch seed at ss_cold with a least level gain of 1.743. At 4.4 um that seed gives 1.906, the ss crossing with low resistors 2.09, and the lowest output level at ff, 85 C, 1.71 V stays at 1.333 V.
 - **Outer-level tails at the edge of saturation.** The pair B tails of levels +/-7 sat at 0.22 to 0.24 V. The offset bench now prints the least margin of any tail above its own saturation voltage (from a replica tail at the same bias), and a row holds it above zero at every corner and at both supply ends of ss_cold and ff_hot.
 - **Preamplifier output level at ff, 85 C, 1.71 V.** The constant-gm bias raises the tail current when hot, and the output level falls to about 1.33 V. The latch was resized to work from 1.30 to 1.62 V of input common mode (1.62 V is the level at ss, -40 C, 1.89 V), and a row holds the lowest level above 1.30 V.
+- **A 0.64 LSB offset from the drawn pair row.** The 64-sample record at tt on the extracted array gave CODE one below the ideal wherever the input sat less than 0.64 LSB above a threshold, on rising and falling samples alike, and the ramp's 15 transitions all sat 11 to 15 mV above their ideal inputs. With the schematic array the record showed no such shift, and the DC offset sweep had shown none either. The pair dummies at both row ends were drawn on diffusion and shorted to OUTN, which left about 8 fF of junction on ON alone. The latch kicks both inputs by about 430 mV in common mode at the strobe, and the unequal capacitance turns part of it into a differential step (8 fF added to ON in the schematic gave 0.75 LSB, 3 fF gave 0.30 LSB). Moving the dummies onto field oxide left 0.17 LSB, from the one end strip that OUTN still had over OUTP. Each pair now sits on its own diffusion, mirrored, so that OUTP and OUTN each carry one shared strip and two end strips, and the record at tt shows no shift (under 0.04 LSB). Endpoint DNL and INL cannot see a shift common to every transition, so the ramp now prints the mean shift of its transitions, and a row holds it within +/-0.25 LSB.
 - **Wire loads and junctions estimated twice.** Once the array was drawn, the 20 fF output and 2 fF tail estimates left the schematic, since the channel benches now simulate the capacitance extracted from the layout.
 
 ## Latch
