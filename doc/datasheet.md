@@ -45,20 +45,22 @@ The figures below were taken with every input driven through a source impedance:
 
 With Vd = VINP - VINN, the ideal code is clip(floor(Vd / 25 mV) + 8, 0, 15). The 15 thresholds lie at j x 25 mV for j = -7 to +7, and the ladder tap R(j) = (VREFP + VREFN)/2 + j x 25 mV sets each of them after the buffer's gain of 2. The LSB is 25 mV at the input and 50 mV at the comparator inputs, where every offset below is referred. Inputs beyond full scale give code 0 or 15. The buffer holds its output common mode at R(0), so the input common mode is free within its range.
 
+From the 256-sample ramp with two mismatch seeds at each corner, the mean shift of the 15 transitions from their ideal inputs (the offset error) is -0.14 to -0.01 LSB, and the endpoint gain error is -1.7% to +4.0%. These are the `ramp_offset` row and the ramp bench's `gain_error_pct` figure of the CI run named under Results.
+
 ## Timing
 
 | Parameter | Value | Source |
 |---|---|---|
-| Held sample settled before the rising edge of CLK that strobes it | at least 3.5 ns | `make setup`, schematic with the extracted array |
+| Held sample settled before the rising edge of CLK that strobes it | at least 2.0 ns | `make setup`, schematic with the extracted array |
 | Latency | CODE for the sample strobed at rising edge k is registered at edge k+2 | RTL |
 | CODE read after the registering edge in every channel bench | 2.5 ns | channel benches |
 | Latch decision after the internal clock edge, 1 mV input | 420 to 620 ps | latch bench, schematic |
 | Setup and hold slack of the routed logic, latch decision times at its inputs and the 2.5 ns read at CODE | 0.589 ns and 0.204 ns | flow bench, routed logic at the kit's ss, -40 C, 1.60 V and ff, -40 C, 1.95 V libraries, 5% derate |
 | PD asserted to CODE and VALID cleared | asynchronous | RTL |
-| PD released to codes within 1 LSB | 40 to 70 ns | wake bench |
+| PD released to codes within 1 LSB | 35 to 65 ns | wake bench |
 | PD released to VALID | 126.3 to 126.5 ns | wake bench |
 
-The sampler must settle the held value 3.5 ns before the rising edge that strobes it. This has no margin at ss_cold. There, a held value that moves 3.0 ns before the edge already gives one code beyond 1 LSB in the 64-sample record, while ff_hot stays clean down to 2.5 ns (design notes, Held-sample setup).
+The held value must settle 2.0 ns before the rising edge that strobes it. At ss_cold a held value that moves 2.0 ns before the edge still gives a clean 64-sample record and 1.5 ns gives 22 codes beyond 1 LSB, while ff_hot stays clean down to 1.5 ns (design notes, Held-sample setup). The upstream sampler changes its held value 3.5 ns before the edge, which leaves 1.5 ns of margin.
 
 The latches evaluate while the internal clock is high and reset while it is low. The logic captures the thermometer word on the falling edge of the internal clock and re-registers it on the next rising edge, so CODE follows the sample by two edges. The channel benches run the logic from its RTL on the internal clock, and the routed logic is timed from that clock in the flow. The delay of the clock driver from the CLK pin is inside the transistor runs but has not been combined with the routed logic's delays in one run.
 
@@ -68,7 +70,7 @@ PD must be held high until both supplies are within range. It is the logic's onl
 
 While PD is high, the bias lines are pulled to their off rails, the ladder is opened at its VREFP end, the internal clock is held low so the latches sit in reset, and CODE, VALID and the wake-up counter are cleared. CLK may keep running. The current from every supply and reference pin together is then at most 0.17 uA (ff_hot).
 
-After PD falls, the bias restarts within 54 ns, and the buffer's output common mode settles within 20 mV of R(0) within 79 ns at the three corners. At ss, -40 C, 1.89 V, a crossing run outside CI, it takes up to 90 ns with mismatch. Codes are within 1 LSB from 70 ns at the latest at the three corners, and from 75 ns at that crossing. The release passes two flops on the internal clock, and the counter then counts 24 rising edges before VALID rises, about 126 ns after the release. The wake-up plot below shows one release at tt.
+After PD falls, the bias restarts within 54 ns, and the buffer's output common mode settles within 20 mV of R(0) within 79 ns at the three corners. At ss, -40 C, 1.89 V, a crossing run outside CI, it takes up to 90 ns with mismatch. Codes are within 1 LSB from 65 ns at the latest, at the three corners and at that crossing. The release passes two flops on the internal clock, and the counter then counts 24 rising edges before VALID rises, about 126 ns after the release. The wake-up plot below shows one release at tt.
 
 ## Power
 
@@ -84,27 +86,27 @@ The channel draws 8.16 mW at tt and 200 MS/s, from the record bench. At the cros
 
 Every row of the specification and every row the project adds, with its limit and its value at each corner. A range is the spread over the mismatch seeds of that corner. The last column says whether the figure comes from the model, the schematic or an extracted layout. Every bench that contains the preamplifier array runs on the array extracted from its layout (capacitance only), with the buffer, ladder, latches and bias as schematic transistors with junction areas and estimated wire loads.
 
-The table is written by `doc/results_table.py` from the values of the CI run of `.ci/run` on 2026-12-23 (commit 519cd8a), which gave SIGNOFF PASS.
+The table is written by `doc/results_table.py` from the values of the CI run of `.ci/run` on 2026-12-23 (commit bf4ee4a), which gave SIGNOFF PASS.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| Offset sigma after averaging on the extracted array, at the comparator inputs (`offset_sigma`) | at most 10 | mV | 4.151 | 4.179 | 4.276 | extracted array |
-| Offset sigma after averaging, stretch goal (`offset_sigma_stretch`) | at most 7 (stretch) | mV | 4.151 | 4.179 | 4.276 | extracted array |
-| Peak DNL from a 256-cycle ramp on transistors, fixed mismatch seeds (`dnl`) | at most 0.7 | LSB | 0.1776 to 0.2113 | 0.1721 to 0.2258 | 0.1887 to 0.243 | schematic with extracted array |
-| Peak INL from a 256-cycle ramp on transistors, fixed mismatch seeds (`inl`) | at most 0.6 | LSB | 0.2243 to 0.3521 | 0.2581 to 0.3209 | 0.1887 to 0.271 | schematic with extracted array |
+| Offset sigma after averaging on the extracted array, at the comparator inputs (`offset_sigma`) | at most 10 | mV | 4.511 | 4.51 | 4.644 | extracted array |
+| Offset sigma after averaging, stretch goal (`offset_sigma_stretch`) | at most 7 (stretch) | mV | 4.511 | 4.51 | 4.644 | extracted array |
+| Peak DNL from a 256-cycle ramp on transistors, fixed mismatch seeds (`dnl`) | at most 0.7 | LSB | 0.1009 to 0.2 | 0.1131 to 0.2038 | 0.1019 to 0.1962 | schematic with extracted array |
+| Peak INL from a 256-cycle ramp on transistors, fixed mismatch seeds (`inl`) | at most 0.6 | LSB | 0.0917 to 0.2 | 0.1674 to 0.218 | 0.1019 to 0.1818 | schematic with extracted array |
 | Codes more than 1 LSB from ideal, 64 samples at 200 MS/s on transistors, typical (`codes_tt`) | at most 0 | codes | 0 |  |  | schematic with extracted array |
 | Codes more than 1 LSB from ideal, 64 samples at 200 MS/s on transistors (`codes`) | at most 0 | codes | 0 | 0 | 0 | schematic with extracted array |
 | Thermometer words with a bubble, 64 samples at 200 MS/s on transistors (`bubbles`) | at most 0 | codes | 0 | 0 | 0 | schematic with extracted array |
-| Active power from the supply and reference pins at 200 MS/s (`power`) | at most 16 | mW | 8.159 |  |  | schematic with extracted array |
-| Power-down current from the supply and reference pins together (`pd_current`) | at most 2 | uA | 0.0249 | 0.0255 | 0.1699 | schematic with extracted array |
-| Power-down release to codes within 1 LSB (`wake`) | at most 200 | ns | 50 | 70 | 40 | schematic with extracted array |
+| Active power from the supply and reference pins at 200 MS/s (`power`) | at most 16 | mW | 8.16 |  |  | schematic with extracted array |
+| Power-down current from the supply and reference pins together (`pd_current`) | at most 2 | uA | 0.0243 | 0.0253 | 0.1706 | schematic with extracted array |
+| Power-down release to codes within 1 LSB (`wake`) | at most 200 | ns | 40 | 65 | 35 | schematic with extracted array |
 | Power-down release to VALID asserted (`valid_time`) | at most 200 | ns | 126.3 | 126.5 | 126.3 | schematic with extracted array |
 | Codes more than 1 LSB from ideal while VALID is asserted (`valid_safe`) | at most 0 | codes | 0 | 0 | 0 | schematic with extracted array |
 | Bias generator start-up, worst of supply ramp and power-down release (`bias_startup`) | at most 200 | ns | 50.3 | 35.96 | 53.58 | schematic |
 | Phase margin of the buffer output common-mode loop (`cm_loop_phase_margin`) | at least 60 | deg | 74.8 | 74.71 | 75.6 | schematic |
-| SNDR near Nyquist from an 8192-point FFT of the model (`sndr`) | at least 23 | dB | 25.46 to 25.73 | 25.18 to 25.79 | 25.58 to 25.64 | model, fitted to block runs |
-| SFDR near Nyquist from an 8192-point FFT of the model, stretch goal (`sfdr_stretch`) | at least 32 (stretch) | dB | 37.37 to 37.85 | 37.42 to 38.54 | 37.05 to 38.17 | model, fitted to block runs |
-| Model SNDR against a 128-sample coherent-sine transistor run, same record (`model_agreement`) | at most 1.5 | dB | 0.888 to 1.124 |  |  | schematic with extracted array, and model |
+| SNDR near Nyquist from an 8192-point FFT of the model (`sndr`) | at least 23 | dB | 25.27 to 25.66 | 25.4 to 25.48 | 25.05 to 25.74 | model, fitted to block runs |
+| SFDR near Nyquist from an 8192-point FFT of the model, stretch goal (`sfdr_stretch`) | at least 32 (stretch) | dB | 33.85 to 36.09 | 35.91 to 36.48 | 32.33 to 36.64 | model, fitted to block runs |
+| Model SNDR against a 128-sample coherent-sine transistor run, same record (`model_agreement`) | at most 1.5 | dB | 0.005 to 0.075 |  |  | schematic with extracted array, and model |
 | Failed checks of the self-checking logic bench (`logic_bench`) | at most 0 | checks | 0 |  |  | RTL in Icarus |
 | Output bits unknown after reset (`logic_reset`) | at most 0 | bits | 0 |  |  | RTL in Icarus |
 | Worst setup slack of the routed logic (`flow_setup`) | at least 0 | ns | 0.589 |  |  | routed logic |
@@ -112,6 +114,7 @@ The table is written by `doc/results_table.py` from the values of the CI run of 
 | Routing and DRC violations of the routed logic (`flow_violations`) | at most 0 | violations | 0 |  |  | routed logic |
 | Area of the drawn preamplifier array with its averaging network (`array_area`) | reported (stretch) | um2 | 10258 |  |  | drawn array |
 | Core area of the routed logic (`logic_area`) | reported (stretch) | um2 | 3468 |  |  | routed logic |
+| Mean shift of the ramp's 15 transitions from their ideal inputs, on transistors with the extracted array (`ramp_offset`) | -0.25 to 0.25 | LSB | -0.1145 to -0.0223 | -0.1057 to -0.0091 | -0.1365 to -0.0442 | schematic with extracted array |
 | Input-referred offset sigma of one StrongARM latch, from a threshold search (`latch_offset_sigma`) | at most 5 | mV | 3.375 |  |  | schematic |
 | StrongARM decision time from the internal clock edge for a 1 mV input (`latch_delay`) | at most 1000 | ps | 496.5 | 620.2 | 420.4 | schematic |
 | StrongARM decision time at the slow corner, with room for the capture flop (`latch_delay_slow`) | at most 850 | ps |  | 620.2 |  | schematic |
@@ -124,17 +127,19 @@ The table is written by `doc/results_table.py` from the values of the CI run of 
 | Buffer differential gain over full scale, with the array as its load (`buffer_gain`) | 1.9 to 2.1 | V/V | 2.003 | 1.973 | 2.029 | schematic, extracted array as load |
 | Buffer gain at ss and -40 C with the supply at 1.89 V (`buffer_gain_slow_high`) | 1.9 to 2.1 | V/V |  | 2.003 |  | schematic, extracted array as load |
 | Buffer gain at ff and 85 C with the supply at 1.71 V (`buffer_gain_fast_low`) | 1.9 to 2.1 | V/V |  |  | 1.969 | schematic, extracted array as load |
-| Power-down release to the buffer output CM within 20 mV of R(0) at every strobe, before VALID at about 126 ns (`cm_settle`) | at most 120 | ns | 50 | 76.12 | 52.55 | schematic with extracted array |
-| CM settling after power-down release with mismatch, at the slow corner (`cm_settle_mismatch`) | at most 120 | ns |  | 74.15 to 78.49 |  | schematic with extracted array |
+| Power-down release to the buffer output CM within 20 mV of R(0) at every strobe, before VALID at about 126 ns (`cm_settle`) | at most 120 | ns | 49.99 | 76.38 | 52.62 | schematic with extracted array |
+| CM settling after power-down release with mismatch, at the slow corner (`cm_settle_mismatch`) | at most 120 | ns |  | 74.18 to 78.67 |  | schematic with extracted array |
 | Buffer output common mode less R(0) (`cm_error`) | -20 to 20 | mV | -6.287 | -9.447 | -3.493 | schematic |
-| Array gain after averaging at each level's threshold (`array_gain`) | at least 1.8 | V/V | 2.034 to 2.234 | 1.852 to 2.071 | 2.173 to 2.357 | extracted array |
+| Array gain after averaging at each level's threshold (`array_gain`) | at least 1.8 | V/V | 2.026 to 2.238 | 1.84 to 2.086 | 2.168 to 2.355 | extracted array |
 
 Three rows hold with less than 15% margin:
-- The least level gain of the array is 1.852 for one seed at ss_cold, 3% over its 1.8. The row takes the weakest of 21 levels in every seed.
+- The least level gain of the array is 1.84 for one seed at ss_cold, 2% over its 1.8. The row takes the weakest of 21 levels in every seed.
 - The lowest preamplifier output level is 1.324 V at ff, 85 C, 1.71 V, 2% over the 1.30 V down to which the latch has been run. The latch still decides in 527 ps at that level.
 - The buffer gain lies within 1.6% of 2 at every corner and supply end, so it is at least 3.4% from either end of its +/-5% band.
 
-At tt, the model's SNDR is 0.9 to 1.1 dB above that of a transistor run of the same 128-sample record. The agreement run is made at tt alone. If the gap is the same at the other corners, the model's worst SNDR of 25.18 dB puts the channel above 24 dB near Nyquist. The comparator noise in the model, 0.42 mV at the array input at tt, is an estimate from `.noise` of one preamplifier level with its latch input, because ngspice's devices are silent in transient.
+The stretch SFDR of the model is 32.3 dB for one seed at ff_hot, 1% over its 32 dB. It moves by 2 to 4 dB between seeds, because the strongest spur follows the pattern of level offsets.
+
+At tt, the transistor run of the 128-sample record gives 25.07 and 25.94 dB for the two seeds, and the model on the same record is within 0.08 dB of each. The agreement run is made at tt alone. The model's worst SNDR over the corners is 25.05 dB. The comparator noise in the model, 0.43 mV at the array input at tt, is an estimate from `.noise` of one preamplifier level with its latch input, because ngspice's devices are silent in transient.
 
 ## Area
 
@@ -180,7 +185,6 @@ Every curve except the layout is drawn by `doc/plots.py` from the run folders of
 
 ## Limitations
 
-- The held sample has no setup margin at ss_cold (see Timing).
 - The encoder corrects one bubble. Of the 1,680 thermometer words with two flipped bits, 288 give a code more than 1 LSB from the word without the flips (logic bench). No transistor record at any corner has shown a bubble.
 - The crossings of the ranges with resistors against transistors run outside CI. Their figures are in the design notes, Crossings.
 - The comparator noise is an estimate, so the model's SNDR is too.

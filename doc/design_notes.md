@@ -109,6 +109,7 @@ The model (`model/penflash_model.py`) takes the buffer's transfer as an offset a
 The `agreement` bench runs the 128-sample sine on the channel at tt with the logic left out, scores the latch words with the logic's correction and encoder, then sweeps the same circuit in DC in the same ngspice run for the level crossings, so the model's array and buffer come from the same netlist and mismatch draw as the transient. The latch thresholds come from the latch search at the same seed, which draws its devices in its own order, so they are not the channel's own latches.
 
 - **The DC sweeps are slow under the kit's compatibility mode.** With `ngbehavior=hsa`, which signoff sets, the offset sweep needed gmin stepping at 94 of its 106 points (15,254 iterations), and reltol of 1e-2, abstol, vntol and itl2 of 400 changed nothing. Without that mode the same deck converged in 264 iterations with no gmin stepping. We did not find the device behind it. The model's buffer sweep therefore runs at 10 mV steps and supplies the level crossings too, so that the model bench needs one DC sweep and not two.
+- **The model read 0.9 to 1.1 dB high at first.** Its thresholds come from DC sweeps, which could not see the 0.64 LSB offset that the latch kickback made on the first pair row (Ladder and array, above). After the row was redrawn, the agreement run of the CI run of bf4ee4a gave 25.07 and 25.94 dB on transistors for the two seeds, and the model was within 0.08 dB of each.
 - **An ideal 4-bit quantizer does not reach 6.02 N + 1.76 dB.** A full-scale coherent sine through the exact staircase gives 25.59 dB, against 25.84 dB from the uniform-error rule, because at 4 bits the error follows the signal. The model tests check 25.59 dB from an independent sine fit, and keep the 25.8 +/- 0.2 dB case as a listed miss.
 
 ## Logic and flow
@@ -124,15 +125,17 @@ The logic bench (`bench/logic/`) drives every clean thermometer word, every word
 | Update before the edge (ps) | ss_cold | ff_hot |
 |---|---|---|
 | 3500 | 0 errors, 0 bubbles | 0 errors, 0 bubbles |
-| 3000 | 1 error, 0 bubbles | 0 errors, 0 bubbles |
-| 2500 | 7 errors, 0 bubbles | 0 errors, 0 bubbles |
-| 2000 | 17 errors, 0 bubbles | 2 errors, 0 bubbles |
-| 1500 | 25 errors, 0 bubbles | 17 errors, 0 bubbles |
-| 1000 | 43 errors, 0 bubbles | 35 errors, 0 bubbles |
-| 750 | 49 errors, 0 bubbles | 48 errors, 0 bubbles |
-| 500 | 55 errors, 0 bubbles | 54 errors, 0 bubbles |
+| 3000 | 0 errors, 0 bubbles | 0 errors, 0 bubbles |
+| 2500 | 0 errors, 0 bubbles | 0 errors, 0 bubbles |
+| 2000 | 0 errors, 0 bubbles | 0 errors, 0 bubbles |
+| 1500 | 22 errors, 0 bubbles | 0 errors, 0 bubbles |
+| 1000 | 45 errors, 0 bubbles | 37 errors, 0 bubbles |
+| 750 | 51 errors, 0 bubbles | 48 errors, 0 bubbles |
+| 500 | 55 errors, 0 bubbles | 55 errors, 0 bubbles |
 
-- **The slow corner has no setup margin.** At ss_cold the record is clean only when the sample is held 3.5 ns before the edge, which is exactly what the sampler gives, and 3.0 ns already leaves one error. The buffer and the array settle to within about 1/8 LSB in 3.5 ns at tt (a residue of 0.16% from the model's step run), and more slowly at ss with high resistors. A faster buffer or a later strobe would buy margin, and neither is done yet.
+The sampler changes the held value 3.5 ns before the edge, so the slow corner has 1.5 ns of margin and the fast corner 2.0 ns.
+
+- **The slow corner had no setup margin.** Before the pair row was redrawn (Ladder and array, above), the record at ss_cold was clean only with the sample held from 3.5 ns before the edge, and 3.0 ns already left one error. The 0.64 LSB offset of that layout had left little room for a sample that had not settled. With the offset gone, the same sweep is clean down to 2.0 ns at ss_cold.
 
 ## Crossings
 
@@ -149,18 +152,18 @@ Each block's shortest bench and the channel's record were run once at the crossi
 | offset, least level gain | 2.131 | 2.248 | 2.042 | 2.357 |
 | offset, lowest output level (V) | 1.618 | 1.324 | 1.433 | 1.513 |
 | offset, least tail margin (mV) | 69.6 | 47.9 | 43.2 | 86.3 |
-| offset sigma, mean of 10 seeds (mV) | | | 4.14 | 4.21 |
-| offset, least level gain over 10 seeds | | | 1.861 | 2.184 |
+| offset sigma, mean of 10 seeds (mV) | | | 4.48 | 4.58 |
+| offset, least level gain over 10 seeds | | | 1.852 | 2.177 |
 | latch decision (ps) | 489 | 504 | 620 | 420 |
 | record, codes beyond 1 LSB and bubbles | 0 and 0 | 0 and 0 | 0 and 0 | 0 and 0 |
-| record, VDDD droop at the strobes (mV) | 40.0 | 36.8 | 29.6 | 46.8 |
+| record, VDDD droop at the strobes (mV) | 40.4 | 37.2 | 30.2 | 47.1 |
 | record, power (mW) | 7.00 | 9.62 | 7.78 | 8.51 |
-| wake, CM settled and VALID (ns) | 84.9 and 126.4 | | | |
-| wake, 2 seeds, codes within 1 LSB and CM settled (ns) | 70 to 75 and 80.8 to 90.0 | | | |
+| wake, codes within 1 LSB, CM settled and VALID (ns) | 65, 84.9 and 126.4 | | | |
+| wake, 2 seeds, codes within 1 LSB and CM settled (ns) | 60 and 80.9 to 89.7 | | | |
 
 | Input CM held at | 1.10 V | 1.20 V |
 |---|---|---|
 | record at tt, codes beyond 1 LSB and bubbles | 0 and 0 | 0 and 0 |
 | buffer gain at tt, 1.71 / 1.80 / 1.89 V | 1.996 / 2.019 / 2.035 | 1.970 / 1.992 / 2.008 |
 
-The offset, record and wake rows at the crossings and the input CM records were run again after the ladder end decoupling (Reference pins, above), and the buffer, CM loop, bias and latch rows are from the final block netlists, which the decoupling did not change. The model and agreement benches have not been run at the crossings. One crossing failed and was mended: the ss crossing with low resistors gave a least level gain of 1.766 on the extracted array before the pairs were widened (Ladder and array, above). The supply crossings of ss_cold and ff_hot are now rows for the buffer gain, the tail margin and the output level, which CI runs. The resistor crossings cannot be rows, because a row's `at` sets supplies and parameters but not the resistor corner, so they stay as runs recorded here.
+The offset, record and wake rows at the crossings and the input CM records were run again with the final pair row (Ladder and array, above), after the ladder end decoupling (Reference pins, above), and the buffer, CM loop, bias and latch rows are from the final block netlists, which the decoupling did not change. The model and agreement benches have not been run at the crossings. One crossing failed and was mended: the ss crossing with low resistors gave a least level gain of 1.766 on the extracted array before the pairs were widened (Ladder and array, above). The supply crossings of ss_cold and ff_hot are now rows for the buffer gain, the tail margin and the output level, which CI runs. The resistor crossings cannot be rows, because a row's `at` sets supplies and parameters but not the resistor corner, so they stay as runs recorded here.
