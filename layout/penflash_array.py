@@ -39,6 +39,7 @@ RESISTOR_X = {"LOADP": 1.75, "AVERAGEP": 4.25, "AVERAGEN": 7.75, "LOADN": 10.25}
 # from dummies on OUTN, 0.17 LSB from one extra end strip).
 PAIR_GATES = ["dummy", "INP", "REFP", "REFP", "INP", "dummy", "INN", "REFN", "REFN", "INN", "dummy"]
 PAIR_STRIPS = [None, "OUTN", "TAILA", "OUTP", "TAILA", "OUTN", "OUTP", "TAILB", "OUTN", "TAILB", "OUTP", None]
+PAIR_PADS = {"INP": 1, "REFP": 2, "INN": 6, "REFN": 7}   # finger that takes each gate's contact
 TAIL_GATES = ["dummy"] + ["NBIAS"] * 8 + ["dummy"]
 TAIL_STRIPS = ["VSSA", "VSSA", "TAILA", "VSSA", "TAILB", "VSSA", "TAILB", "VSSA", "TAILA", "VSSA", "VSSA"]
 PAIR_FINGER = PAIR["w"] / PAIR_GATES.count("INP")
@@ -209,11 +210,11 @@ def draw_transistors(canvas):
         canvas, PAIR_GATES, PAIR_STRIPS, PAIR_FINGER, PAIR["l"], Y["pair_bottom"],
         top_bar={"INP": Y["pair_bar_top"], "INN": Y["pair_bar_top"], "dummy": Y["pair_bar_top"]},
         bottom_bar={"REFP": Y["pair_bar_bottom"], "REFN": Y["pair_bar_bottom"]},
-        up={"OUTP", "OUTN"}, lines=lines, pads={"INP": 1, "REFP": 2, "INN": 6, "REFN": 7}, field_dummies=True)
+        up={"OUTP", "OUTN"}, lines=lines, pads=PAIR_PADS, field_dummies=True)
     # Each field dummy is tied to the output strip beside it, so no poly floats. Field poly adds
     # about a tenth of a femtofarad, so OUTN may hold two of the three.
     y = Y["pair_bar_top"]
-    for k in (0, 5, len(PAIR_GATES) - 1):
+    for k in (k for k, net in enumerate(PAIR_GATES) if net == "dummy"):
         x = pair_centres[k]
         inner = x + pitch_pair / 2 if k == 0 else x - pitch_pair / 2
         gate_contact(canvas, x, y)
@@ -246,8 +247,8 @@ def draw_transistors(canvas):
             kept.append(x)
             canvas.square(MCON, x, y, 0.17)
 
-    columns = {"INP": pair_centres[1], "REFP": pair_centres[2], "INN": pair_centres[6],
-               "REFN": pair_centres[7], "NBIAS": tail_centres[4]}
+    columns = {net: pair_centres[k] for net, k in PAIR_PADS.items()}
+    columns["NBIAS"] = tail_centres[4]
     pads = {"INP": Y["pair_bar_top"], "INN": Y["pair_bar_top"], "REFP": Y["pair_bar_bottom"],
             "REFN": Y["pair_bar_bottom"], "NBIAS": Y["tail_bar"]}
     return columns, pads

@@ -51,7 +51,7 @@ From the 256-sample ramp with two mismatch seeds at each corner, the mean shift 
 
 | Parameter | Value | Source |
 |---|---|---|
-| Held sample settled before the rising edge of CLK that strobes it | at least 2.0 ns | `make setup`, schematic with the extracted array |
+| Held sample settled before the rising edge of CLK that strobes it | at least 2.0 ns | `make setup` on the netlists of bf4ee4a, schematic with the extracted array |
 | Latency | CODE for the sample strobed at rising edge k is registered at edge k+2 | RTL |
 | CODE read after the registering edge in every channel bench | 2.5 ns | channel benches |
 | Latch decision after the internal clock edge, 1 mV input | 420 to 620 ps | latch bench, schematic |
@@ -80,7 +80,7 @@ After PD falls, the bias restarts within 54 ns, and the buffer's output common m
 | VDDD | 0.94 |
 | VREFP, into the ladder | 0.049 |
 
-The channel draws 8.16 mW at tt and 200 MS/s, from the record bench. At the crossings of the ranges, run outside CI, it draws from 7.0 mW (ss, -40 C, 1.89 V) to 9.6 mW (ff, 85 C, 1.71 V).
+The channel draws 8.16 mW at tt and 200 MS/s, from the record bench of the CI run named under Results. At the crossings of the ranges it draws from 7.0 mW (ss, -40 C, 1.89 V) to 9.6 mW (ff, 85 C, 1.71 V). The crossing figures in this datasheet come from `signoff sim bench/crossings.toml` runs outside CI on the netlists of commit bf4ee4a, schematic with the extracted array, and are listed in the design notes (Crossings).
 
 ## Results
 

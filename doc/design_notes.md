@@ -120,7 +120,7 @@ The logic bench (`bench/logic/`) drives every clean thermometer word, every word
 
 ## Held-sample setup
 
-`make setup` runs the 64-sample record with the held sample changing earlier or later before each strobing edge, at ss_cold and ff_hot (`bench/setup_sweep.py`). It is outside CI.
+`make setup` (last run on the netlists of commit bf4ee4a, schematic with the extracted array) runs the 64-sample record with the held sample changing earlier or later before each strobing edge, at ss_cold and ff_hot (`bench/setup_sweep.py`). It is outside CI.
 
 | Update before the edge (ps) | ss_cold | ff_hot |
 |---|---|---|
@@ -166,4 +166,4 @@ Each block's shortest bench and the channel's record were run once at the crossi
 | record at tt, codes beyond 1 LSB and bubbles | 0 and 0 | 0 and 0 |
 | buffer gain at tt, 1.71 / 1.80 / 1.89 V | 1.996 / 2.019 / 2.035 | 1.970 / 1.992 / 2.008 |
 
-The offset, record and wake rows at the crossings and the input CM records were run again with the final pair row (Ladder and array, above), after the ladder end decoupling (Reference pins, above), and the buffer, CM loop, bias and latch rows are from the final block netlists, which the decoupling did not change. The model and agreement benches have not been run at the crossings. One crossing failed and was mended: the ss crossing with low resistors gave a least level gain of 1.766 on the extracted array before the pairs were widened (Ladder and array, above). The supply crossings of ss_cold and ff_hot are now rows for the buffer gain, the tail margin and the output level, which CI runs. The resistor crossings cannot be rows, because a row's `at` sets supplies and parameters but not the resistor corner, so they stay as runs recorded here.
+The offset, record, wake, buffer and CM loop rows at the crossings and the input CM records were run again on the netlists of commit bf4ee4a, with the final pair row (Ladder and array, above) and the ladder end decoupling (Reference pins, above). The buffer and CM loop figures, and the buffer gains with the input CM held, came out as before. The bias and latch rows are from the final block netlists, which neither change touched. The model and agreement benches have not been run at the crossings. One crossing failed and was mended: the ss crossing with low resistors gave a least level gain of 1.766 on the extracted array before the pairs were widened (Ladder and array, above). The supply crossings of ss_cold and ff_hot are now rows for the buffer gain, the tail margin and the output level, which CI runs. The resistor crossings cannot be rows, because a row's `at` sets supplies and parameters but not the resistor corner, so they stay as runs recorded here.
