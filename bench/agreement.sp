@@ -6,8 +6,10 @@ PENFLASH agreement: 128 samples of a 61/128 fs sine at 95% of full scale, then t
 .include spice/penflash_preamp.spice
 .include spice/penflash_array.spice
 .include spice/penflash_latch.spice
+.include spice/penflash_latch_dummy.spice
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include spice/penflash_clock.spice
+.include spice/penflash_latch_row.spice
 .include spice/penflash_decap.spice
 .include spice/penflash_channel.spice
 .option num_threads=1 klu

@@ -6,7 +6,9 @@ PENFLASH pd: power-down current with the clock running and the logic as kit cell
 .include spice/penflash_preamp.spice
 .include spice/penflash_array.spice
 .include spice/penflash_latch.spice
+.include spice/penflash_latch_dummy.spice
 .include spice/penflash_clock.spice
+.include spice/penflash_latch_row.spice
 .include spice/penflash_decap.spice
 .include spice/penflash_channel.spice
 .include build/rtl/penflash_logic_cells.spice

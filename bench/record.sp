@@ -6,7 +6,9 @@ PENFLASH record: 64 samples of a 31/64 fs sine at 95% of full scale
 .include spice/penflash_preamp.spice
 .include spice/penflash_array.spice
 .include spice/penflash_latch.spice
+.include spice/penflash_latch_dummy.spice
 .include spice/penflash_clock.spice
+.include spice/penflash_latch_row.spice
 .include spice/penflash_decap.spice
 .include spice/penflash_channel.spice
 .param vdd=1.8 vddd=1.8

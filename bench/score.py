@@ -166,6 +166,41 @@ def offset_and_gain(edges):
     return float(offset), float(gain * 100)
 
 
+def dc_crossings(waves):
+    """Input at which each main level's output difference crosses zero, from the DC sweep."""
+    if "swept" not in waves:
+        raise ScoreError("the DC sweep has no swept input")
+    swept = waves["swept"]
+    if np.any(np.diff(swept) <= 0):
+        raise ScoreError("the DC sweep does not rise")
+    crossings = []
+    for level in range(LEVELS):
+        name = f"level{level}"
+        if name not in waves:
+            raise ScoreError(f"DC output {name} is missing")
+        output = waves[name]
+        rising = np.flatnonzero((output[:-1] < 0) & (output[1:] >= 0))
+        falling = np.flatnonzero((output[:-1] >= 0) & (output[1:] < 0))
+        if len(rising) != 1 or len(falling) != 0:
+            raise ScoreError(f"{name} does not cross zero once on a rising curve")
+        k = rising[0]
+        crossings.append(float(np.interp(0.0, output[k:k + 2], swept[k:k + 2])))
+    return np.array(crossings)
+
+
+def strobe_shift(edges, crossings):
+    """Each strobed transition less its DC crossing, in input LSB."""
+    edges, crossings = np.asarray(edges, dtype=float), np.asarray(crossings, dtype=float)
+    if len(edges) != LEVELS or len(crossings) != LEVELS:
+        raise ScoreError(f"{len(edges)} transitions and {len(crossings)} crossings, expected {LEVELS}")
+    return (edges - crossings) / stimulus.INPUT_LSB_V
+
+
+def level_label(index):
+    level = index - LEVELS // 2
+    return "0" if level == 0 else (f"p{level}" if level > 0 else f"m{-level}")
+
+
 def power_mw(supplies):
     """Power delivered by the supply and reference sources (a source's branch current is negative when it delivers)."""
     return float(sum(-current * voltage for current, voltage in supplies.values()) * 1e3)
@@ -255,12 +290,18 @@ def score(name, waves_path, table=False):
         figures["inl_lsb"] = round(inl, 4)
         figures["offset_lsb"] = round(offset, 4)
         figures["gain_error_pct"] = round(gain, 3)
+        shifts = strobe_shift(edges_v, dc_crossings(read_waves(folder / "dc.dat")))
+        for index, shift in enumerate(shifts):
+            figures[f"shift_{level_label(index)}_lsb"] = round(float(shift), 4)
+        figures["kickback_lsb"] = round(float(np.max(np.abs(shifts))), 4)
     elif name == "wake":
         release = stimulus.records()["wake"][2]
         rise = valid_time(waves, release, threshold)
         figures["wake_ns"] = round(wake_time(codes, ideal, edges, release), 2)
         figures["valid_ns"] = round(rise, 2)
         figures["early_codes"] = early_codes(codes, ideal, edges, release + rise)
+    elif name == "settle":
+        release = stimulus.records()["settle"][2]
         figures["cm_settle_ns"] = round(settle_time(waves, release, edges), 2)
     else:
         raise ScoreError(f"no score for a record named {name}")
@@ -269,7 +310,7 @@ def score(name, waves_path, table=False):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", help="bench: record, ramp, wake, agreement or pd")
+    parser.add_argument("record", help="bench: record, ramp, wake, settle, agreement or pd")
     parser.add_argument("--waves", default=None, help="waveform file (default: $SIGNOFF_DIR/channel.dat)")
     parser.add_argument("--table", action="store_true", help="print every code against the ideal")
     arguments = parser.parse_args()

@@ -6,7 +6,9 @@ PENFLASH held-sample setup: the 64-sample record with the held sample changing l
 .include spice/penflash_preamp.spice
 .include spice/penflash_array.spice
 .include spice/penflash_latch.spice
+.include spice/penflash_latch_dummy.spice
 .include spice/penflash_clock.spice
+.include spice/penflash_latch_row.spice
 .include spice/penflash_decap.spice
 .include spice/penflash_channel.spice
 .param vdd=1.8 vddd=1.8

@@ -47,8 +47,10 @@ def records():
     table["ramp"] = (ramp(256, 1.05), 12, None)
     table["agreement"] = (sine(128, 61, 0.95, 0.3), 13, None)
     wake_rng = np.random.default_rng(14)
-    # The wake record holds its input common mode, so that the settling it prints is the loop's own.
-    table["wake"] = (uniform(50, wake_rng), None, 20.0)
+    table["wake"] = (uniform(50, wake_rng), 15, 20.0)
+    # The settling record holds its input common mode, because the steps of the wake record move
+    # the buffer output common mode by up to 25 mV at a strobe and would mask the loop's own settling.
+    table["settle"] = (uniform(32, np.random.default_rng(16)), None, 20.0)
     return table
 
 

@@ -6,7 +6,9 @@ PENFLASH wake: power-down release, then 50 held samples
 .include spice/penflash_preamp.spice
 .include spice/penflash_array.spice
 .include spice/penflash_latch.spice
+.include spice/penflash_latch_dummy.spice
 .include spice/penflash_clock.spice
+.include spice/penflash_latch_row.spice
 .include spice/penflash_decap.spice
 .include spice/penflash_channel.spice
 .param vdd=1.8 vddd=1.8

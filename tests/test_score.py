@@ -364,3 +364,62 @@ def test_settle_time_needs_its_waveforms():
     del waves["ref0"]
     with pytest.raises(score.ScoreError):
         score.settle_time(waves, 20.0, STROBES)
+
+
+# DC CROSSINGS AND STROBE SHIFT
+
+def dc_sweep(offsets_v=None, gain=4.0):
+    swept = np.arange(-0.22, 0.2201, 0.004)
+    ideal = (np.arange(score.LEVELS) - 7) * stimulus.INPUT_LSB_V
+    offsets_v = np.zeros(score.LEVELS) if offsets_v is None else np.asarray(offsets_v)
+    waves = {"swept": swept}
+    for level in range(score.LEVELS):
+        waves[f"level{level}"] = np.tanh(gain * (swept - ideal[level] - offsets_v[level]) / 0.3) * 0.3
+    return waves, ideal
+
+
+def test_dc_crossings_of_known_thresholds():
+    offsets = np.linspace(-2e-3, 3e-3, score.LEVELS)
+    waves, ideal = dc_sweep(offsets)
+    assert np.allclose(score.dc_crossings(waves), ideal + offsets, atol=5e-5)
+
+
+def test_dc_crossings_need_every_level():
+    waves, _ = dc_sweep()
+    del waves["level9"]
+    with pytest.raises(score.ScoreError, match="level9"):
+        score.dc_crossings(waves)
+
+
+def test_dc_crossings_reject_an_inverted_level():
+    waves, _ = dc_sweep()
+    waves["level3"] = -waves["level3"]
+    with pytest.raises(score.ScoreError, match="level3"):
+        score.dc_crossings(waves)
+
+
+def test_dc_crossings_reject_a_falling_sweep():
+    waves, _ = dc_sweep()
+    waves = {name: values[::-1] for name, values in waves.items()}
+    with pytest.raises(score.ScoreError, match="does not rise"):
+        score.dc_crossings(waves)
+
+
+def test_strobe_shift_keeps_sign_and_size():
+    crossings = np.zeros(score.LEVELS)
+    edges = np.zeros(score.LEVELS)
+    edges[4] = 0.5 * stimulus.INPUT_LSB_V
+    edges[11] = -0.25 * stimulus.INPUT_LSB_V
+    shifts = score.strobe_shift(edges, crossings)
+    assert shifts[4] == pytest.approx(0.5)
+    assert shifts[11] == pytest.approx(-0.25)
+    assert score.strobe_shift(crossings, edges)[4] == pytest.approx(-0.5)
+
+
+def test_strobe_shift_rejects_short_lists():
+    with pytest.raises(score.ScoreError):
+        score.strobe_shift(np.zeros(14), np.zeros(15))
+
+
+def test_level_labels_run_from_minus_seven():
+    assert [score.level_label(k) for k in (0, 7, 14)] == ["m7", "0", "p7"]

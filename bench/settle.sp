@@ -1,0 +1,37 @@
+PENFLASH settle: power-down release, then 32 samples at a held input common mode
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/penflash_bias.spice
+.include spice/penflash_ladder.spice
+.include spice/penflash_buffer.spice
+.include spice/penflash_preamp.spice
+.include spice/penflash_array.spice
+.include spice/penflash_latch.spice
+.include spice/penflash_latch_dummy.spice
+.include spice/penflash_clock.spice
+.include spice/penflash_latch_row.spice
+.include spice/penflash_decap.spice
+.include spice/penflash_channel.spice
+.param vdd=1.8 vddd=1.8
+.option num_threads=1 klu
+
+.include bench/stimuli/settle.inc
+.include bench/harness.inc
+.include bench/logic_cosim.inc
+
+vpd pd_source 0 pwl(0 {vddd} {t_release} {vddd} {t_release + 50p} 0)
+rpd pd_source pd 50
+
+.control
+save code0 code1 code2 code3 xdut.bufp xdut.bufn xdut.ref_0
+tran 50p $&t_stop 0 100p
+
+* COMMON MODE FOR THE SCORE
+let bufp = v(xdut.bufp)
+let bufn = v(xdut.bufn)
+let ref0 = v(xdut.ref_0)
+linearize code0 code1 code2 code3 bufp bufn ref0
+set wr_singlescale
+set wr_vecnames
+wrdata channel.dat code0 code1 code2 code3 bufp bufn ref0
+.endc
+.end
