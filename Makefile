@@ -37,7 +37,10 @@ sizing:
 
 # LAYOUT
 layout:
+	$(PYTHON) layout/penflash_ladder.py
 	$(PYTHON) layout/penflash_array.py
+	$(PYTHON) layout/penflash_latch_row.py
+	$(PYTHON) layout/penflash_core.py
 
 # RUNS
 main: all

@@ -17,7 +17,7 @@ import penflash_model as model  # noqa: E402
 from score import ScoreError, read_waves  # noqa: E402
 
 DECKS = ROOT / "bench" / "model"
-CELLS = ("penflash_buffer", "penflash_ladder", "penflash_array", "penflash_preamp", "penflash_latch", "penflash_bias")
+CELLS = ("penflash_buffer", "penflash_ladder", "penflash_array", "penflash_preamp", "penflash_latch_row", "penflash_bias")
 STEP_AT_S = 10e-9
 EDGE_S = 100e-12
 UPDATE_BEFORE_STROBE_S = 3.5e-9

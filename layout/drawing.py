@@ -110,8 +110,10 @@ def draw_resistor(canvas, x, bottom, width, length):
     canvas.rect(NPC, x - half - 0.095, bottom - 0.095, x + half + 0.095, top + 0.095)
     columns = max(1, int((width - 0.2 + 0.19) // 0.36))
     xs = [x + (k - (columns - 1) / 2) * 0.36 for k in range(columns)]
+    # One slot a contact column, as many as the kit's model counts for this width.
     for end, sign in ((bottom, 1), (top, -1)):
-        canvas.rect(LICON, x - 0.095, end + sign * 0.08, x + 0.095, end + sign * 2.08)
+        for cx in xs:
+            canvas.rect(LICON, cx - 0.095, end + sign * 0.08, cx + 0.095, end + sign * 2.08)
         canvas.rect(LI, x - half, end, x + half, end + sign * 2.16)
         canvas.rect(M1, x - half + 0.05, end + sign * 0.03, x + half - 0.05, end + sign * 2.135)
         for row in range(6):

@@ -94,7 +94,7 @@ def test_transfer_without_buffer_output_fails():
 
 def test_compose_takes_signoff_models_and_cells(tmp_path):
     deck = tmp_path / "deck.sp"
-    deck.write_text("title\n.lib /kit/models.lib tt\n.include spice/penflash_latch.spice\n"
+    deck.write_text("title\n.lib /kit/models.lib tt\n.include spice/penflash_latch_row.spice\n"
                     ".include spice/penflash_clock.spice\n.include bench/supplies.inc\n"
                     ".model m d_cosim sim_args=[\"$ROOT/build/x.vvp\"]\n.end\n")
     folder = tmp_path / "run"
@@ -104,7 +104,7 @@ def test_compose_takes_signoff_models_and_cells(tmp_path):
     assert lines[0] == "title"
     assert lines[1] == '.include "/run/header.spice"' and lines[2] == '.include "/run/cells.spice"'
     assert not any(line.startswith(".lib") for line in lines)
-    assert not any("penflash_latch" in line for line in lines)
+    assert not any("penflash_latch_row" in line for line in lines)
     assert f'.include "{model_fit.ROOT / "spice/penflash_clock.spice"}"' in lines
     assert f'.include "{model_fit.ROOT / "bench/supplies.inc"}"' in lines
     assert "$ROOT" not in text

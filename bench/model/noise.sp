@@ -22,7 +22,7 @@ XARRAY inp inn ref_m10 ref_m9 ref_m8 ref_m7 ref_m6 ref_m5 ref_m4 ref_m3 ref_m2 r
 + on_m10 on_m9 on_m8 on_m7 on_m6 on_m5 on_m4 on_m3 on_m2 on_m1 on_0 on_p1 on_p2 on_p3 on_p4 on_p5 on_p6 on_p7 on_p8 on_p9 on_p10
 + nbias vdda vssa penflash_array
 * The latch sits in reset, as it does while the preamplifier settles.
-XLATCH op_0 on_0 vssd q qb vddd vssd penflash_latch
+XLATCH op_0 on_0 vssd q qb vddd vssd vssa penflash_latch
 
 .control
 * KLU breaks .noise, so this deck runs the sparse solver.
