@@ -82,11 +82,68 @@ def tail_margin(tails):
     return float(min(lowest) - vdsat)
 
 
+# OUTPUT CAPACITANCE
+def net_capacitance(text):
+    """Total capacitance on every net of an extracted netlist, in farads, by upper-case net name."""
+    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9}
+    totals = {}
+    found = 0
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) < 4 or words[0][0] not in "Cc":
+            continue
+        value = words[3].lower()
+        try:
+            farads = float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)
+        except ValueError as error:
+            raise ScoreError(f"capacitor {words[0]} has a garbled value {words[3]}") from error
+        found += 1
+        for net in words[1:3]:
+            totals[net.upper()] = totals.get(net.upper(), 0.0) + farads
+    if not found:
+        raise ScoreError("the netlist holds no capacitors, so it is not an extraction")
+    return totals
+
+
+def output_imbalance(totals):
+    """OUTP less OUTN capacitance of every level, in farads."""
+    imbalance = {}
+    for level in ALL_LEVELS:
+        name = level_name(level).upper()
+        plus, minus = totals.get(f"OP_{name}"), totals.get(f"ON_{name}")
+        if plus is None or minus is None:
+            raise ScoreError(f"level {level} has no output capacitance in the netlist")
+        imbalance[level] = plus - minus
+    return imbalance
+
+
+def print_capacitance(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ScoreError(f"the netlist {path} is missing")
+    imbalance = output_imbalance(net_capacitance(path.read_text()))
+    for level, value in imbalance.items():
+        print(f"level {level:+d}: OUTP - OUTN {value * 1e15:+.3f} fF")
+    worst = max(imbalance, key=lambda level: abs(imbalance[level]))
+    print(f"imbalance_ff = {abs(imbalance[worst]) * 1e15:.4f}")
+    print(f"imbalance_level = {worst}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--sweep", default=None, help="sweep file (default: $SIGNOFF_DIR/offset.dat)")
     parser.add_argument("--levels", action="store_true", help="print each level's offset")
+    parser.add_argument("--capacitance", nargs="?", const="", default=None, metavar="NETLIST",
+                        help="print OUTP - OUTN capacitance a level from an extracted netlist "
+                             "(default: $SIGNOFF_NETLIST)")
     arguments = parser.parse_args()
+    if arguments.capacitance is not None:
+        try:
+            print_capacitance(arguments.capacitance or os.environ.get("SIGNOFF_NETLIST", ""))
+        except ScoreError as error:
+            print(f"array_offset failed: {error}", file=sys.stderr)
+            return 1
+        return 0
     path = arguments.sweep or Path(os.environ.get("SIGNOFF_DIR", ".")) / "offset.dat"
     try:
         waves = read_waves(path)

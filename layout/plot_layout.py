@@ -9,7 +9,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 from matplotlib.collections import PolyCollection
 
-from penflash_array import CELL_WIDTH, ORDER, level_name
+from drawing import ORDER, column_centre, level_name
 
 # LAYER COLOURS
 STYLE = [
@@ -21,6 +21,7 @@ STYLE = [
     ((68, 20), "tab:blue", 0.35),
     ((69, 20), "tab:orange", 0.45),
     ((70, 20), "tab:cyan", 0.35),
+    ((71, 20), "tab:gray", 0.15),
 ]
 
 
@@ -45,8 +46,8 @@ def main():
     for layer, colour, alpha in STYLE:
         shapes = [p.points for p in polygons if (p.layer, p.datatype) == layer]
         axes.add_collection(PolyCollection(shapes, facecolors=colour, edgecolors="none", alpha=alpha))
-    for k, level in enumerate(ORDER):
-        x = (k + 0.5) * CELL_WIDTH
+    for level in ORDER:
+        x = column_centre(level)
         if x1 <= x <= x2:
             axes.text(x, y2 + 0.5, level_name(level), ha="center", va="bottom", fontsize=8)
     if arguments.window:

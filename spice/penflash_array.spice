@@ -1,10 +1,11 @@
 .subckt penflash_array INP INN REF_M10 REF_M9 REF_M8 REF_M7 REF_M6 REF_M5 REF_M4 REF_M3 REF_M2 REF_M1 REF_0 REF_P1 REF_P2 REF_P3 REF_P4 REF_P5 REF_P6 REF_P7 REF_P8 REF_P9 REF_P10
-+ OP_M7 OP_M6 OP_M5 OP_M4 OP_M3 OP_M2 OP_M1 OP_0 OP_P1 OP_P2 OP_P3 OP_P4 OP_P5 OP_P6 OP_P7
-+ ON_M7 ON_M6 ON_M5 ON_M4 ON_M3 ON_M2 ON_M1 ON_0 ON_P1 ON_P2 ON_P3 ON_P4 ON_P5 ON_P6 ON_P7
++ OP_M10 OP_M9 OP_M8 OP_M7 OP_M6 OP_M5 OP_M4 OP_M3 OP_M2 OP_M1 OP_0 OP_P1 OP_P2 OP_P3 OP_P4 OP_P5 OP_P6 OP_P7 OP_P8 OP_P9 OP_P10
++ ON_M10 ON_M9 ON_M8 ON_M7 ON_M6 ON_M5 ON_M4 ON_M3 ON_M2 ON_M1 ON_0 ON_P1 ON_P2 ON_P3 ON_P4 ON_P5 ON_P6 ON_P7 ON_P8 ON_P9 ON_P10
 + NBIAS VDDA VSSA
 
 * PREAMPLIFIERS
-* Levels 8 to 10 at each end are dummies and carry no latch.
+* Every level's outputs are ports, since the latch row loads all 21. Levels 8 to 10 at
+* each end are dummies whose latches are input stages only.
 xpre_m10 INP INN REF_M10 REF_P10 OP_M10 ON_M10 NBIAS VDDA VSSA penflash_preamp
 xpre_m9 INP INN REF_M9 REF_P9 OP_M9 ON_M9 NBIAS VDDA VSSA penflash_preamp
 xpre_m8 INP INN REF_M8 REF_P8 OP_M8 ON_M8 NBIAS VDDA VSSA penflash_preamp

@@ -7,51 +7,36 @@ XM2 BUFP VINN SRCN VSSA sky130_fd_pr__nfet_01v8 w=200 l=0.3 nf=40 ad=29 as=29.58
 * GAIN RESISTORS
 * The degeneration is the load less 2/gm of the pair, which the replica core holds
 * to a fixed fraction of a res_high_po resistor.
-* Each resistor is four equal units, two strings of two in parallel, so it keeps its value
-* and has half the mismatch of one unit. At one unit the gain spread over 20 seeds was 2% sigma.
-XRDEG1 SRCP DEG1 VSSA sky130_fd_pr__res_high_po w=2 l=4.85 $ about 0.97 kohm overall, centres the gain over the corners
-XRDEG2 DEG1 SRCN VSSA sky130_fd_pr__res_high_po w=2 l=4.85
-XRDEG3 SRCP DEG2 VSSA sky130_fd_pr__res_high_po w=2 l=4.85
-XRDEG4 DEG2 SRCN VSSA sky130_fd_pr__res_high_po w=2 l=4.85
-XRLP1 VDDA LOADP1 VSSA sky130_fd_pr__res_high_po w=2 l=6.25 $ about 1.2 kohm overall
-XRLP2 LOADP1 BUFP VSSA sky130_fd_pr__res_high_po w=2 l=6.25
-XRLP3 VDDA LOADP2 VSSA sky130_fd_pr__res_high_po w=2 l=6.25
-XRLP4 LOADP2 BUFP VSSA sky130_fd_pr__res_high_po w=2 l=6.25
-XRLN1 VDDA LOADN1 VSSA sky130_fd_pr__res_high_po w=2 l=6.25 $ about 1.2 kohm overall
-XRLN2 LOADN1 BUFN VSSA sky130_fd_pr__res_high_po w=2 l=6.25
-XRLN3 VDDA LOADN2 VSSA sky130_fd_pr__res_high_po w=2 l=6.25
-XRLN4 LOADN2 BUFN VSSA sky130_fd_pr__res_high_po w=2 l=6.25
+* Each resistor is twice the width and length of its first cut, so it keeps its value and has
+* half the mismatch. At the first cut the gain spread over 20 seeds was 2% sigma.
+XRDEG SRCP SRCN VSSA sky130_fd_pr__res_high_po w=4 l=9.7 $ about 0.97 kohm, centres the gain over the corners
+XRLP VDDA BUFP VSSA sky130_fd_pr__res_high_po w=4 l=12.5 $ about 1.2 kohm
+XRLN VDDA BUFN VSSA sky130_fd_pr__res_high_po w=4 l=12.5 $ about 1.2 kohm
 
 * TAILS
 XMTP SRCP TAILG VSSA VSSA sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29 as=29.58 pd=234.5 ps=240.3 $ 20 tail diodes, 820 uA at tt
 XMTN SRCN TAILG VSSA VSSA sky130_fd_pr__nfet_01v8 w=200 l=0.25 nf=40 ad=29 as=29.58 pd=234.5 ps=240.3 $ 20 tail diodes, 820 uA at tt
-XMTD TAILG TAILG VSSA VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=6.96 pd=45.8 ps=52.9 $ 184 uA, 4.6 uA/um, one fifth of a tail for matching
+XMTD TAILG TAILG VSSA VSSA sky130_fd_pr__nfet_01v8 w=40 l=0.25 nf=8 ad=5.8 as=6.96 pd=45.8 ps=52.9 $ 207 uA, one fifth of a tail for matching
 
 * REPLICA CORE
 * Beta multiplier whose NMOS are fingers of the input pair at its current density, with
 * both sources lifted to the pair's source level so the body effect matches too.
-* Four fingers on the diode side and sixteen on the K side keep the pair current's mismatch
-* spread near 2%. With one finger it was 8% sigma at ss, -40 C, 1.89 V, and the load sources
-* of one seed came within 2% of cut-off.
-XMRA NA NA SA VSSA sky130_fd_pr__nfet_01v8 w=20 l=0.3 nf=4 ad=2.9 as=3.48 pd=24.9 ps=28.9 $ four pair fingers
-XMRB DB NA SB VSSA sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=12.18 pd=94.6 ps=98.6 $ K = 4
-XMRBC PC NA DB VSSA sky130_fd_pr__nfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=13.92 pd=91.6 ps=105.8 $ lvt cascode, holds XMRB drain 0.12 V over its source
-XRS1 SB SA VSSA sky130_fd_pr__res_high_po w=2 l=14.6 $ four units in parallel, about 650 ohm, sets 23 uA a finger at tt
-XRS2 SB SA VSSA sky130_fd_pr__res_high_po w=2 l=14.6
-XRS3 SB SA VSSA sky130_fd_pr__res_high_po w=2 l=14.6
-XRS4 SB SA VSSA sky130_fd_pr__res_high_po w=2 l=14.6
-XRLIFT1 SA VSSA VSSA sky130_fd_pr__res_high_po w=1 l=21 $ four units in parallel, about 1.8 kohm, 0.36 V at 200 uA
-XRLIFT2 SA VSSA VSSA sky130_fd_pr__res_high_po w=1 l=21
-XRLIFT3 SA VSSA VSSA sky130_fd_pr__res_high_po w=1 l=21
-XRLIFT4 SA VSSA VSSA sky130_fd_pr__res_high_po w=1 l=21
+* Sixteen fingers on the diode side and 64 on the K side hold the pair current's mismatch
+* to 3.6% sigma at ss, -40 C, 1.89 V. With one finger it was 8%, and the load sources of one
+* seed came within 2% of cut-off.
+XMRA NA NA SA VSSA sky130_fd_pr__nfet_01v8 w=80 l=0.3 nf=16 ad=11.6 as=12.18 pd=94.6 ps=98.6 $ sixteen pair fingers
+XMRB DB NA SB VSSA sky130_fd_pr__nfet_01v8 w=320 l=0.3 nf=64 ad=46.4 as=46.98 pd=378.6 ps=382.6 $ K = 4
+XMRBC PC NA DB VSSA sky130_fd_pr__nfet_01v8_lvt w=320 l=0.5 nf=32 ad=46.4 as=48.72 pd=366.4 ps=384.8 $ lvt cascode, holds XMRB drain 0.12 V over its source
+XRS SB SA VSSA sky130_fd_pr__res_high_po w=32 l=14.6 $ about 160 ohm, sets 23 uA a finger at tt
+XRLIFT SA VSSA VSSA sky130_fd_pr__res_high_po w=16 l=21 $ about 450 ohm, 0.36 V at 800 uA
 * The PMOS are lvt so that PC sits near 1 V. With regular devices PC fell to 0.4 V at
 * ss, -40 C, 1.71 V, XMRB left saturation, and the pair current moved 17% over the supply range.
-XMPA NA PC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 ad=11.6 as=13.92 pd=91.6 ps=105.8 $ L 2 for supply rejection
-XMPB PC PC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=4 ad=11.6 as=13.92 pd=91.6 ps=105.8 $ L 2 for supply rejection
-XMPO TAILG PC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=180 l=2 nf=9 ad=29 as=29 pd=212.9 ps=212.9 $ 2.25 times the core current, so the load sources keep a share at ss, -40 C, 1.89 V
-* Four PBIAS units keep the core out of its zero state. They move the replica density by
+XMPA NA PC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=320 l=2 nf=16 ad=46.4 as=48.72 pd=366.4 ps=384.8 $ L 2 for supply rejection
+XMPB PC PC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=320 l=2 nf=16 ad=46.4 as=48.72 pd=366.4 ps=384.8 $ L 2 for supply rejection
+XMPO TAILG PC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=180 l=2 nf=9 ad=29 as=29 pd=212.9 ps=212.9 $ 0.56 of the core current, so the load sources keep a share at ss, -40 C, 1.89 V
+* Sixteen PBIAS units keep the core out of its zero state. They move the replica density by
 * about 14%, which the degeneration absorbs.
-XMINJ NA PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 14 uA at tt
+XMINJ NA PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.78 pd=18.32 ps=21.16 $ 58 uA at tt
 
 * LOAD SOURCES
 XMLP BUFP CTRLG VDDA VDDA sky130_fd_pr__pfet_01v8 w=360 l=1 nf=36 ad=52.2 as=53.65 pd=413.8 ps=424.5 $ vdsat 0.22 V at ff, 85 C, 1.71 V, under the 0.32 V left at the top of the swing
@@ -103,10 +88,10 @@ XMTGN CTRL HOLD HREF VSSA sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 XMTGP CTRL HOLDB HREF VDDA sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32 $ twice the NMOS for a symmetric gate
 XMHOP EAD1 HOLDB VDDA VDDA sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum clamp
 XMHON EAN HOLD VSSA VSSA sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ minimum clamp
-* Sixteen PBIAS units push NA while HOLD is high, so the core starts within about 30 ns of
+* 64 PBIAS units push NA while HOLD is high, so the core starts within about 30 ns of
 * the main bias instead of 60 ns on its injection alone.
-XMKS KICK PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.78 pd=18.32 ps=21.16 $ sixteen units
-XMKW NA HOLDB KICK VDDA sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ switch
+XMKS KICK PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=64 l=0.5 nf=16 ad=9.28 as=9.86 pd=73.28 ps=76.16 $ 64 units
+XMKW NA HOLDB KICK VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=2.78 pd=18.32 ps=21.16 $ switch
 
 * POWER-DOWN
 XMIP PDB PD VDDA VDDA sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hvt for low leakage in power-down

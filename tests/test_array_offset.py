@@ -142,3 +142,57 @@ def test_missing_tail_file_fails(tmp_path, monkeypatch):
     write_columns(path, sweep_with_offsets(np.zeros(15)))
     monkeypatch.setattr("sys.argv", ["array_offset", "--sweep", str(path)])
     assert array_offset.main() == 1
+
+
+def extracted(imbalance_ff=None, drop=None, value_format="{:.6e}"):
+    """A netlist in Magic's form with 10 fF on every output and the given OUTP excess a level."""
+    lines = ["* penflash_array, extracted by Magic", ".subckt penflash_array INP INN"]
+    count = 0
+    for level in array_offset.ALL_LEVELS:
+        name = array_offset.level_name(level).upper()
+        excess = (imbalance_ff or {}).get(level, 0.0)
+        for net, farads in ((f"OP_{name}", 10e-15 + excess * 1e-15), (f"ON_{name}", 10e-15)):
+            if net == drop:
+                continue
+            lines.append(f"Cw{count} {net} VSSA " + value_format.format(farads))
+            count += 1
+        if drop not in (f"OP_{name}", f"ON_{name}"):
+            lines.append(f"Cw{count} OP_{name} ON_{name} 2e-15")
+            count += 1
+    lines.append(".ends")
+    return "\n".join(lines) + "\n"
+
+
+def test_output_imbalance_has_the_sign_of_outp_less_outn():
+    imbalance = array_offset.output_imbalance(array_offset.net_capacitance(extracted({3: 0.4, -2: -0.7})))
+    assert imbalance[3] == pytest.approx(0.4e-15, abs=1e-19)
+    assert imbalance[-2] == pytest.approx(-0.7e-15, abs=1e-19)
+    assert imbalance[0] == pytest.approx(0.0, abs=1e-19)
+
+
+def test_capacitance_units_are_read():
+    text = extracted().replace("1.000000e-14", "10f").replace("2e-15", "2000a")
+    totals = array_offset.net_capacitance(text)
+    assert totals["OP_0"] == pytest.approx(12e-15, rel=1e-9)
+
+
+def test_worst_imbalance_is_printed_whichever_sign_is_larger(tmp_path, capsys, monkeypatch):
+    for larger, smaller in ((0.5, -0.2), (-0.5, 0.2)):
+        path = tmp_path / "array.spice"
+        path.write_text(extracted({-7: larger, 7: smaller}))
+        monkeypatch.setattr("sys.argv", ["array_offset", "--capacitance", str(path)])
+        assert array_offset.main() == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+        assert float(printed["imbalance_ff"]) == pytest.approx(0.5, abs=1e-3)
+        assert int(printed["imbalance_level"]) == -7
+
+
+def test_missing_output_or_netlist_fails(tmp_path, monkeypatch):
+    with pytest.raises(ScoreError):
+        array_offset.output_imbalance(array_offset.net_capacitance(extracted(drop="ON_P4")))
+    with pytest.raises(ScoreError):
+        array_offset.net_capacitance(".subckt penflash_array INP\nX1 a b c d nfet\n.ends\n")
+    with pytest.raises(ScoreError):
+        array_offset.net_capacitance("Cw0 OP_0 VSSA 1.2e-1x5\n")
+    monkeypatch.setattr("sys.argv", ["array_offset", "--capacitance", str(tmp_path / "none.spice")])
+    assert array_offset.main() == 1
