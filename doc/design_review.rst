@@ -179,3 +179,82 @@ A second review of the first cut ran its own decks at the crossings of the speci
      - The damping is sized for the 2 nH loop of a pin and its return, and undamped local capacitance at the latch row carries the bursts.
      - ``record`` prints ``vddd_droop_mv`` at every corner
      - yes
+
+A third review read the drawn array, the circuits and benches, and the model, logic and flow of the landed design, with its own runs on the landed netlists. A fourth read the plan for the drawn core. Entries DR28 to DR32, DR38, DR40 and DR41 concern the model, the agreement row, the encoder, the flow constraints and the overrange flag, which are not yet built, so they stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 20 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+     - Exists
+   * - DR23
+     - The array's VSSA was one 0.9 um met1 rail fed at one corner, and extraction holds no resistance, so no run saw the middle tails fall from 38.6 to 28.9 uA and the least level gain from 2.21 to 1.84.
+     - serious
+     - VSSA is 2 um of met1 and 4 um of met4, VDDA 3 um of met1 and 4 um of met4, joined in every column and fed at both side edges. The layout script writes each rail's resistance a column from the drawn metal and vias, and a rail deck runs the schematic preamplifiers on it.
+     - ``array_rail_tail_ratio`` (at least 0.95) and ``array_rail_gain`` (at least 1.8) at every corner in ``signoff/penflash_array.toml``; the old rail gives 0.747 and 1.728 at ss_cold
+     - yes
+   * - DR24
+     - OUTP and OUTN of a level carried different wire capacitance, +1.1 fF at the negative levels and -1.4 fF at the positive ones.
+     - serious
+     - The pair row is its own mirror image with P and N exchanged, the output lines swap height at the centre, the P and N links of a level are translated copies, and the rise links run on the outer tracks with a VDDA shield. The latch row takes each level's outputs as a mirrored pair of equal wires.
+     - ``array_output_cap_imbalance`` (0.2 fF, array alone) and ``core_output_imbalance`` (0.3 fF, extracted core); ``kickback_shift`` on the ramp at every corner
+     - yes
+   * - DR25
+     - The routes from the array to the latches existed in no run, the buffer's 50 fF wire loads repeated the array's extracted input bus, and the CM loop bench loaded the buffer with a lumped 150 fF.
+     - moderate
+     - The latch row is drawn above the array in its column order and every channel bench runs on the extracted ladder, array and latch row. The buffer's output wire loads are gone, and ``cmloop`` loads the buffer with the extracted array.
+     - every channel bench; ``cmloop`` and ``cm_loop_phase_margin``
+     - yes
+   * - DR26
+     - The row had no dummy at either end, so level 0 was the outermost column.
+     - minor
+     - Every drawn block has an end column of 6 um at each side, with dummy transistors and resistors in the array.
+     - DRC and LVS of each block and of the core
+     - yes
+   * - DR27
+     - Pins were 0.14 um squares inside the array, nothing kept fill off the pairs and resistors, and the top tap bar had no mcon.
+     - minor
+     - Pins sit on the block edges at the metal's least width or more, the taps are strapped, and the kit's fill-blocking layers are written to an overlay cell that the macro's assembly places. They stay out of the signed-off GDS, because Magic extracts no devices under the diffusion and poly ones.
+     - DRC and LVS of the core
+     - yes
+   * - DR33
+     - The buffer's replica core was one finger against a K = 4 device, the tail diode and resistors were small, and every buffer row ran without mismatch. Over 20 seeds at ss, -40 C, 1.89 V the pair current spread 8% sigma, one seed's load sources came within 2% of cut-off, and the CM error reached +18.8 mV.
+     - moderate
+     - Replica of 16 pair fingers against 64, tail diode four times larger, resistors twice as wide and long, CM amplifier inputs at W 8 L 2 and its NMOS mirror at L 2. A capacitor across each sense resistor cancels the pole that the larger input gate made with them.
+     - ``buffer_gain`` and its two supply rows, ``cm_error`` and its two supply rows, 10 seeds each; ``buffer_source_share`` at ss, -40 C, 1.89 V (at least 0.05)
+     - yes
+   * - DR34
+     - The start-up fault found at ss, -40 C, 1.89 V was no CI row.
+     - moderate
+     - A row at that crossing.
+     - ``bias_startup_slow_high``
+     - yes
+   * - DR35
+     - The wake record held its input common mode, while every bench must step it.
+     - minor
+     - The wake record steps its common mode at every sample. The steps move the buffer output common mode by up to 25 mV at a strobe, so the common-mode settling comes from a separate short record with a held common mode.
+     - ``wake``, ``valid_time`` and ``valid_safe`` on the stepped record; ``cm_settle`` and ``cm_settle_mismatch`` on ``settle``
+     - yes
+   * - DR36
+     - The decoupling is 85 pF of MIM sized against the benches' pin impedance, not a droop budget.
+     - minor
+     - None yet. The decoupling is sized when the macro is drawn. The local VDDD part now sits in MIM over the latch row.
+     - ``vddd_droop_mv`` of ``record``; listed in ``signoff/pending``
+     - no
+   * - DR37
+     - A drawn row of 21 full latches adds about a quarter to every channel bench, and the CI budget of 150 CPU minutes was already nearly spent.
+     - serious
+     - The latches at levels +/-9 and +/-10 are the input stage alone. The whole CI is measured with ``/usr/bin/time`` on a quiet machine and its CPU minutes are in the README.
+     - the README's verification table
+     - yes
+   * - DR39
+     - A row on the disturbance that the latches leave on a ladder tap at the next strobe cannot fail, because the ladder settles in about 0.55 ns.
+     - moderate
+     - No such row. The core's row is the worst OUTP less OUTN capacitance, and the ramp prints each level's strobed transition less its DC crossing from a DC sweep of the same circuit.
+     - ``core_output_imbalance``; ``kickback_shift``
+     - yes
