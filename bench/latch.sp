@@ -1,16 +1,18 @@
-PENFLASH latch: decision delay, input offset and kickback
+PENFLASH latch row: decision delay, input offset and kickback of one latch
 
 .param vdd=1.8
 .param vddd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include spice/penflash_clock.spice
+.include spice/penflash_latch_row.spice
 .include spice/penflash_latch.spice
+.include spice/penflash_latch_dummy.spice
+.include spice/penflash_clock.spice
 .option num_threads=1
 
 .param period=5n
 .param first_edge=2n
-.param vcm=1.42
+.param vcm=1.5
 .param vos=0
 .param small=1m
 .param large=0.7
@@ -18,19 +20,21 @@ PENFLASH latch: decision delay, input offset and kickback
 .param ramp_high=32m
 .param ramp_strobes=16
 .param ramp_run=0
+.param delay_run=1
+.csparam delay_run={delay_run}
 
 * SUPPLY
 Vsupply vddd_pin 0 {vddd}
 Rsupply vddd_pin vddd_l 1
 Lsupply vddd_l vddd 1n
 Vground vssd 0 0
+Vsubstrate vssa 0 0
 
 * CLOCK AND POWER-DOWN
 Vclk clk_src 0 pulse(0 {vddd} {first_edge} 50p 50p {period/2-50p} {period})
 Rclk clk_src clk 50
 Vpd pd_src 0 0
 Rpd pd_src pd 50
-Xclock clk pd clki vddd vssd penflash_clock
 Cflops clki vssd 80f    $ logic clock pins
 
 * INPUT DRIVE
@@ -68,31 +72,119 @@ Bsrcp inp_src 0 v = {vcm}+v(vd)/2
 Bsrcn inn_src 0 v = {vcm}-v(vd)/2
 Rsrcp inp_src inp 8k    $ preamplifier output resistance
 Rsrcn inn_src inn 8k
-Cnodep inp vssd 20f    $ preamplifier drains and averaging network, estimate
-Cnoden inn vssd 20f
+Cnodep inp vssa 20f    $ preamplifier drains and averaging network, estimate
+Cnoden inn vssa 20f
+
+* OTHER LEVELS
+* Each level sits 50 mV from its threshold, on the side that the input at level 0's
+* threshold gives it, through the same source resistance as the device under test.
+Vlow low 0 {vcm-0.025}
+Vhigh high 0 {vcm+0.025}
+Rop_M10 high op_M10 8k
+Ron_M10 low on_M10 8k
+Cop_M10 op_M10 vssa 20f
+Con_M10 on_M10 vssa 20f
+Rop_M9 high op_M9 8k
+Ron_M9 low on_M9 8k
+Cop_M9 op_M9 vssa 20f
+Con_M9 on_M9 vssa 20f
+Rop_M8 high op_M8 8k
+Ron_M8 low on_M8 8k
+Cop_M8 op_M8 vssa 20f
+Con_M8 on_M8 vssa 20f
+Rop_M7 high op_M7 8k
+Ron_M7 low on_M7 8k
+Cop_M7 op_M7 vssa 20f
+Con_M7 on_M7 vssa 20f
+Rop_M6 high op_M6 8k
+Ron_M6 low on_M6 8k
+Cop_M6 op_M6 vssa 20f
+Con_M6 on_M6 vssa 20f
+Rop_M5 high op_M5 8k
+Ron_M5 low on_M5 8k
+Cop_M5 op_M5 vssa 20f
+Con_M5 on_M5 vssa 20f
+Rop_M4 high op_M4 8k
+Ron_M4 low on_M4 8k
+Cop_M4 op_M4 vssa 20f
+Con_M4 on_M4 vssa 20f
+Rop_M3 high op_M3 8k
+Ron_M3 low on_M3 8k
+Cop_M3 op_M3 vssa 20f
+Con_M3 on_M3 vssa 20f
+Rop_M2 high op_M2 8k
+Ron_M2 low on_M2 8k
+Cop_M2 op_M2 vssa 20f
+Con_M2 on_M2 vssa 20f
+Rop_M1 high op_M1 8k
+Ron_M1 low on_M1 8k
+Cop_M1 op_M1 vssa 20f
+Con_M1 on_M1 vssa 20f
+Rop_P1 low op_P1 8k
+Ron_P1 high on_P1 8k
+Cop_P1 op_P1 vssa 20f
+Con_P1 on_P1 vssa 20f
+Rop_P2 low op_P2 8k
+Ron_P2 high on_P2 8k
+Cop_P2 op_P2 vssa 20f
+Con_P2 on_P2 vssa 20f
+Rop_P3 low op_P3 8k
+Ron_P3 high on_P3 8k
+Cop_P3 op_P3 vssa 20f
+Con_P3 on_P3 vssa 20f
+Rop_P4 low op_P4 8k
+Ron_P4 high on_P4 8k
+Cop_P4 op_P4 vssa 20f
+Con_P4 on_P4 vssa 20f
+Rop_P5 low op_P5 8k
+Ron_P5 high on_P5 8k
+Cop_P5 op_P5 vssa 20f
+Con_P5 on_P5 vssa 20f
+Rop_P6 low op_P6 8k
+Ron_P6 high on_P6 8k
+Cop_P6 op_P6 vssa 20f
+Con_P6 on_P6 vssa 20f
+Rop_P7 low op_P7 8k
+Ron_P7 high on_P7 8k
+Cop_P7 op_P7 vssa 20f
+Con_P7 on_P7 vssa 20f
+Rop_P8 low op_P8 8k
+Ron_P8 high on_P8 8k
+Cop_P8 op_P8 vssa 20f
+Con_P8 on_P8 vssa 20f
+Rop_P9 low op_P9 8k
+Ron_P9 high on_P9 8k
+Cop_P9 op_P9 vssa 20f
+Con_P9 on_P9 vssa 20f
+Rop_P10 low op_P10 8k
+Ron_P10 high on_P10 8k
+Cop_P10 op_P10 vssa 20f
+Con_P10 on_P10 vssa 20f
 
 * DEVICE UNDER TEST
-Xdut inp inn clki q qb vddd vssd penflash_latch
+* Level 0 is the latch under test. Its inputs are the ramp or the steps above.
+Xrow op_M10 op_M9 op_M8 op_M7 op_M6 op_M5 op_M4 op_M3 op_M2 op_M1 inp op_P1 op_P2 op_P3 op_P4 op_P5
++ op_P6 op_P7 op_P8 op_P9 op_P10 on_M10 on_M9 on_M8 on_M7 on_M6 on_M5 on_M4 on_M3 on_M2 on_M1 inn
++ on_P1 on_P2 on_P3 on_P4 on_P5 on_P6 on_P7 on_P8 on_P9 on_P10 clk pd clki q_M8 q_M7 q_M6 q_M5 q_M4
++ q_M3 q_M2 q_M1 q q_P1 q_P2 q_P3 q_P4 q_P5 q_P6 q_P7 q_P8 vddd vssd vssa penflash_latch_row
 Cpin q vssd 2f    $ capture flop input
 Cwire q vssd 5f    $ route to logic
-
-* CLOCK LOADS
-Vdummyp dummy_p 0 {vcm+0.05}
-Vdummyn dummy_n 0 {vcm-0.05}
-Xd1 dummy_p dummy_n clki dq1 dqb1 vddd vssd penflash_latch
-Xd2 dummy_p dummy_n clki dq2 dqb2 vddd vssd penflash_latch
-Xd3 dummy_p dummy_n clki dq3 dqb3 vddd vssd penflash_latch
-Xd4 dummy_p dummy_n clki dq4 dqb4 vddd vssd penflash_latch
-Xd5 dummy_p dummy_n clki dq5 dqb5 vddd vssd penflash_latch
-Xd6 dummy_p dummy_n clki dq6 dqb6 vddd vssd penflash_latch
-Xd7 dummy_p dummy_n clki dq7 dqb7 vddd vssd penflash_latch
-Xd8 dummy_p dummy_n clki dq8 dqb8 vddd vssd penflash_latch
-Xd9 dummy_p dummy_n clki dq9 dqb9 vddd vssd penflash_latch
-Xd10 dummy_p dummy_n clki dq10 dqb10 vddd vssd penflash_latch
-Xd11 dummy_p dummy_n clki dq11 dqb11 vddd vssd penflash_latch
-Xd12 dummy_p dummy_n clki dq12 dqb12 vddd vssd penflash_latch
-Xd13 dummy_p dummy_n clki dq13 dqb13 vddd vssd penflash_latch
-Xd14 dummy_p dummy_n clki dq14 dqb14 vddd vssd penflash_latch
+Cpin_M8 q_M8 vssd 2f
+Cpin_M7 q_M7 vssd 2f
+Cpin_M6 q_M6 vssd 2f
+Cpin_M5 q_M5 vssd 2f
+Cpin_M4 q_M4 vssd 2f
+Cpin_M3 q_M3 vssd 2f
+Cpin_M2 q_M2 vssd 2f
+Cpin_M1 q_M1 vssd 2f
+Cpin_P1 q_P1 vssd 2f
+Cpin_P2 q_P2 vssd 2f
+Cpin_P3 q_P3 vssd 2f
+Cpin_P4 q_P4 vssd 2f
+Cpin_P5 q_P5 vssd 2f
+Cpin_P6 q_P6 vssd 2f
+Cpin_P7 q_P7 vssd 2f
+Cpin_P8 q_P8 vssd 2f
 
 .control
 save v(clki) v(q) v(inp) v(inn) v(inp_src) v(inn_src) i(vsupply)
@@ -141,6 +233,9 @@ end
 let offset = $fine_low_v + (strobe - 0.5)*lsb
 set offset_v = "$&offset"
 
+* The offset rows run the search alone, since the decision runs cost as much again.
+if delay_run > 0.5
+
 * DECISION DELAY
 * Inputs sit 1 mV either side of the measured offset, with full-scale strobes between them.
 alterparam ramp_run=0
@@ -182,7 +277,7 @@ if vecmin(delays) < 0 | vecmax(delays) > period/2
 end
 
 * SUPPLY POWER
-* One latch deciding, 14 loads and the clock driver, over four periods of the step run.
+* The whole row and its clock driver, over four periods of the step run.
 let supply_mean = 1
 let w5 = first_edge + 3*period
 let w6 = first_edge + 7*period
@@ -246,14 +341,24 @@ end
 let single = abs(peaks[0,7])
 let differential = abs(peaks[8,11])
 
+end
+
 * FIGURES
-if $failed = 0
-  let delay_ps = vecmax(delays)*1e12
-  let offset_mv = $offset_v*1e3
-  let kickback_mv = vecmax(single)*1e3
-  let kickback_diff_mv = vecmax(differential)*1e3
-  let power_uw = -supply_mean*supply*1e6
-  print delay_ps offset_mv kickback_mv kickback_diff_mv power_uw
+if delay_run < 0.5
+  if $failed = 0
+    let offset_mv = $offset_v*1e3
+    print offset_mv
+  end
+end
+if delay_run > 0.5
+  if $failed = 0
+    let delay_ps = vecmax(delays)*1e12
+    let offset_mv = $offset_v*1e3
+    let kickback_mv = vecmax(single)*1e3
+    let kickback_diff_mv = vecmax(differential)*1e3
+    let power_uw = -supply_mean*supply*1e6
+    print delay_ps offset_mv kickback_mv kickback_diff_mv power_uw
+  end
 end
 .endc
 .end

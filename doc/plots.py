@@ -231,7 +231,6 @@ def wake_data(build):
         "ideal": ideal,
         "wake": score.wake_time(sampled, ideal, edges, release),
         "valid_rise": score.valid_time(waves, release, threshold),
-        "settle": score.settle_time(waves, release, edges),
     }
 
 
@@ -348,7 +347,6 @@ def draw_wake(data, out):
     lower.plot(data["time"], data["cm_error"], color="tab:blue", linewidth=0.6, alpha=0.6, label="(BUFP + BUFN)/2 - R(0)")
     lower.plot(data["strobes"], np.interp(data["strobes"], data["time"], data["cm_error"]), ".", color="tab:blue",
                markersize=3, label="at the strobes")
-    lower.axvline(data["settle"], color="tab:green", linestyle="--", linewidth=1, label=f"settled, {data['settle']:.0f} ns")
 
     # The error starts near a volt while the bias is collapsed, so the axis is clipped to keep the band readable.
     reach = 5 * band

@@ -13,14 +13,14 @@ SOURCES = {
     "buffer": "schematic, extracted array as load",
     "cmloop": "schematic",
     "bias": "schematic",
-    "latch": "schematic",
+    "latch": "extracted latch row",
     "model": "model, fitted to block runs",
     "agreement": "schematic with extracted array, and model",
     "logic": "RTL in Icarus",
     "flow": "routed logic",
     "penflash_array": "drawn array",
 }
-CHANNEL = "schematic with extracted array"
+CHANNEL = "schematic with extracted ladder and array"
 
 
 def rows():

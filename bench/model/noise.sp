@@ -1,4 +1,5 @@
 PENFLASH model: output noise of the middle level with its latch as load
+.include spice/penflash_latch.spice
 .include bench/supplies.inc
 .option num_threads=1 sparse
 

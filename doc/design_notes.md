@@ -19,7 +19,7 @@ Each entry is a failure met while designing PENFLASH, with its cause and the fix
 - **Gain compressed at ff, 85 C, 1.71 V.** The 180 um load sources needed 0.3 V with 0.32 V left at the top of the swing. They are now 360 um wide (0.22 V).
 - **Slow CM recovery with long core devices.** Core PMOS at L 4 put 5 pF on their gate line and the output CM took 300 ns to settle. They are at L 2, and four PBIAS units push the core while the hand-over lasts.
 - **Phase margin of 60.8 degrees at ss, -40 C, 1.89 V** in the first cut. The load-source gates now give the dominant pole, and the margin is 72.5 to 80 degrees over the corners and crossings.
-- **Output CM moves with input CM steps.** A 50 mV step of input common mode shifts the output CM by about a third of the step at the next strobe (up to 33 mV for a 92 mV step), and the preamplifiers reject it. The wake record therefore holds its input common mode, so that the settling it prints is the loop's own. The record and ramp keep their common-mode steps.
+- **Output CM moves with input CM steps.** A 50 mV step of input common mode shifts the output CM by about a third of the step at the next strobe (up to 33 mV for a 92 mV step), and the preamplifiers reject it. The wake record steps its common mode like every other record, and on it the CM error at the strobes reached 24.7 mV long after release (one seed at ss_cold), so a settling time read from it says nothing about the loop. The settling rows read a separate short record (`settle`, 32 samples) that holds its input common mode.
 - ngspice does not accept `*` comments at the end of a device line, so trailing comments use `$`.
 
 ## Ladder and array
@@ -31,6 +31,10 @@ Each entry is a failure met while designing PENFLASH, with its cause and the fix
 - **Preamplifier output level at ff, 85 C, 1.71 V.** The constant-gm bias raises the tail current when hot, and the output level falls to about 1.33 V. The latch was resized to work from 1.30 to 1.62 V of input common mode (1.62 V is the level at ss, -40 C, 1.89 V), and a row holds the lowest level above 1.30 V.
 - **A 0.64 LSB offset from the drawn pair row.** The 64-sample record at tt on the extracted array gave CODE one below the ideal wherever the input sat less than 0.64 LSB above a threshold, on rising and falling samples alike, and the ramp's 15 transitions all sat 11 to 15 mV above their ideal inputs. With the schematic array the record showed no such shift, and the DC offset sweep had shown none either. The pair dummies at both row ends were drawn on diffusion and shorted to OUTN, which left about 8 fF of junction on ON alone. The latch kicks both inputs by about 430 mV in common mode at the strobe, and the unequal capacitance turns part of it into a differential step (8 fF added to ON in the schematic gave 0.75 LSB, 3 fF gave 0.30 LSB). Moving the dummies onto field oxide left 0.17 LSB, from the one end strip that OUTN still had over OUTP. Each pair now sits on its own diffusion, mirrored, so that OUTP and OUTN each carry one shared strip and two end strips, and the record at tt shows no shift (under 0.04 LSB). Endpoint DNL and INL cannot see a shift common to every transition, so the ramp now prints the mean shift of its transitions, and a row holds it within +/-0.25 LSB.
 - **Wire loads and junctions estimated twice.** Once the array was drawn, the 20 fF output and 2 fF tail estimates left the schematic, since the channel benches now simulate the capacitance extracted from the layout.
+
+- **Gain and CM error spread with mismatch.** The first rows with mismatch (10 seeds) showed the pair current spreading 5.5% sigma and the CM error 7 mV sigma, to -21 mV at ff, 85 C, 1.71 V, with a one-finger replica. Four replica fingers halved little, because the diode side's threshold mismatch against the 60 mV across the core resistor still dominated. The core now has 16 pair fingers against 64 (3.6% sigma), the resistors are twice as wide and long, and the CM amplifier has W 8 L 2 inputs and an L 2 NMOS mirror (5 mV sigma). Lengthening its PMOS mirrors too took the phase margin to 54 degrees, so they stay at L 1.
+- **Phase margin of 43 degrees with the larger CM amplifier inputs.** Their 90 fF of gate against the two 100 kohm sense resistors made a pole near 35 MHz. A 100 fF MIM capacitor across each sense resistor cancels it, and the margin is 64 to 78 degrees over the corners and crossings.
+- **Load sources near cut-off at ss, -40 C, 1.89 V.** With the new core the nominal share fell to 0.077 and one seed reached zero. The tail feed is now 0.56 of the core current, which gives a share of 0.06 to 0.15 over 10 seeds there, and a row holds it above 0.05, the share at which the loop can still pull the output common mode down by the 20 mV of the CM error band.
 
 ## Latch
 
@@ -167,3 +171,17 @@ Each block's shortest bench and the channel's record were run once at the crossi
 | buffer gain at tt, 1.71 / 1.80 / 1.89 V | 1.996 / 2.019 / 2.035 | 1.970 / 1.992 / 2.008 |
 
 The offset, record, wake, buffer and CM loop rows at the crossings and the input CM records were run again on the netlists of commit bf4ee4a, with the final pair row (Ladder and array, above) and the ladder end decoupling (Reference pins, above). The buffer and CM loop figures, and the buffer gains with the input CM held, came out as before. The bias and latch rows are from the final block netlists, which neither change touched. The model and agreement benches have not been run at the crossings. One crossing failed and was mended: the ss crossing with low resistors gave a least level gain of 1.766 on the extracted array before the pairs were widened (Ladder and array, above). The supply crossings of ss_cold and ff_hot are now rows for the buffer gain, the tail margin and the output level, which CI runs. The resistor crossings cannot be rows, because a row's `at` sets supplies and parameters but not the resistor corner, so they stay as runs recorded here.
+
+## Drawn core
+
+The ladder, the array and the latch row are drawn as three blocks on one column grid (`layout/drawing.py`) and abutted by `layout/penflash_core.py`. Every net that crosses a block edge does so on a 0.3 um met2 wire at a fixed offset from its column's centre, and every other shape keeps 0.5 um from the edges, so each block passes DRC alone and the abutted core passes with no shape added between them.
+
+- **Ladder mcons on the licon pitch.** The first DRC of the ladder failed on mcon spacing at the PD switch, whose mcons followed the 0.34 um licon pitch. They are on a 0.38 um pitch, and the via1 bars at the strip ends run the full strip height for their enclosure.
+- **Ladder MIM plates too close.** The two met4 top plates were 0.3 um apart, under the 0.4 um that wide met4 needs. They are 0.45 um apart.
+- **Resistor heads with one slot.** The shared resistor drawing put one licon slot in each head whatever the width, while the kit's model counts one a 0.36 um of width (two at the array's w 1). The heads now carry the model's count.
+- **Fill-blocking layers broke the extraction.** The kit's waffle-drop layers over diffusion and poly made Magic extract no devices, and those over the metals cut the extracted output capacitance from 15 to 4 fF. They are written to an overlay cell that the macro's assembly places, and kept out of the signed-off GDS.
+- **Link tracks made 0.9 fF of imbalance.** Adjacent met3 link tracks couple strongly, so with the rise links on one edge track and one inner track the levels differed by +/-0.9 fF. The rise links are on the outer tracks with a VDDA shield outside each, and the far-end pads are centred on their resistors. The worst level is 0.197 fF in the array alone and 0.200 fF in the extracted core.
+- **Systematic latch offset of -5.25 mV.** The first extracted latch row had its OUTP line 0.4 um from the VSSD line, with 0.36 fF more than OUTN. A VSSD shield under OUTN cut the difference to 0.18 fF and the mean offset to -3.25 mV over 10 seeds.
+- **Latch decision at ss_cold over 850 ps on the drawn row.** The regeneration nodes carry about 10 fF of wire each, mostly met2 under the met3 bottom plate of the VDDD decoupling, and the ss_cold decision took 866 ps against 470 to 497 ps at tt on the schematic. This is open in `signoff/pending`.
+- **Latch bench three times slower on the drawn row.** The extracted row has 869 transistor fingers against 470 devices of the schematic, and a search with its decision runs took 130 to 155 CPU s against 48 s. The offset row runs the search alone, and the decision runs are left to the three corner runs of `latch_delay`.
+
