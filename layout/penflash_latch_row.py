@@ -14,6 +14,7 @@ from drawing import (CAPM, CLEARANCE, CROSSING_WIDTH, DIFF, EDGE, LI, LICON, M1,
 HVTP, LVTN = (78, 44), (125, 44)
 HEIGHT = 30.0
 STRIP = 0.45        # source and drain strip between gates
+CROSS_L = 0.18      # cross-coupled nfets
 CENTRE = PITCH / 2
 FULL = range(-8, 9)
 
@@ -209,9 +210,11 @@ def draw_half(c, side, full):
 def draw_regeneration(c, side, other):
     """Cross-coupled nfets and pfets, the output stage and the crossings of a full latch."""
     # cross-coupled nfets: drain out drain out drain, gates from the other side's output
-    strips, gates, (bottom, top), cuts = mos(c, 2.1, Y["cross"], 1.5, 0.3, 4, "n")
-    fingers(c, gates, 0.3, bottom - 0.13, Y["cross_bar"])
-    bar(c, gates[0] - 0.15, strips[-1] + 0.085, Y["cross_bar"])
+    # The row starts at 2.205 so that its last drain contact lands on the pair's drain contact at 4.95.
+    gate_x = 5.4
+    strips, gates, (bottom, top), cuts = mos(c, 2.205, Y["cross"], 1.5, CROSS_L, 4, "n")
+    fingers(c, gates, CROSS_L, bottom - 0.13, Y["cross_bar"])
+    bar(c, gates[0] - CROSS_L / 2, gate_x, Y["cross_bar"])
     for k, x in enumerate(strips):
         if k % 2 == 0:
             strip_li(c, x, cuts, low=Y["drain_line"])
@@ -219,7 +222,6 @@ def draw_regeneration(c, side, other):
         else:
             strip_li(c, x, cuts, high=Y["out_line"][side])
             mcon(c, x, Y["out_line"][side])
-    gate_x = 5.4
     pad(c, gate_x, Y["cross_bar"], metal=0)
     # Both outputs cross the centre on li risers to the other side's gate pad, each on its own met1 line.
     mate = PITCH - gate_x

@@ -15,10 +15,11 @@ XM1 dn INP tail SUB sky130_fd_pr__nfet_01v8 W=13 L=0.6 nf=4 ad=2.925 as=3.66 pd=
 XM2 dp INN tail SUB sky130_fd_pr__nfet_01v8 W=13 L=0.6 nf=4 ad=2.925 as=3.66 pd=1.8 ps=5.5
 
 * CROSS-COUPLED PAIRS
-* W 6 L 0.3 gives 4.4 mV pair sigma, which refers to the input at about 0.26.
-* gm/ID 10, 15 uA/um at L 0.3 (nfet tt), 90 uA a side in regeneration
-XM3 outn outp dn SUB sky130_fd_pr__nfet_01v8 W=6 L=0.3 nf=4 ad=1.35 as=2.03 pd=1.8 ps=5.4
-XM4 outp outn dp SUB sky130_fd_pr__nfet_01v8 W=6 L=0.3 nf=4 ad=1.35 as=2.03 pd=1.8 ps=5.4
+* L 0.18 rather than 0.3 takes 40% of the gate area off each regeneration node, which the
+* drawn row loads with about 10 fF of wire. W 6 L 0.18 gives 5.7 mV pair sigma.
+* gm/ID 11, 15 uA/um at L 0.18 (nfet tt), 90 uA a side in regeneration
+XM3 outn outp dn SUB sky130_fd_pr__nfet_01v8 W=6 L=0.18 nf=4 ad=1.35 as=2.03 pd=1.8 ps=5.4
+XM4 outp outn dp SUB sky130_fd_pr__nfet_01v8 W=6 L=0.18 nf=4 ad=1.35 as=2.03 pd=1.8 ps=5.4
 * At ss_cold the nfet Vt and a standard pfet |Vt| add up to about VDDD, and regeneration stalled at mid-rail.
 * The lvt pfets at the kit's least L of 0.35 remove the stall. Their mismatch refers to the input at under 0.01,
 * and they hold no voltage in reset, so they add no power-down leakage.

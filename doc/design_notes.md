@@ -41,7 +41,7 @@ Each entry is a failure met while designing PENFLASH, with its cause and the fix
 - **Results lost between runs of the latch bench.** Values computed before a `reset` vanished because each run opens a new plot. They are now carried across in ngspice variables.
 - **Wrong decisions at +/-1 mV for some seeds.** Returning from a 350 mV input through 8 kohm left about 2 mV unsettled at the next strobe. The bench now steps back from full-scale inputs early in the high phase, which leaves 4.3 ns to settle.
 - **Time step moved the threshold.** A 50 ps step shifted the found threshold by 2 mV, so the threshold ramps of the latch bench run at 20 ps.
-- **Offset sigma of 6.05 mV under sign-off.** Plain ngspice runs, which lack the kit's hsa setting, gave 3.7 mV; the sign-off runs gave 6.05 mV over 10 seeds. The input pair was 3 um^2 and the cross-coupled nfets referred to the input at about 0.35. The pair is now 13/0.6 um (gm/ID 6) and the cross-coupled nfets 6/0.3 um, which gives 3.38 mV over the same 10 seeds.
+- **Offset sigma of 6.05 mV under sign-off.** Plain ngspice runs, which lack the kit's hsa setting, gave 3.7 mV; the sign-off runs gave 6.05 mV over 10 seeds. The input pair was 3 um^2 and the cross-coupled nfets referred to the input at about 0.35. The pair is now 13/0.6 um (gm/ID 6) and the cross-coupled nfets 6/0.3 um, which gave 3.38 mV over the same 10 seeds. The drawn row later shortened the cross-coupled nfets to L 0.18 (see Drawn core).
 - **Regeneration stalled at ss_cold.** The nfet threshold and a standard pfet threshold add up to about VDDD at -40 C, so the regeneration nodes sat near 0.8 V with both pairs weak (a time constant of about 170 ps). The cross-coupled pfets are lvt devices, which hold no voltage in reset and add no power-down leakage.
 - **The NOR output latch cost about 210 ps at ss_cold.** Q waited for QB and then rose through two series hvt pfets. Q and QB are now driven directly from set and reset and held by minimum keepers. The decision at ss_cold went from 962 ps to 620 ps.
 - **Hysteresis of 0.2 mV and one wrong first decision.** Gating the Q pull-up from the regeneration node loaded it by the state of Q. The pull-ups now take buffered set and reset, and the threshold moves 0.05 mV between the two previous decisions.
@@ -182,6 +182,6 @@ The ladder, the array and the latch row are drawn as three blocks on one column 
 - **Fill-blocking layers broke the extraction.** The kit's waffle-drop layers over diffusion and poly made Magic extract no devices, and those over the metals cut the extracted output capacitance from 15 to 4 fF. They are written to an overlay cell that the macro's assembly places, and kept out of the signed-off GDS.
 - **Link tracks made 0.9 fF of imbalance.** Adjacent met3 link tracks couple strongly, so with the rise links on one edge track and one inner track the levels differed by +/-0.9 fF. The rise links are on the outer tracks with a VDDA shield outside each, and the far-end pads are centred on their resistors. The worst level is 0.197 fF in the array alone and 0.200 fF in the extracted core.
 - **Systematic latch offset of -5.25 mV.** The first extracted latch row had its OUTP line 0.4 um from the VSSD line, with 0.36 fF more than OUTN. A VSSD shield under OUTN cut the difference to 0.18 fF and the mean offset to -3.25 mV over 10 seeds.
-- **Latch decision at ss_cold over 850 ps on the drawn row.** The regeneration nodes carry about 10 fF of wire each, mostly met2 under the met3 bottom plate of the VDDD decoupling, and the ss_cold decision took 866 ps against 470 to 497 ps at tt on the schematic. This is open in `signoff/pending`.
+- **Latch decision at ss_cold over 850 ps on the drawn row.** The extracted row decided a 1 mV input in 866 ps at ss_cold. A scratch extraction with the met3 sheet and every MIM plate removed took the regeneration node only from 10.1 to 8.8 fF, so the plate was not the cause; most of the wire is on the two met1 output lines and their met2 drops. We took the load off the device side instead: the cross-coupled nfets went from L 0.3 to L 0.18 at W 6, which removes 40% of their gate from each regeneration node. The decision is 754 ps at ss_cold, 604 ps at tt and 493 ps at ff_hot on the extracted row, and the offset sigma 2.70 mV over 10 seeds (the cross-coupled pair's own sigma rises to 5.7 mV, which refers to the input at about a quarter). The shorter row first put two drain mcons 0.105 um apart, which merged into one oversize contact (ct.1_b); the row now starts where that contact lands on the pair's.
 - **Latch bench three times slower on the drawn row.** The extracted row has 869 transistor fingers against 470 devices of the schematic, and a search with its decision runs took 130 to 155 CPU s against 48 s. The offset row runs the search alone, and the decision runs are left to the three corner runs of `latch_delay`.
-
+- **The extracted latch row doubled the channel's cost.** The row's extraction has 892 transistor fingers and 2,435 capacitors against 515 devices in its schematic, and the tt record on the whole extracted core took 620 CPU s against 168 s, on a loaded machine. Merging parallel fingers into one multi-finger device each cut the row to 514 devices, but moved the nominal latch offset at tt from -3.25 to -11.25 mV with no mismatch, so the merged netlist does not stand for the layout and was dropped. The channel benches run the row's schematic, and the latch rows run on its extraction in the row's own configuration. This is open in `signoff/pending`.
