@@ -8,6 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
+import ramp_dc
 import stimulus
 
 HERE = Path(__file__).resolve().parent
@@ -290,7 +291,11 @@ def score(name, waves_path, table=False):
         figures["inl_lsb"] = round(inl, 4)
         figures["offset_lsb"] = round(offset, 4)
         figures["gain_error_pct"] = round(gain, 3)
-        shifts = strobe_shift(edges_v, dc_crossings(read_waves(folder / "dc.dat")))
+        try:
+            crossings = dc_crossings(read_waves(ramp_dc.sweep(folder)))
+        except ramp_dc.SweepError as error:
+            raise ScoreError(str(error)) from error
+        shifts = strobe_shift(edges_v, crossings)
         for index, shift in enumerate(shifts):
             figures[f"shift_{level_label(index)}_lsb"] = round(float(shift), 4)
         figures["kickback_lsb"] = round(float(np.max(np.abs(shifts))), 4)

@@ -185,3 +185,4 @@ The ladder, the array and the latch row are drawn as three blocks on one column 
 - **Latch decision at ss_cold over 850 ps on the drawn row.** The extracted row decided a 1 mV input in 866 ps at ss_cold. A scratch extraction with the met3 sheet and every MIM plate removed took the regeneration node only from 10.1 to 8.8 fF, so the plate was not the cause; most of the wire is on the two met1 output lines and their met2 drops. We took the load off the device side instead: the cross-coupled nfets went from L 0.3 to L 0.18 at W 6, which removes 40% of their gate from each regeneration node. The decision is 754 ps at ss_cold, 604 ps at tt and 493 ps at ff_hot on the extracted row, and the offset sigma 2.70 mV over 10 seeds (the cross-coupled pair's own sigma rises to 5.7 mV, which refers to the input at about a quarter). The shorter row first put two drain mcons 0.105 um apart, which merged into one oversize contact (ct.1_b); the row now starts where that contact lands on the pair's.
 - **Latch bench three times slower on the drawn row.** The extracted row has 869 transistor fingers against 470 devices of the schematic, and a search with its decision runs took 130 to 155 CPU s against 48 s. The offset row runs the search alone, and the decision runs are left to the three corner runs of `latch_delay`.
 - **The extracted latch row doubled the channel's cost.** The row's extraction has 892 transistor fingers and 2,435 capacitors against 515 devices in its schematic, and the tt record on the whole extracted core took 620 CPU s against 168 s, on a loaded machine. Merging parallel fingers into one multi-finger device each cut the row to 514 devices, but moved the nominal latch offset at tt from -3.25 to -11.25 mV with no mismatch, so the merged netlist does not stand for the layout and was dropped. The channel benches run the row's schematic, and the latch rows run on its extraction in the row's own configuration. This is open in `signoff/pending`.
+- **A DC sweep ahead of the transient broke the logic's co-simulation.** The ramp first ran its DC crossings in the same deck as its transient. In the first CI run with it, both ss_cold ramps hung in the d_cosim library's threads right after the sweep, and the tt ramp of sample 1 gave code 0 at every sample. The sweep now runs after the transient, from the ramp run's own deck with the logic left out (`bench/ramp_dc.py`, called by the ramp's scoring). Leaving the logic in or out of that sweep moved no crossing by more than 0.07 mV at tt, sample 1, so the kit devices keep their mismatch draw.
