@@ -9,7 +9,7 @@ XM2 BUFP VINN SRCN VSSA sky130_fd_pr__nfet_01v8 w=200 l=0.3 nf=40 ad=29 as=29.58
 * to a fixed fraction of a res_high_po resistor.
 * Each resistor is twice the width and length of its first cut, so it keeps its value and has
 * half the mismatch. At the first cut the gain spread over 20 seeds was 2% sigma.
-XRDEG SRCP SRCN VSSA sky130_fd_pr__res_high_po w=4 l=9.7 $ about 0.97 kohm, centres the gain over the corners
+XRDEG SRCP SRCN VSSA sky130_fd_pr__res_high_po w=4 l=9.85 $ about 0.97 kohm, centres the gain over the corners
 XRLP VDDA BUFP VSSA sky130_fd_pr__res_high_po w=4 l=12.5 $ about 1.2 kohm
 XRLN VDDA BUFN VSSA sky130_fd_pr__res_high_po w=4 l=12.5 $ about 1.2 kohm
 
@@ -33,7 +33,7 @@ XRLIFT SA VSSA VSSA sky130_fd_pr__res_high_po w=16 l=21 $ about 450 ohm, 0.36 V 
 * ss, -40 C, 1.71 V, XMRB left saturation, and the pair current moved 17% over the supply range.
 XMPA NA PC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=320 l=2 nf=16 ad=46.4 as=48.72 pd=366.4 ps=384.8 $ L 2 for supply rejection
 XMPB PC PC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=320 l=2 nf=16 ad=46.4 as=48.72 pd=366.4 ps=384.8 $ L 2 for supply rejection
-XMPO TAILG PC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=180 l=2 nf=9 ad=29 as=29 pd=212.9 ps=212.9 $ 0.56 of the core current, so the load sources keep a share at ss, -40 C, 1.89 V
+XMPO TAILG PC VDDA VDDA sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=10 ad=29 as=31.9 pd=222.9 ps=245.8 $ 0.62 of the core current, so the load sources keep a share at ss, -40 C, 1.89 V
 * Sixteen PBIAS units keep the core out of its zero state. They move the replica density by
 * about 14%, which the degeneration absorbs.
 XMINJ NA PBIAS VDDA VDDA sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=2.78 pd=18.32 ps=21.16 $ 58 uA at tt

@@ -3,11 +3,12 @@
 PENFLASH is a 4-bit, 200 MS/s flash quantizer channel for SKY130, delivered as a transistor-level hard macro. It is the back end of one lane of a time-interleaved digitizer: an upstream sampler hands it a held differential sample, and it returns a binary code every clock from 1.71 to 1.89 V and from -40 to 85 C. The channel has no trim. Its offsets are held down by a resistive averaging network across an array of 21 preamplifiers, in the manner of the channel described in "A 40-GHz-Bandwidth, 4-Bit, Time-Interleaved A/D Converter Using Photoconductive Sampling" (Nathawad et al., IEEE Journal of Solid-State Circuits, 2003, Section IV).
 
 ```
-VINP/VINN ──► BUFFER ──► BUFP/BUFN ──► PREAMP j=-10..+10 ──► AVERAGING RING ──► LATCH j=-7..+7 ──► T[14:0] ──► LOGIC ──► CODE[3:0], VALID
- (held)      gain 2       ▲ CM loop to R(0)        ▲                                   ▲                            ▲
-VREFP ──► PD switch ──► LADDER R(-10)..R(+10) ─────┘           CLK ──► NAND(CLK, not PD) ──► clock driver ──┴────────────┘
+VINP/VINN ──► BUFFER ──► BUFP/BUFN ──► PREAMP j=-10..+10 ──► AVERAGING RING ──► LATCH ROW j=-8..+8 ──► T[14:0] ──► LOGIC ──► CODE[3:0], VALID
+ (held)      gain 2       ▲ CM loop to R(0)        ▲                           (+/-9, +/-10 dummies)             ▲
+VREFP ──► PD switch ──► LADDER R(-10)..R(+10) ─────┘           CLK ──► NAND(CLK, not PD) ──► clock tree ──┴───────────────┘
 VREFN ──► balance R ──┘      BIAS (constant-gm, start-up, PD collapse) ──► every tail
-VDDA, VDDD ──► damped MIM decoupling (local and bulk, on chip)
+VDDA, VDDD ──► damped MIM decoupling (local and bulk, on chip; the latch row's local part drawn over it)
+         └──────────── drawn comparator core: ladder, array and latch row ────────────┘
 ```
 
 ## Results
@@ -100,20 +101,20 @@ The ideal code is clip(floor((VINP - VINN) / 25 mV) + 8, 0, 15). CODE for the sa
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one block a file: buffer, ladder, preamplifier, array, latch, bias, clock driver, supply decoupling, and the channel top |
+| `spice/` | one block a file: buffer, ladder, preamplifier, array, latch, dummy latch, latch row, bias, clock driver, supply decoupling, the core and the channel top |
 | `bench/` | ngspice decks, the seeded stimulus generator, the scoring of the channel runs, the model's fitting and agreement benches (`model_fit.py`, `agreement.py`, `model/`), the held-sample setup sweep, and the logic's own testbenches (`logic/`) |
 | `rtl/` | the logic in SystemVerilog and its wrapper for ngspice's d_cosim |
 | `model/` | the behavioural model of the channel, with its FFT scoring |
 | `flow/` | synthesis to sky130_fd_sc_hd, conversion of the netlist to kit cells for the power-down bench, and the OpenROAD flow of the logic with its SDC |
 | `sizing/` | gm/ID sweeps of nfet_01v8 and pfet_01v8 and their look-up |
-| `layout/` | the gdstk script that draws the preamplifier array and averaging ring, and its picture |
-| `signoff/` | sign-off configurations of the channel and the drawn array, locked limits, planted faults and the pending list |
+| `layout/` | the shared column grid, the gdstk scripts that draw the ladder, the preamplifier array with its averaging ring and the latch row, the script that abuts them into the core, and the layout picture |
+| `signoff/` | sign-off configurations of the channel, of each drawn block and of the core, locked limits, planted faults and the pending list |
 | `tests/` | pytest tests of every measurement the project writes, and of the model |
 | `doc/` | datasheet, design review table, design notes, the plot script and the results-table script |
 
 ## Verification
 
-Benches are plain ngspice decks in `bench/`. Every input is fed through a source impedance (50 ohm and a 30 fF hold node on VINP and VINN, 50 ohm with 50 ps edges on CLK and PD, 1 ohm and 1 nH on every supply and reference pin, from one include, `bench/supplies.inc`), and CODE and VALID are loaded with 10 fF. The macro carries its own damped decoupling on VDDA and VDDD (`spice/penflash_decap.spice`). Held samples and common-mode steps of +/-50 mV about 1.15 V are seeded PWL sources written by `bench/stimulus.py`. The wake record holds its input common mode, so that the common-mode settling it prints is the loop's own. The logic runs from its RTL in d_cosim, except in `pd`, where the synthesised sky130_fd_sc_hd netlist runs as kit transistors so that its leakage counts. A bench prints its figures only when it has measured its whole record, and the scoring in `bench/score.py` and `bench/array_offset.py` fails on a missing or garbled waveform file.
+Benches are plain ngspice decks in `bench/`. Every input is fed through a source impedance (50 ohm and a 30 fF hold node on VINP and VINN, 50 ohm with 50 ps edges on CLK and PD, 1 ohm and 1 nH on every supply and reference pin, from one include, `bench/supplies.inc`), and CODE and VALID are loaded with 10 fF. The macro carries its own damped decoupling on VDDA and VDDD (`spice/penflash_decap.spice`). Held samples and common-mode steps of +/-50 mV about 1.15 V are seeded PWL sources written by `bench/stimulus.py`. Every record steps its input common mode at each sample, except the short `settle` record, which holds it so that the common-mode settling it prints is the loop's own. The logic runs from its RTL in d_cosim, except in `pd`, where the synthesised sky130_fd_sc_hd netlist runs as kit transistors so that its leakage counts. A bench prints its figures only when it has measured its whole record, and the scoring in `bench/score.py` and `bench/array_offset.py` fails on a missing or garbled waveform file.
 
 Four planted faults, each a patch applied to a copy, must be caught: a bias resistor drawn ten times too long (`bias_startup` fails), a buffer degeneration resistor drawn twice as wide (the model's `sndr` fails), a wrong pair in one majority gate of the logic (`logic_bench` fails), and misplaced vias in the layout (LVS fails).
 

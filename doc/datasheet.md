@@ -145,11 +145,14 @@ At tt, the transistor run of the 128-sample record gives 25.07 and 25.94 dB for 
 
 | Part | Size | Source |
 |---|---|---|
-| Preamplifier array with the averaging ring | 252.6 x 40.6 um (10,258 um^2) | drawn by `layout/penflash_array.py`, DRC and LVS clean |
+| Comparator core: ladder, preamplifier array and latch row | 294.8 x 83.9 um (24,737 um^2) | abutted by `layout/penflash_core.py`, DRC and LVS clean |
+| Ladder, with the PD switch, balance resistor and end decoupling | 294.8 x 10.5 um (3,095 um^2) | drawn by `layout/penflash_ladder.py` |
+| Preamplifier array with the averaging ring | 264.0 x 43.4 um (11,460 um^2) | drawn by `layout/penflash_array.py` |
+| Latch row with its clock tree, driver and 9.6 pF of VDDD decoupling | 264.0 x 30.0 um (7,920 um^2) | drawn by `layout/penflash_latch_row.py` |
 | Logic | 3,468 um^2 core | routed by the flow bench on sky130_fd_sc_hd |
-| Supply and ladder decoupling | 41,912 um^2 of MIM plates (48 plates) | schematic; the plates sit on metal 3 and can cover other blocks |
+| Supply decoupling outside the core | 35,100 um^2 of MIM plates (39 plates) | schematic; the plates sit on metal 3 and can cover other blocks |
 
-The buffer, ladder, latches, bias generator and clock driver are not drawn, so the macro has no outline yet.
+The buffer, bias generator and bulk decoupling are not drawn, so the macro has no outline yet.
 
 ## Curves
 
@@ -177,9 +180,9 @@ Release of PD at tt without mismatch: CODE against the ideal, VALID, and the buf
 
 The 64-sample record at tt without mismatch, against the ideal codes.
 
-![Preamplifier array as drawn](array_layout.png)
+![Comparator core as drawn](core_layout.png)
 
-The drawn array, one row of 21 levels in the order -10, +10, -9, +9, ..., -1, +1, 0, with the averaging ring and the load resistors above the transistors. The picture is drawn from the GDS by `layout/plot_layout.py`.
+The drawn core: the ladder folded under the array, the array of 21 levels in the order -10, +10, -9, +9, ..., -1, +1, 0 with its averaging ring and load resistors, and the latch row above it with its clock tree and MIM decoupling. The picture is drawn from the GDS by `layout/plot_layout.py --gds build/layout/penflash_core.gds`.
 
 Every curve except the layout is drawn by `doc/plots.py` from the run folders of the same CI run (`make plots`).
 

@@ -34,7 +34,7 @@ Each entry is a failure met while designing PENFLASH, with its cause and the fix
 
 - **Gain and CM error spread with mismatch.** The first rows with mismatch (10 seeds) showed the pair current spreading 5.5% sigma and the CM error 7 mV sigma, to -21 mV at ff, 85 C, 1.71 V, with a one-finger replica. Four replica fingers halved little, because the diode side's threshold mismatch against the 60 mV across the core resistor still dominated. The core now has 16 pair fingers against 64 (3.6% sigma), the resistors are twice as wide and long, and the CM amplifier has W 8 L 2 inputs and an L 2 NMOS mirror (5 mV sigma). Lengthening its PMOS mirrors too took the phase margin to 54 degrees, so they stay at L 1.
 - **Phase margin of 43 degrees with the larger CM amplifier inputs.** Their 90 fF of gate against the two 100 kohm sense resistors made a pole near 35 MHz. A 100 fF MIM capacitor across each sense resistor cancels it, and the margin is 64 to 78 degrees over the corners and crossings.
-- **Load sources near cut-off at ss, -40 C, 1.89 V.** With the new core the nominal share fell to 0.077 and one seed reached zero. The tail feed is now 0.56 of the core current, which gives a share of 0.06 to 0.15 over 10 seeds there, and a row holds it above 0.05, the share at which the loop can still pull the output common mode down by the 20 mV of the CM error band.
+- **Load sources near cut-off at ss, -40 C, 1.89 V.** With the new core the nominal share fell to 0.077 and one seed reached zero. A tail feed of 0.56 of the core current gave 0.06 to 0.15 over 10 seeds there, and the first CI run, whose drawn ladder moved the draws, found one seed at 0.037. The feed is now 0.62 of the core current (0.133 to 0.215 over 10 seeds), with the degeneration lengthened to 9.85 um to keep the gain centred, and a row holds the share above 0.05, the share at which the loop can still pull the output common mode down by the 20 mV of the CM error band.
 
 ## Latch
 
