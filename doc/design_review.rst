@@ -202,7 +202,7 @@ A third review read the drawn array, the circuits and benches, and the model, lo
      - OUTP and OUTN of a level carried different wire capacitance, +1.1 fF at the negative levels and -1.4 fF at the positive ones.
      - serious
      - The pair row is its own mirror image with P and N exchanged, the output lines swap height at the centre, the P and N links of a level are translated copies, and the rise links run on the outer tracks with a VDDA shield. The latch row takes each level's outputs as a mirrored pair of equal wires.
-     - ``array_output_cap_imbalance`` (0.2 fF, array alone) and ``core_output_imbalance`` (0.3 fF, extracted core); ``kickback_shift`` on the ramp at every corner
+     - ``array_output_cap_imbalance`` (0.2 fF, array alone, 0.197 fF) and ``core_output_imbalance`` (0.3 fF, extracted core, 0.200 fF); ``kickback_shift`` on the ramp at every corner, which the last CI run missed at 0.14 to 0.21 LSB with a pattern that grows with the level, open in ``signoff/pending``
      - yes
    * - DR25
      - The routes from the array to the latches existed in no run, the buffer's 50 fF wire loads repeated the array's extracted input bus, and the CM loop bench loaded the buffer with a lumped 150 fF.
@@ -225,8 +225,8 @@ A third review read the drawn array, the circuits and benches, and the model, lo
    * - DR33
      - The buffer's replica core was one finger against a K = 4 device, the tail diode and resistors were small, and every buffer row ran without mismatch. Over 20 seeds at ss, -40 C, 1.89 V the pair current spread 8% sigma, one seed's load sources came within 2% of cut-off, and the CM error reached +18.8 mV.
      - moderate
-     - Replica of 16 pair fingers against 64, tail diode four times larger, resistors twice as wide and long, CM amplifier inputs at W 8 L 2 and its NMOS mirror at L 2. A capacitor across each sense resistor cancels the pole that the larger input gate made with them.
-     - ``buffer_gain`` and its two supply rows, ``cm_error`` and its two supply rows, 10 seeds each; ``buffer_source_share`` at ss, -40 C, 1.89 V (at least 0.05)
+     - Replica of 16 pair fingers against 64, tail diode four times larger and fed at 0.62 of the replica current, resistors twice as wide and long, CM amplifier inputs at W 8 L 2 and its NMOS mirror at L 2. A capacitor across each sense resistor cancels the pole that the larger input gate made with them.
+     - ``buffer_gain`` and its two supply rows, ``cm_error`` and its two supply rows, 10 seeds each on the buffer bench; ``buffer_source_share`` at ss, -40 C, 1.89 V (at least 0.05)
      - yes
    * - DR34
      - The start-up fault found at ss, -40 C, 1.89 V was no CI row.
@@ -249,9 +249,9 @@ A third review read the drawn array, the circuits and benches, and the model, lo
    * - DR37
      - A drawn row of 21 full latches adds about a quarter to every channel bench, and the CI budget of 150 CPU minutes was already nearly spent.
      - serious
-     - The latches at levels +/-9 and +/-10 are the input stage alone. The whole CI is measured with ``/usr/bin/time`` on a quiet machine and its CPU minutes are in the README.
-     - the README's verification table
-     - yes
+     - The latches at levels +/-9 and +/-10 are the input stage alone, and the offset row of the latch row runs its threshold search without the decision runs. The extracted latch row still doubled the channel's devices, so the channel benches run its schematic. Even so the whole CI took 253 CPU minutes, over the 150 of the budget and the 170 ceiling, with a channel cycle at 4.4 to 5.1 CPU s. Open in ``signoff/pending``.
+     - the README's verification table, from a whole CI run under ``/usr/bin/time``
+     - no
    * - DR39
      - A row on the disturbance that the latches leave on a ladder tap at the next strobe cannot fail, because the ladder settles in about 0.55 ns.
      - moderate

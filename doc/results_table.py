@@ -10,12 +10,12 @@ ROOT = Path(__file__).resolve().parent.parent
 CORNERS = ("tt", "ss_cold", "ff_hot")
 SOURCES = {
     "offset": "extracted array",
-    "buffer": "schematic, extracted array as load",
-    "cmloop": "schematic",
+    "buffer": "schematic, extracted ladder and array as load",
+    "cmloop": "schematic, extracted array as load",
     "bias": "schematic",
     "latch": "extracted latch row",
     "model": "model, fitted to block runs",
-    "agreement": "schematic with extracted array, and model",
+    "agreement": "schematic with extracted ladder and array, and model",
     "logic": "RTL in Icarus",
     "flow": "routed logic",
     "penflash_array": "drawn array",

@@ -13,57 +13,83 @@ VDDA, VDDD ──► damped MIM decoupling (local and bulk, on chip; the latch r
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on 2026-12-23 from a clean clone of commit bf4ee4a, which gave SIGNOFF PASS for both configurations and left the full table in `build/signoff/penflash/spec/table.md`. The datasheet (`doc/datasheet.md`) gives every row with its source, the timing, the power-up rule and the main curves. Every bench that contains the preamplifier array runs on the array extracted from its layout (capacitance only), with schematic latches, buffer, ladder and bias (transistors with junction areas and estimated wire loads). A range is the spread over the mismatch seeds of that corner.
+Every figure below is from the CI run of `.ci/run` on 2026-12-23 from a clean clone of commit 0395094, with the machine otherwise quiet. It gave SIGNOFF PASS for the array, ladder, latch row and core configurations. The channel's configuration (`signoff/penflash.toml`) failed two rows, the ramp's mean transition shift and the kickback shift, which now stand in `signoff/pending`, so it reads SIGNOFF OPEN. The ss_cold and ff_hot cells of the buffer gain and CM error rows come from `signoff sim signoff/penflash.toml buffer` on the same netlists, since those two rows ran at tt alone in that run. The datasheet (`doc/datasheet.md`) gives every row of the channel's configuration with its source, the timing, the power-up rule and the main curves.
 
-| Row | Limit | tt | ss_cold | ff_hot | Status |
+The channel benches run the ladder and preamplifier array extracted from their layouts (capacitance only), with the buffer, bias, clock driver and latch row as schematic transistors with junction areas. The latch row is drawn and its rows run on its extraction, in its own configuration, but the channel still runs its schematic, because its extraction doubles the channel's device count (see `signoff/pending`). A range is the spread over the mismatch seeds of that corner. "Channel" means the whole channel as transistors, with the logic from its RTL.
+
+| Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| Offset sigma after averaging, mean of 10 seeds (mV) | 10 (stretch 7) | 4.51 | 4.51 | 4.64 | met on the extracted array |
-| Peak DNL, 256-sample ramp, 2 seeds (LSB) | 0.7 | 0.10 to 0.20 | 0.11 to 0.20 | 0.10 to 0.20 | met |
-| Peak INL, endpoint, 2 seeds (LSB) | 0.6 | 0.09 to 0.20 | 0.17 to 0.22 | 0.10 to 0.18 | met |
-| Mean shift of the ramp's transitions, 2 seeds (LSB), project row | +/-0.25 | -0.11 to -0.02 | -0.11 to -0.01 | -0.14 to -0.04 | met |
-| Codes beyond 1 LSB, 64-sample record | 0 | 0 | 0 | 0 | met |
-| Thermometer words with a bubble, 64-sample record | 0 | 0 | 0 | 0 | met |
-| Active power (mW) | 16 | 8.16 | | | met |
-| Power-down current, all supply and reference pins (uA) | 2 | 0.024 | 0.025 | 0.171 | met |
-| Release of PD to codes within 1 LSB (ns) | 200 | 40 | 65 | 35 | met |
-| Release of PD to VALID (ns) | 200 | 126.3 | 126.5 | 126.3 | met |
-| Wrong codes while VALID is asserted | 0 | 0 | 0 | 0 | met |
-| Bias start-up (ns) | 200 | 50.3 | 36.0 | 53.6 | met |
-| CM loop phase margin (deg) | 60 | 74.8 | 74.7 | 75.6 | met |
-| SNDR of the model near Nyquist, 8192 points, 2 seeds (dB) | 23 | 25.27 to 25.66 | 25.40 to 25.48 | 25.05 to 25.74 | met on the model |
-| SFDR of the model near Nyquist, 2 seeds (dB) | stretch 32 | 33.9 to 36.1 | 35.9 to 36.5 | 32.3 to 36.6 | met on the model |
-| Model SNDR less transistor SNDR, 128-sample sine, 2 seeds (dB) | 1.5 | 0.005 to 0.075 | | | met |
-| Logic bench failures and reset unknowns | 0 and 0 | 0 and 0 | | | met |
-| Routed logic setup and hold slack (ns), route violations | 0, 0, 0 | 0.589, 0.204, 0 | | | met |
-| Buffer gain, project row (and at 1.71 and 1.89 V) | 1.9 to 2.1 | 2.003 | 1.973 (1.973, 2.003) | 2.029 (1.969, 2.029) | met |
-| Buffer output CM less R(0) (mV), project row | +/-20 | -6.3 | -9.4 | -3.5 | met |
-| CM settled within 20 mV of R(0) after release (ns), project row | 120 | 50.0 | 76.4 (2 seeds: 74.2 to 78.7) | 52.6 | met |
-| Least level gain of the array, 10 seeds, project row | 1.8 | 2.03 to 2.24 | 1.84 to 2.09 | 2.17 to 2.36 | met |
-| Least tail margin above saturation (mV), project row (and at 1.71 and 1.89 V) | 0 | 65.0 | 71.4 (71.4, 69.6) | 44.6 (47.9, 44.6) | met |
-| Lowest preamplifier output level (V), project row (and at 1.71 and 1.89 V) | 1.30 | 1.472 | 1.450 (1.450, 1.618) | 1.488 (1.324, 1.488) | met |
-| Latch offset sigma, 10 seeds (mV), project row | 5 | 3.38 | | | met |
-| Latch decision for 1 mV (ps), project rows | 1000 (850 at ss_cold) | 496 | 620 | 420 | met |
-| Area of the drawn array and of the routed logic (um^2) | reported | 10,258 and 3,468 | | | reported |
+| Offset sigma after averaging, mean of 10 seeds (mV) | 10 (stretch 7) | 4.14 | 4.168 | 4.273 | extracted ladder and array |
+| Peak DNL, 256-sample ramp, 2 seeds (LSB) | 0.7 | 0.1174 to 0.2258 | 0.1727 to 0.2202 | 0.1333 to 0.2075 | channel |
+| Peak INL, endpoint, 2 seeds (LSB) | 0.6 | 0.1502 to 0.1613 | 0.1835 to 0.2455 | 0.1333 to 0.2358 | channel |
+| Mean shift of the ramp's transitions, 2 seeds (LSB), project row | +/-0.25 | 0.1578 to 0.2632 | 0.1754 to 0.2544 | 0.171 to 0.2808 | channel |
+| Worst strobed transition less its DC crossing, 2 seeds (LSB), project row | 0.15 | 0.1704 to 0.2106 | 0.1393 to 0.144 | 0.1911 to 0.1973 | channel |
+| Codes beyond 1 LSB, 64-sample record | 0 | 0 | 0 | 0 | channel |
+| Thermometer words with a bubble, 64-sample record | 0 | 0 | 0 | 0 | channel |
+| Active power (mW) | 16 | 10.61 |  |  | channel |
+| Power-down current, all supply and reference pins (uA) | 2 | 0.0301 | 0.0091 | 0.3177 | channel, logic as kit cells |
+| Release of PD to codes within 1 LSB (ns) | 200 | 40 | 45 | 40 | channel |
+| Release of PD to VALID (ns) | 200 | 126.3 | 126.5 | 126.3 | channel |
+| Wrong codes while VALID is asserted | 0 | 0 | 0 | 0 | channel |
+| Bias start-up (ns) | 200 | 50.3 | 35.96 | 53.58 | schematic |
+| Bias start-up at ss, -40 C, 1.89 V (ns), project row | 200 |  | 31.53 |  | schematic |
+| CM loop phase margin (deg) | 60 | 64.99 | 67.1 | 63.71 | schematic, extracted array as load |
+| SNDR of the model near Nyquist, 8192 points, 2 seeds (dB) | 23 | 25.69 to 25.87 | 25.18 to 25.35 | 25.68 to 25.87 | model |
+| SFDR of the model near Nyquist, 2 seeds (dB) | stretch 32 | 37.76 to 38.51 | 36.29 to 36.79 | 36.89 to 39.08 | model |
+| Model SNDR less transistor SNDR, 128-sample sine, 2 seeds (dB) | 1.5 | 0.109 to 0.178 |  |  | channel and model |
+| Logic bench failures | 0 | 0 |  |  | RTL |
+| Logic reset unknowns | 0 | 0 |  |  | RTL |
+| Routed logic setup slack (ns) | 0 | 0.589 |  |  | routed logic |
+| Routed logic hold slack (ns) | 0 | 0.204 |  |  | routed logic |
+| Route violations | 0 | 0 |  |  | routed logic |
+| Buffer gain, 10 seeds, project row | 1.9 to 2.1 | 1.988 to 2.02 | 1.937 to 1.975 | 2.032 to 2.062 | schematic |
+| Buffer gain at ss, -40 C, 1.89 V, 10 seeds | 1.9 to 2.1 |  | 1.968 to 2.008 |  | schematic |
+| Buffer gain at ff, 85 C, 1.71 V, 10 seeds | 1.9 to 2.1 |  |  | 1.951 to 1.975 | schematic |
+| Load sources' share of the pair current at ss, -40 C, 1.89 V, 10 seeds | 0.05 |  | 0.1329 to 0.2154 |  | schematic |
+| Buffer output CM less R(0), 10 seeds (mV), project row | +/-20 | -8.114 to 9.332 | -10.37 to 8.357 | -6.615 to 10.08 | schematic |
+| CM error at ss, -40 C, 1.89 V, 10 seeds (mV) | +/-20 |  | -7.024 to 11.62 |  | schematic |
+| CM error at ff, 85 C, 1.71 V, 10 seeds (mV) | +/-20 |  |  | -10.49 to 6.252 | schematic |
+| CM settled within 20 mV of R(0) after release (ns), project row | 120 | 75.46 | 69.74 | 67.79 | channel |
+| CM settling, 2 seeds (ns) | 120 |  | 69.88 to 70.97 |  | channel |
+| Least level gain of the array, 10 seeds, project row | 1.8 | 2.032 to 2.241 | 1.854 to 2.085 | 2.171 to 2.356 | extracted ladder and array |
+| Least tail margin above saturation (mV), project row | 0 | 65.02 | 71.37 | 44.61 | extracted ladder and array |
+| Lowest preamplifier output level (V), project row | 1.30 | 1.472 | 1.45 | 1.488 | extracted ladder and array |
+| Least tail current over largest on the drawn rails, project row | 0.95 | 0.9656 | 0.9627 | 0.9655 | schematic preamplifiers on drawn rail resistance |
+| Least level gain on the drawn rails, project row | 1.8 | 2.199 | 2.101 | 2.275 | same |
+| Worst OUTP less OUTN wire capacitance, array alone (fF), project row | 0.2 | 0.1966 |  |  | extracted array |
+| Worst ladder tap error, 10 seeds (LSB of 50 mV), project row | 0.05 | 0.006003 to 0.01469 | 0.006014 to 0.01472 | 0.005996 to 0.01468 | extracted ladder |
+| Latch offset sigma, 10 seeds (mV), project row | 5 | 2.7 |  |  | extracted latch row |
+| Latch decision for 1 mV (ps), project row | 1000 | 604.1 | 753.6 | 493.5 | extracted latch row |
+| Latch decision at ss_cold (ps), project row | 850 |  | 753.6 |  | extracted latch row |
+| Worst OUTP less OUTN wire capacitance, core (fF), project row | 0.3 | 0.1996 |  |  | extracted core |
 
-The drawn array passes its own configuration, `signoff run signoff/penflash_array.toml`, with SIGNOFF PASS: Magic and KLayout DRC clean, netgen LVS against `spice/penflash_array.spice`, and the offset rows on the extracted array (10 seeds at each corner). The array is 252.6 x 40.6 um, one row of 21 levels in the order -10, +10, -9, +9, ..., -1, +1, 0, with the averaging ring and the load resistors above the transistors. In each level the two pairs sit on separate diffusions, mirrored, with dummy gates on field oxide, so that both outputs carry the same junction. The picture is drawn from the GDS by `layout/plot_layout.py`.
+Rows with less than 15% margin:
 
-![Preamplifier array as drawn](doc/array_layout.png)
+- The buffer gain spans 1.937 to 2.062 over the corners, supply ends and seeds, 1.9% from either end of its +/-5% band. The corners and supply ends take 3.5% of the band between them, the seeds another 1 to 2%.
+- The least level gain of the array is 1.854 for one seed at ss_cold, 3% over its 1.8. The row takes the weakest of 21 levels in every seed.
+- The CM loop phase margin is 63.7 to 67.1 degrees, 6 to 12% over its 60. The larger CM amplifier inputs that hold the CM error within +/-12 mV over 10 seeds brought it down from 75 degrees.
+- The OUTP less OUTN capacitance of the array alone is 0.197 fF against 0.2 fF, 2% under; the core's row, 0.1996 fF against 0.3 fF, is the one the plan asks for.
+- The lowest preamplifier output level is 1.324 V at ff, 85 C, 1.71 V (a supply-end row), 2% over the 1.30 V down to which the latch has been run.
+- The latch decides in 754 ps at ss_cold, 11% under its 850 ps.
 
-![DNL and INL from the 256-sample ramp, extracted array at tt, mismatch samples 1 and 2](doc/linearity_tt.png)
+The held sample must settle 2.0 ns before the strobing edge at ss_cold and 1.5 ns at ff_hot (`make setup`, on the netlists before the core was drawn). The sampler gives 3.5 ns.
 
-The linearity plot and the other curves of the datasheet are drawn by `doc/plots.py` (`make plots`) from the run folders of the same CI run.
+Rows not met and parts not yet built are listed in `signoff/pending`, which CI prints.
 
-Three rows hold with less than 15% margin:
+## Drawn core
 
-- The least level gain of the array is 1.84 for one seed at ss_cold, 2% over its 1.8. The row takes the weakest of 21 levels in every seed, and that seed's weakest level sits 9% under the nominal 2.05 at ss_cold. The array gain divides the latch offset (3.38 mV sigma), so the latch's input-referred share is 1.9 mV at worst.
-- The lowest preamplifier output level is 1.324 V at ff, 85 C, 1.71 V, 2% over the 1.30 V down to which the latch has been run. The constant-gm bias raises the tail current when hot, and the load drop is fixed by the gain. The latch decides in 527 ps at that level.
-- The buffer gain lies within 1.6% of 2 at every corner and supply end, so it is at least 3.4% from either end of its +/-5% band. The band is the row's, and the spread inside it is 3%.
+The ladder, the preamplifier array and the latch row are drawn as one comparator core, each block by its own gdstk script on one column grid (`layout/drawing.py`), and abutted by `layout/penflash_core.py`. Every row uses the array's column order, -10, +10, -9, +9, ..., -1, +1, 0, with a 12 um column a level and a 6 um end column of dummies at each side. The ladder is folded in two under the array, so each tap sits under its own level and both ends, the PD switch and the balance resistor sit at the left edge. The latch row above has a StrongARM latch at every level from -8 to +8 and the input stage alone at +/-9 and +/-10, a clock tree of equal length from its driver at the middle of the row, and 9.6 pF of VDDD decoupling in MIM over the latches. Every net that crosses a block edge does so on a 0.3 um met2 wire at a fixed offset from its column's centre, and no other shape comes within 0.5 um of the edge, so each block is clean alone and the core needs no shape between them.
 
-The stretch SFDR of the model is 32.3 dB for one seed at ff_hot, 1% over its 32 dB. It gates nothing, and it moves by 2 to 4 dB between seeds with the pattern of level offsets.
+| Block | Size (um) | Area (um^2) | Configuration | Its own row |
+|---|---|---|---|---|
+| Ladder | 294.8 x 10.5 | 3,095 | `signoff/penflash_ladder.toml` | worst tap error, 10 seeds a corner |
+| Preamplifier array | 264.0 x 43.4 | 11,460 | `signoff/penflash_array.toml` | offset sigma (locked), rail rows, output capacitance balance |
+| Latch row | 264.0 x 30.0 | 7,920 | `signoff/penflash_latch_row.toml` | latch offset sigma, decision time at every corner |
+| Core | 294.8 x 83.9 | 24,737 | `signoff/penflash_core.toml` | worst OUTP less OUTN capacitance of a level |
 
-The held sample must settle 2.0 ns before the strobing edge at ss_cold (1.5 ns gives 22 wrong codes in the record) and 1.5 ns at ff_hot. The sampler gives 3.5 ns. This comes from `make setup`, recorded in the design notes, and is not a row.
+The core is 24% over the plan's 20,000 um^2. Most of the excess is the ladder's 31 um region for the switch and balance resistor at the left edge, and the latch row's height.
 
-Rows not met or not yet built are listed in `signoff/pending`, which CI prints.
+![Comparator core as drawn: ladder, preamplifier array and latch row](doc/core_layout.png)
 
 ## Quick start
 
@@ -78,7 +104,7 @@ bash .ci/run     # builds everything, runs sign-off on every configuration, then
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command, which must be installed on the machine (`signoff help`). Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. The locked limits are in `signoff/penflash.limits.toml`, an unchanged copy of the specification's rows. Benches, cells and the project's own rows are in `signoff/penflash.toml`.
+The project's sign-off is the `signoff` command, which must be installed on the machine (`signoff help`). Only a verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending` with its reason. The locked limits are in `signoff/penflash.limits.toml`, an unchanged copy of the specification's rows. Benches, cells and the project's own rows are in `signoff/penflash.toml`. Each drawn block has its own configuration of kind analog (`penflash_ladder.toml`, `penflash_array.toml` with its locked rows in `penflash_array.limits.toml`, `penflash_latch_row.toml`), and `penflash_core.toml` checks the abutted core.
 
 ## Ports
 
@@ -116,27 +142,32 @@ The ideal code is clip(floor((VINP - VINN) / 25 mV) + 8, 0, 15). CODE for the sa
 
 Benches are plain ngspice decks in `bench/`. Every input is fed through a source impedance (50 ohm and a 30 fF hold node on VINP and VINN, 50 ohm with 50 ps edges on CLK and PD, 1 ohm and 1 nH on every supply and reference pin, from one include, `bench/supplies.inc`), and CODE and VALID are loaded with 10 fF. The macro carries its own damped decoupling on VDDA and VDDD (`spice/penflash_decap.spice`). Held samples and common-mode steps of +/-50 mV about 1.15 V are seeded PWL sources written by `bench/stimulus.py`. Every record steps its input common mode at each sample, except the short `settle` record, which holds it so that the common-mode settling it prints is the loop's own. The logic runs from its RTL in d_cosim, except in `pd`, where the synthesised sky130_fd_sc_hd netlist runs as kit transistors so that its leakage counts. A bench prints its figures only when it has measured its whole record, and the scoring in `bench/score.py` and `bench/array_offset.py` fails on a missing or garbled waveform file.
 
-Four planted faults, each a patch applied to a copy, must be caught: a bias resistor drawn ten times too long (`bias_startup` fails), a buffer degeneration resistor drawn twice as wide (the model's `sndr` fails), a wrong pair in one majority gate of the logic (`logic_bench` fails), and misplaced vias in the layout (LVS fails).
+Six planted faults, each a patch applied to a copy, must be caught: a bias resistor drawn ten times too long (`bias_startup` fails), a buffer degeneration resistor drawn twice as wide (the model's `sndr` fails), a wrong pair in one majority gate of the logic (`logic_bench` fails), an output strap via of the array placed at the other output's column (the array's LVS fails), and one latch's clock via left out of the latch row (the row's LVS fails). The last CI run caught every one.
 
-| Bench | Circuit and stimulus | Rows | Runs in CI | Run time in CI, all runs | Run time a channel cycle |
-|---|---|---|---|---|---|
-| offset | ladder, extracted array, bias; DC sweep of the array input | offset_sigma, array_gain, array_tail_margin, array_output_level | 35, and 30 in the array's configuration | 730 s and 647 s | |
-| ramp | channel; 256-sample staircase over 105% of full scale | dnl, inl, ramp_offset | 6 | 3,623 s | 2.3 s |
-| record | channel; 64 samples of a 31/64 fs sine at 95% of full scale | codes_tt, codes, bubbles, power | 3 | 498 s | 2.4 s |
-| wake | channel; PD high, released at 20 ns, then 50 samples | wake, valid_time, valid_safe, cm_settle | 5 | 636 s | 2.3 s |
-| pd | channel with the logic as kit cells; PD high, CLK running | pd_current | 3 | 112 s | |
-| bias | bias alone with its loads; supply ramp, and PD release from the clamped state | bias_startup | 3 | 6 s | |
-| buffer | buffer with the extracted array as load and the ladder; DC at three inputs | buffer_gain | 5 | 14 s | |
-| cmloop | buffer with its loads, loop opened at a metal strap (Tian's method) | cm_loop_phase_margin, cm_error | 3 | 10 s | |
-| latch | clock driver and one latch with 14 dummy loads; threshold search and 1 mV decision | latch_offset_sigma, latch_delay | 13 | 627 s | |
-| model | command; buffer DC sweep with the extracted array, latch threshold search, `.noise` of one level, held step; then the model's 8192-point FFT | sndr, sfdr_stretch | 6 | 355 s | |
-| agreement | command; 128-sample sine on the channel without the logic, DC sweep of the same circuit, latch and noise runs; then the model on the same record | model_agreement | 2 | 470 s | |
-| logic | command; Icarus testbench of every word with up to two bubbles, PD at twelve phases, and the reset test | logic_bench, logic_reset | 1 | 1 s | |
-| flow | command; ORFS on sky130hd, slow and fast libraries, 5% derate | flow_setup, flow_hold, flow_violations, logic_area | 1 | 60 s | |
+| Bench | Configuration | Circuit and stimulus | Rows | Runs in CI | Time in CI, all runs | Time a channel cycle |
+|---|---|---|---|---|---|---|
+| offset | channel, array | ladder, extracted array, bias; DC sweep of the array input | offset_sigma, array_gain, array_tail_margin, array_output_level | 35 and 30 | 785 s and 681 s | |
+| ramp | channel | channel; 256-sample staircase over 105% of full scale, then a DC sweep of the same deck without the logic | dnl, inl, ramp_offset, kickback_shift | 6 | 7,952 s | 5.1 s |
+| record | channel | channel; 64 samples of a 31/64 fs sine at 95% of full scale | codes_tt, codes, bubbles, power | 3 | 1,036 s | 4.9 s |
+| wake | channel | channel; PD high, released at 20 ns, then 50 samples | wake, valid_time, valid_safe | 3 | 748 s | 4.4 s |
+| settle | channel | channel; as wake, 32 samples at a held input common mode | cm_settle, cm_settle_mismatch | 5 | 871 s | 4.5 s |
+| pd | channel | channel with the logic as kit cells; PD high, CLK running | pd_current | 3 | 200 s | |
+| bias | channel | bias alone with its loads; supply ramp, and PD release from the clamped state | bias_startup, bias_startup_slow_high | 4 | 9 s | |
+| buffer | channel | buffer with the extracted ladder and array as load; DC at three inputs | buffer_gain, buffer_source_share, cm_error and their supply ends | 30 | 81 s | |
+| cmloop | channel | buffer with the extracted array as load, loop opened at a metal strap (Tian's method) | cm_loop_phase_margin | 3 | 93 s | |
+| model | channel | command; buffer DC sweep with the extracted array, latch threshold search, `.noise` of one level, held step; then the model's 8192-point FFT | sndr, sfdr_stretch | 6 | 368 s | |
+| agreement | channel | command; 128-sample sine on the channel without the logic, DC sweep of the same circuit, latch and noise runs; then the model on the same record | model_agreement | 2 | 928 s | |
+| logic | channel | command; Icarus testbench of every word with up to two bubbles, PD at twelve phases, and the reset test | logic_bench, logic_reset | 1 | 1 s | |
+| flow | channel | command; ORFS on sky130hd, slow and fast libraries, 5% derate | flow_setup, flow_hold, flow_violations, logic_area | 1 | 74 s | |
+| rails | array | schematic preamplifiers on the drawn rail resistance, fed from both ends | array_rail_tail_ratio, array_rail_gain | 3 | 47 s | |
+| caps | array | reads the extracted array | array_output_cap_imbalance | 1 | under 1 s | |
+| ladder | ladder | extracted ladder; operating point | ladder_tap_error | 30 | 7 s | |
+| latch | latch row | extracted latch row; threshold search of the level 0 latch, then 1 mV decisions | latch_row_offset_sigma, latch_delay, latch_delay_slow | 13 | 996 s | |
+| core_caps | core | reads the extracted core | core_output_imbalance | 1 | under 1 s | |
 
-Run times are the wall time of each run folder in the CI run above, in which every ngspice run has one thread and eight run at a time on eight cores. The whole run took 21.2 minutes of wall time and 134.6 CPU minutes of user time (and 1.5 of system time) for `.ci/run` and every process under it, with the machine to itself. That is within the budget of 150, so about 68 minutes of wall time on 2 cores. The planted faults take 183 s of it. It gave 257 passed tests with one listed miss.
+Times are the wall time of each run folder in the CI run above, in which every ngspice run has one thread and eight run at a time on eight cores. The whole run took 38.6 minutes of wall time and 253.1 CPU minutes of user time (and 2.2 of system time) for `.ci/run` and every process under it. That is over the budget of 150 CPU minutes and over the 170 at which a 2-core machine no longer finishes CI within 120 minutes; it is listed in `signoff/pending`. A channel cycle costs 4.4 to 5.1 CPU s against 2.3 to 2.4 s before the ladder and latch row were drawn, and the ramp takes 54% of the run. It gave 289 passed tests with one listed miss.
 
-The crossings of the specification's ranges (ss at -40 C and 1.89 V, ff at 85 C and 1.71 V, resistor corners against transistor corners, input CM at 1.10 and 1.20 V) run outside CI from `bench/crossings.toml`, and their figures are in the design notes. The supply crossings of ss_cold and ff_hot are also rows of `signoff/penflash.toml` for the buffer gain, the tail margin and the output level.
+The crossings of the specification's ranges (ss at -40 C and 1.89 V, ff at 85 C and 1.71 V, resistor corners against transistor corners, input CM at 1.10 and 1.20 V) run outside CI from `bench/crossings.toml`, and their figures are in the design notes. The supply crossings of ss_cold and ff_hot are also rows for the buffer gain, the CM error, the load sources' share, the bias start-up, the tail margin and the output level.
 
 ## Tools
 

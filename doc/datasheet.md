@@ -86,60 +86,67 @@ The channel draws 8.16 mW at tt and 200 MS/s, from the record bench of the CI ru
 
 Every row of the specification and every row the project adds, with its limit and its value at each corner. A range is the spread over the mismatch seeds of that corner. The last column says whether the figure comes from the model, the schematic or an extracted layout. Every bench that contains the preamplifier array runs on the array extracted from its layout (capacitance only), with the buffer, ladder, latches and bias as schematic transistors with junction areas and estimated wire loads.
 
-The table is written by `doc/results_table.py` from the values of the CI run of `.ci/run` on 2026-12-23 (commit bf4ee4a), which gave SIGNOFF PASS.
+The table is written by `doc/results_table.py` from the values of the CI run of `.ci/run` on 2026-12-23 (commit 0395094). The channel's configuration missed `ramp_offset` and `kickback_shift`, which stand in `signoff/pending`. In that run `buffer_gain` and `cm_error` ran at tt alone; their ss_cold and ff_hot figures (1.937 to 1.975 and 2.032 to 2.062, -10.37 to 8.357 mV and -6.615 to 10.08 mV over 10 seeds) come from `signoff sim signoff/penflash.toml buffer` on the same netlists. Every bench that contains the array runs on the ladder and array extracted from their layouts (capacitance only), with the buffer, bias, clock driver and latch row as schematic transistors with junction areas.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| Offset sigma after averaging on the extracted array, at the comparator inputs (`offset_sigma`) | at most 10 | mV | 4.511 | 4.51 | 4.644 | extracted array |
-| Offset sigma after averaging, stretch goal (`offset_sigma_stretch`) | at most 7 (stretch) | mV | 4.511 | 4.51 | 4.644 | extracted array |
-| Peak DNL from a 256-cycle ramp on transistors, fixed mismatch seeds (`dnl`) | at most 0.7 | LSB | 0.1009 to 0.2 | 0.1131 to 0.2038 | 0.1019 to 0.1962 | schematic with extracted array |
-| Peak INL from a 256-cycle ramp on transistors, fixed mismatch seeds (`inl`) | at most 0.6 | LSB | 0.0917 to 0.2 | 0.1674 to 0.218 | 0.1019 to 0.1818 | schematic with extracted array |
-| Codes more than 1 LSB from ideal, 64 samples at 200 MS/s on transistors, typical (`codes_tt`) | at most 0 | codes | 0 |  |  | schematic with extracted array |
-| Codes more than 1 LSB from ideal, 64 samples at 200 MS/s on transistors (`codes`) | at most 0 | codes | 0 | 0 | 0 | schematic with extracted array |
-| Thermometer words with a bubble, 64 samples at 200 MS/s on transistors (`bubbles`) | at most 0 | codes | 0 | 0 | 0 | schematic with extracted array |
-| Active power from the supply and reference pins at 200 MS/s (`power`) | at most 16 | mW | 8.16 |  |  | schematic with extracted array |
-| Power-down current from the supply and reference pins together (`pd_current`) | at most 2 | uA | 0.0243 | 0.0253 | 0.1706 | schematic with extracted array |
-| Power-down release to codes within 1 LSB (`wake`) | at most 200 | ns | 40 | 65 | 35 | schematic with extracted array |
-| Power-down release to VALID asserted (`valid_time`) | at most 200 | ns | 126.3 | 126.5 | 126.3 | schematic with extracted array |
-| Codes more than 1 LSB from ideal while VALID is asserted (`valid_safe`) | at most 0 | codes | 0 | 0 | 0 | schematic with extracted array |
+| Offset sigma after averaging on the extracted array, at the comparator inputs (`offset_sigma`) | at most 10 | mV | 4.14 | 4.168 | 4.273 | extracted array |
+| Offset sigma after averaging, stretch goal (`offset_sigma_stretch`) | at most 7 (stretch) | mV | 4.14 | 4.168 | 4.273 | extracted array |
+| Peak DNL from a 256-cycle ramp on transistors, fixed mismatch seeds (`dnl`) | at most 0.7 | LSB | 0.1174 to 0.2258 | 0.1727 to 0.2202 | 0.1333 to 0.2075 | schematic with extracted ladder and array |
+| Peak INL from a 256-cycle ramp on transistors, fixed mismatch seeds (`inl`) | at most 0.6 | LSB | 0.1502 to 0.1613 | 0.1835 to 0.2455 | 0.1333 to 0.2358 | schematic with extracted ladder and array |
+| Codes more than 1 LSB from ideal, 64 samples at 200 MS/s on transistors, typical (`codes_tt`) | at most 0 | codes | 0 |  |  | schematic with extracted ladder and array |
+| Codes more than 1 LSB from ideal, 64 samples at 200 MS/s on transistors (`codes`) | at most 0 | codes | 0 | 0 | 0 | schematic with extracted ladder and array |
+| Thermometer words with a bubble, 64 samples at 200 MS/s on transistors (`bubbles`) | at most 0 | codes | 0 | 0 | 0 | schematic with extracted ladder and array |
+| Active power from the supply and reference pins at 200 MS/s (`power`) | at most 16 | mW | 10.61 |  |  | schematic with extracted ladder and array |
+| Power-down current from the supply and reference pins together (`pd_current`) | at most 2 | uA | 0.0301 | 0.0091 | 0.3177 | schematic with extracted ladder and array |
+| Power-down release to codes within 1 LSB (`wake`) | at most 200 | ns | 40 | 45 | 40 | schematic with extracted ladder and array |
+| Power-down release to VALID asserted (`valid_time`) | at most 200 | ns | 126.3 | 126.5 | 126.3 | schematic with extracted ladder and array |
+| Codes more than 1 LSB from ideal while VALID is asserted (`valid_safe`) | at most 0 | codes | 0 | 0 | 0 | schematic with extracted ladder and array |
 | Bias generator start-up, worst of supply ramp and power-down release (`bias_startup`) | at most 200 | ns | 50.3 | 35.96 | 53.58 | schematic |
-| Phase margin of the buffer output common-mode loop (`cm_loop_phase_margin`) | at least 60 | deg | 74.8 | 74.71 | 75.6 | schematic |
-| SNDR near Nyquist from an 8192-point FFT of the model (`sndr`) | at least 23 | dB | 25.27 to 25.66 | 25.4 to 25.48 | 25.05 to 25.74 | model, fitted to block runs |
-| SFDR near Nyquist from an 8192-point FFT of the model, stretch goal (`sfdr_stretch`) | at least 32 (stretch) | dB | 33.85 to 36.09 | 35.91 to 36.48 | 32.33 to 36.64 | model, fitted to block runs |
-| Model SNDR against a 128-sample coherent-sine transistor run, same record (`model_agreement`) | at most 1.5 | dB | 0.005 to 0.075 |  |  | schematic with extracted array, and model |
+| Phase margin of the buffer output common-mode loop (`cm_loop_phase_margin`) | at least 60 | deg | 64.99 | 67.1 | 63.71 | schematic, extracted array as load |
+| SNDR near Nyquist from an 8192-point FFT of the model (`sndr`) | at least 23 | dB | 25.69 to 25.87 | 25.18 to 25.35 | 25.68 to 25.87 | model, fitted to block runs |
+| SFDR near Nyquist from an 8192-point FFT of the model, stretch goal (`sfdr_stretch`) | at least 32 (stretch) | dB | 37.76 to 38.51 | 36.29 to 36.79 | 36.89 to 39.08 | model, fitted to block runs |
+| Model SNDR against a 128-sample coherent-sine transistor run, same record (`model_agreement`) | at most 1.5 | dB | 0.109 to 0.178 |  |  | schematic with extracted ladder and array, and model |
 | Failed checks of the self-checking logic bench (`logic_bench`) | at most 0 | checks | 0 |  |  | RTL in Icarus |
 | Output bits unknown after reset (`logic_reset`) | at most 0 | bits | 0 |  |  | RTL in Icarus |
 | Worst setup slack of the routed logic (`flow_setup`) | at least 0 | ns | 0.589 |  |  | routed logic |
 | Worst hold slack of the routed logic (`flow_hold`) | at least 0 | ns | 0.204 |  |  | routed logic |
 | Routing and DRC violations of the routed logic (`flow_violations`) | at most 0 | violations | 0 |  |  | routed logic |
-| Area of the drawn preamplifier array with its averaging network (`array_area`) | reported (stretch) | um2 | 10258 |  |  | drawn array |
+| Area of the drawn preamplifier array with its averaging network (`array_area`) | reported (stretch) | um2 | 11460 |  |  | drawn array |
 | Core area of the routed logic (`logic_area`) | reported (stretch) | um2 | 3468 |  |  | routed logic |
-| Mean shift of the ramp's 15 transitions from their ideal inputs, on transistors with the extracted array (`ramp_offset`) | -0.25 to 0.25 | LSB | -0.1145 to -0.0223 | -0.1057 to -0.0091 | -0.1365 to -0.0442 | schematic with extracted array |
-| Input-referred offset sigma of one StrongARM latch, from a threshold search (`latch_offset_sigma`) | at most 5 | mV | 3.375 |  |  | schematic |
-| StrongARM decision time from the internal clock edge for a 1 mV input (`latch_delay`) | at most 1000 | ps | 496.5 | 620.2 | 420.4 | schematic |
-| StrongARM decision time at the slow corner, with room for the capture flop (`latch_delay_slow`) | at most 850 | ps |  | 620.2 |  | schematic |
-| Least margin of any preamplifier tail above its saturation voltage, at the thresholds (`array_tail_margin`) | at least 0 | mV | 65.03 | 71.38 | 44.63 | extracted array |
-| Tail margin at ss and -40 C with the supply at 1.89 V (`array_tail_margin_slow_high`) | at least 0 | mV |  | 69.6 |  | extracted array |
-| Tail margin at ff and 85 C with the supply at 1.71 V (`array_tail_margin_fast_low`) | at least 0 | mV |  |  | 47.85 | extracted array |
+| Mean shift of the ramp's 15 transitions from their ideal inputs, on transistors with the extracted array (`ramp_offset`) | -0.25 to 0.25 | LSB | 0.1578 to 0.2632 | 0.1754 to 0.2544 | 0.171 to 0.2808 | schematic with extracted ladder and array |
+| Least margin of any preamplifier tail above its saturation voltage, at the thresholds (`array_tail_margin`) | at least 0 | mV | 65.02 | 71.37 | 44.61 | extracted array |
+| Tail margin at ss and -40 C with the supply at 1.89 V (`array_tail_margin_slow_high`) | at least 0 | mV |  | 69.58 |  | extracted array |
+| Tail margin at ff and 85 C with the supply at 1.71 V (`array_tail_margin_fast_low`) | at least 0 | mV |  |  | 47.83 | extracted array |
 | Lowest preamplifier output common mode at a threshold, against the latch's input range (`array_output_level`) | at least 1.3 | V | 1.472 | 1.45 | 1.488 | extracted array |
 | Preamplifier output level at ss and -40 C with the supply at 1.89 V (`array_output_level_slow_high`) | at least 1.3 | V |  | 1.618 |  | extracted array |
 | Preamplifier output level at ff and 85 C with the supply at 1.71 V (`array_output_level_fast_low`) | at least 1.3 | V |  |  | 1.324 | extracted array |
-| Buffer differential gain over full scale, with the array as its load (`buffer_gain`) | 1.9 to 2.1 | V/V | 2.003 | 1.973 | 2.029 | schematic, extracted array as load |
-| Buffer gain at ss and -40 C with the supply at 1.89 V (`buffer_gain_slow_high`) | 1.9 to 2.1 | V/V |  | 2.003 |  | schematic, extracted array as load |
-| Buffer gain at ff and 85 C with the supply at 1.71 V (`buffer_gain_fast_low`) | 1.9 to 2.1 | V/V |  |  | 1.969 | schematic, extracted array as load |
-| Power-down release to the buffer output CM within 20 mV of R(0) at every strobe, before VALID at about 126 ns (`cm_settle`) | at most 120 | ns | 49.99 | 76.38 | 52.62 | schematic with extracted array |
-| CM settling after power-down release with mismatch, at the slow corner (`cm_settle_mismatch`) | at most 120 | ns |  | 74.18 to 78.67 |  | schematic with extracted array |
-| Buffer output common mode less R(0) (`cm_error`) | -20 to 20 | mV | -6.287 | -9.447 | -3.493 | schematic |
-| Array gain after averaging at each level's threshold (`array_gain`) | at least 1.8 | V/V | 2.026 to 2.238 | 1.84 to 2.086 | 2.168 to 2.355 | extracted array |
+| Buffer differential gain over full scale, with the array as its load (`buffer_gain`) | 1.9 to 2.1 | V/V | 1.988 to 2.02 |  |  | schematic, extracted ladder and array as load |
+| Buffer gain at ss and -40 C with the supply at 1.89 V (`buffer_gain_slow_high`) | 1.9 to 2.1 | V/V |  | 1.968 to 2.008 |  | schematic, extracted ladder and array as load |
+| Buffer gain at ff and 85 C with the supply at 1.71 V (`buffer_gain_fast_low`) | 1.9 to 2.1 | V/V |  |  | 1.951 to 1.975 | schematic, extracted ladder and array as load |
+| Power-down release to the buffer output CM within 20 mV of R(0) at every strobe, before VALID at about 126 ns (`cm_settle`) | at most 120 | ns | 75.46 | 69.74 | 67.79 | schematic with extracted ladder and array |
+| CM settling after power-down release with mismatch, at the slow corner (`cm_settle_mismatch`) | at most 120 | ns |  | 69.88 to 70.97 |  | schematic with extracted ladder and array |
+| Share of the pair current that the PMOS load sources carry (`buffer_source_share`) | at least 0.05 |  |  | 0.1329 to 0.2154 |  | schematic, extracted ladder and array as load |
+| Buffer output common mode less R(0) at ss and -40 C with the supply at 1.89 V (`cm_error_slow_high`) | -20 to 20 | mV |  | -7.024 to 11.62 |  | schematic, extracted ladder and array as load |
+| Buffer output common mode less R(0) at ff and 85 C with the supply at 1.71 V (`cm_error_fast_low`) | -20 to 20 | mV |  |  | -10.49 to 6.252 | schematic, extracted ladder and array as load |
+| Bias start-up at ss and -40 C with the supply at 1.89 V (`bias_startup_slow_high`) | at most 200 | ns |  | 31.53 |  | schematic |
+| Worst strobed transition of the ramp less its DC crossing from the same circuit (`kickback_shift`) | at most 0.15 | LSB | 0.1704 to 0.2106 | 0.1393 to 0.144 | 0.1911 to 0.1973 | schematic with extracted ladder and array |
+| Buffer output common mode less R(0), in the closed loop with the array as load (`cm_error`) | -20 to 20 | mV | -8.114 to 9.332 |  |  | schematic, extracted ladder and array as load |
+| Array gain after averaging at each level's threshold (`array_gain`) | at least 1.8 | V/V | 2.032 to 2.241 | 1.854 to 2.085 | 2.171 to 2.356 | extracted array |
 
-Three rows hold with less than 15% margin:
-- The least level gain of the array is 1.84 for one seed at ss_cold, 2% over its 1.8. The row takes the weakest of 21 levels in every seed.
-- The lowest preamplifier output level is 1.324 V at ff, 85 C, 1.71 V, 2% over the 1.30 V down to which the latch has been run. The latch still decides in 527 ps at that level.
-- The buffer gain lies within 1.6% of 2 at every corner and supply end, so it is at least 3.4% from either end of its +/-5% band.
+The drawn blocks' own rows, from the same run:
 
-The stretch SFDR of the model is 32.3 dB for one seed at ff_hot, 1% over its 32 dB. It moves by 2 to 4 dB between seeds, because the strongest spur follows the pattern of level offsets.
+| Row | Limit | tt | ss_cold | ff_hot | From |
+|---|---|---|---|---|---|
+| Worst ladder tap error, 10 seeds (LSB of 50 mV) | at most 0.05 | 0.006 to 0.0147 | 0.006 to 0.0147 | 0.006 to 0.0147 | extracted ladder |
+| Least tail current over largest on the drawn rails | at least 0.95 | 0.9656 | 0.9627 | 0.9655 | schematic preamplifiers on the drawn rail resistance |
+| Least level gain on the drawn rails | at least 1.8 | 2.199 | 2.101 | 2.275 | same |
+| Worst OUTP less OUTN wire capacitance of the array alone (fF) | at most 0.2 | 0.1966 | | | extracted array |
+| Latch offset sigma, 10 seeds (mV) | at most 5 | 2.70 | | | extracted latch row |
+| Latch decision for 1 mV (ps) | at most 1000 (850 at ss_cold) | 604.1 | 753.6 | 493.5 | extracted latch row |
+| Worst OUTP less OUTN wire capacitance of the core (fF) | at most 0.3 | 0.1996 | | | extracted core |
 
-At tt, the transistor run of the 128-sample record gives 25.07 and 25.94 dB for the two seeds, and the model on the same record is within 0.08 dB of each. The agreement run is made at tt alone. The model's worst SNDR over the corners is 25.05 dB. The comparator noise in the model, 0.43 mV at the array input at tt, is an estimate from `.noise` of one preamplifier level with its latch input, because ngspice's devices are silent in transient.
+The ramp's transitions sit 0.16 to 0.28 LSB above their ideal inputs on average, against the project's +/-0.25 LSB, and each strobed transition differs from its DC crossing by up to 0.21 LSB, against 0.15. The difference grows with the level (about -0.1 LSB at the negative levels, +0.1 LSB at the positive ones), so the strobed gain is about 3% under the DC gain. DNL and INL hold with wide margin.
 
 ## Area
 

@@ -186,3 +186,5 @@ The ladder, the array and the latch row are drawn as three blocks on one column 
 - **Latch bench three times slower on the drawn row.** The extracted row has 869 transistor fingers against 470 devices of the schematic, and a search with its decision runs took 130 to 155 CPU s against 48 s. The offset row runs the search alone, and the decision runs are left to the three corner runs of `latch_delay`.
 - **The extracted latch row doubled the channel's cost.** The row's extraction has 892 transistor fingers and 2,435 capacitors against 515 devices in its schematic, and the tt record on the whole extracted core took 620 CPU s against 168 s, on a loaded machine. Merging parallel fingers into one multi-finger device each cut the row to 514 devices, but moved the nominal latch offset at tt from -3.25 to -11.25 mV with no mismatch, so the merged netlist does not stand for the layout and was dropped. The channel benches run the row's schematic, and the latch rows run on its extraction in the row's own configuration. This is open in `signoff/pending`.
 - **A DC sweep ahead of the transient broke the logic's co-simulation.** The ramp first ran its DC crossings in the same deck as its transient. In the first CI run with it, both ss_cold ramps hung in the d_cosim library's threads right after the sweep, and the tt ramp of sample 1 gave code 0 at every sample. The sweep now runs after the transient, from the ramp run's own deck with the logic left out (`bench/ramp_dc.py`, called by the ramp's scoring). Leaving the logic in or out of that sweep moved no crossing by more than 0.07 mV at tt, sample 1, so the kit devices keep their mismatch draw.
+- **Crossings of the drawn blocks.** The ladder bench at ss, -40 C, 1.89 V and ff, 85 C, 1.71 V gave a worst tap error of 0.0147 LSB over 10 seeds at both, and the rail deck gave a tail ratio of 0.9625 and 0.9661 and a least level gain of 2.180 and 2.200 there (`signoff sim` with `--at vdd=`, extracted ladder, schematic preamplifiers on the drawn rails). The resistor-against-transistor crossings and the latch row at the crossings were not run.
+- **Ramp transitions moved with the drawn core.** The last CI run put the ramp's mean transition shift at 0.16 to 0.28 LSB (-0.14 to -0.01 before) and each strobed transition up to 0.21 LSB from its DC crossing, about -0.1 LSB at the negative levels and +0.1 LSB at the positive ones. A shift that grows with the level is a strobed gain about 3% under the DC gain, not the P and N imbalance of one level, which the core's 0.2 fF rules out at about 0.02 LSB. The cause is not yet found; both rows are open in `signoff/pending`.
