@@ -90,8 +90,10 @@ def net_capacitance(text):
     found = 0
     for line in text.splitlines():
         words = line.split()
-        if len(words) < 4 or words[0][0] not in "Cc":
+        if not words or words[0][0] not in "Cc":
             continue
+        if len(words) < 4:
+            raise ScoreError(f"unparsed capacitor line {line.strip()!r}")
         value = words[3].lower()
         try:
             farads = float(value[:-1]) * scale[value[-1]] if value[-1] in scale else float(value)

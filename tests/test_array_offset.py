@@ -196,3 +196,14 @@ def test_missing_output_or_netlist_fails(tmp_path, monkeypatch):
         array_offset.net_capacitance("Cw0 OP_0 VSSA 1.2e-1x5\n")
     monkeypatch.setattr("sys.argv", ["array_offset", "--capacitance", str(tmp_path / "none.spice")])
     assert array_offset.main() == 1
+
+
+@pytest.mark.parametrize("line", ["C1 OP_0 VSSA", "C2 OP_0 VSSA tenf"])
+def test_garbled_capacitor_fails(line):
+    with pytest.raises(ScoreError):
+        array_offset.net_capacitance("Cw0 OP_0 VSSA 1f\n" + line + "\n")
+
+
+def test_netlist_without_capacitors_fails():
+    with pytest.raises(ScoreError):
+        array_offset.net_capacitance(".subckt penflash_core A B\nR1 A B 1k\n.ends\n")
