@@ -10,11 +10,12 @@ RTL = rtl/penflash_logic.sv
 all: rtl synth stimuli layout
 
 # LOGIC
-rtl: $(BUILD)/penflash_logic.vvp
+rtl: $(BUILD)/penflash_logic_replay.vvp
 
-$(BUILD)/penflash_logic.vvp: $(RTL) rtl/penflash_logic_cosim.sv
+# The channel benches run the logic after each transient, on its latch outputs (bench/logic_replay.py).
+$(BUILD)/penflash_logic_replay.vvp: $(RTL) bench/logic/penflash_logic_replay.sv
 	mkdir -p $(BUILD)
-	iverilog -g2012 -Wall -o $@ $^
+	iverilog -g2012 -Wall -s penflash_logic_replay -o $@ $^
 
 synth: $(BUILD)/penflash_logic_cells.spice
 
@@ -41,6 +42,9 @@ layout:
 	$(PYTHON) layout/penflash_array.py
 	$(PYTHON) layout/penflash_latch_row.py
 	$(PYTHON) layout/penflash_core.py
+	signoff extract layout/extract.toml penflash_array penflash_latch_row
+	$(PYTHON) layout/reduce_fingers.py build/extracted/penflash_array.spice build/reduced/penflash_array.spice
+	$(PYTHON) layout/reduce_fingers.py build/extracted/penflash_latch_row.spice build/reduced/penflash_latch_row.spice
 
 # RUNS
 main: all

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-import ramp_dc
+import logic_replay
 import stimulus
 
 HERE = Path(__file__).resolve().parent
@@ -92,7 +92,10 @@ def bits_at(waves, names, times_ns, threshold):
     for name in names:
         if name not in waves:
             raise ScoreError(f"waveform {name} is missing")
-        columns.append(np.interp(times_ns, time_ns, waves[name]) > threshold)
+        values = np.interp(times_ns, time_ns, waves[name])
+        if np.isnan(values).any():
+            raise ScoreError(f"{name} is unknown at a read time")
+        columns.append(values > threshold)
     return np.array(columns, dtype=int).T
 
 
@@ -263,6 +266,14 @@ def early_codes(codes, ideal, edges_ns, valid_rise_ns, tolerance=1):
 
 # BENCHES
 
+def logic_outputs(folder, grid_s, threshold):
+    """CODE and VALID of the logic's RTL, replayed on the latch outputs that the deck wrote to logic.dat."""
+    try:
+        return logic_replay.replay(read_waves(Path(folder) / "logic.dat"), grid_s, 2 * threshold, folder)
+    except logic_replay.ReplayError as error:
+        raise ScoreError(str(error)) from error
+
+
 def score(name, waves_path, table=False):
     folder = Path(waves_path).parent
     if name == "pd":
@@ -270,6 +281,7 @@ def score(name, waves_path, table=False):
     edges, differential, ideal = read_samples(name)
     waves = read_waves(waves_path)
     threshold = logic_threshold()
+    waves.update(logic_outputs(folder, waves["time"], threshold))
     codes = codes_of(waves, edges, threshold)
     figures = {}
     if table:
@@ -277,12 +289,11 @@ def score(name, waves_path, table=False):
         for index, (value, expected, code) in enumerate(zip(differential, ideal, codes)):
             mark = "" if abs(code - expected) <= 1 else "  error"
             print(f"{index:6d}  {value * 1e3:15.2f}  {expected:5d}  {code:4d}{mark}")
-    if name in ("record", "agreement"):
+    if name == "record":
         words = thermometers_of(waves, edges, threshold)
         figures["errors"] = count_errors(codes, ideal)
         figures["bubbles"] = count_bubbles(words)
-        if name == "record":
-            figures["power_mw"] = round(power_mw(read_supplies(folder / "supplies.txt")), 3)
+        figures["power_mw"] = round(power_mw(read_supplies(folder / "supplies.txt")), 3)
     elif name == "ramp":
         edges_v = transitions(codes, differential)
         dnl, inl = linearity(edges_v)
@@ -291,10 +302,7 @@ def score(name, waves_path, table=False):
         figures["inl_lsb"] = round(inl, 4)
         figures["offset_lsb"] = round(offset, 4)
         figures["gain_error_pct"] = round(gain, 3)
-        try:
-            crossings = dc_crossings(read_waves(ramp_dc.sweep(folder)))
-        except ramp_dc.SweepError as error:
-            raise ScoreError(str(error)) from error
+        crossings = dc_crossings(read_waves(folder / "dc.dat"))
         shifts = strobe_shift(edges_v, crossings)
         for index, shift in enumerate(shifts):
             figures[f"shift_{level_label(index)}_lsb"] = round(float(shift), 4)
@@ -315,7 +323,7 @@ def score(name, waves_path, table=False):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", help="bench: record, ramp, wake, settle, agreement or pd")
+    parser.add_argument("record", help="bench: record, ramp, wake, settle or pd")
     parser.add_argument("--waves", default=None, help="waveform file (default: $SIGNOFF_DIR/channel.dat)")
     parser.add_argument("--table", action="store_true", help="print every code against the ideal")
     arguments = parser.parse_args()

@@ -16,22 +16,24 @@ PENFLASH settle: power-down release, then 32 samples at a held input common mode
 
 .include bench/stimuli/settle.inc
 .include bench/harness.inc
-.include bench/logic_cosim.inc
 
 vpd pd_source 0 pwl(0 {vddd} {t_release} {vddd} {t_release + 50p} 0)
 rpd pd_source pd 50
 
 .control
-save code0 code1 code2 code3 xdut.bufp xdut.bufn xdut.ref_0
+save t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 clki pd xdut.bufp xdut.bufn xdut.ref_0
 tran 50p $&t_stop 0 100p
+
+* LOGIC INPUTS AT THE TRANSIENT'S OWN TIME POINTS, FOR THE LOGIC'S REPLAY
+set wr_singlescale
+set wr_vecnames
+wrdata logic.dat t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 clki pd
 
 * COMMON MODE FOR THE SCORE
 let bufp = v(xdut.bufp)
 let bufn = v(xdut.bufn)
 let ref0 = v(xdut.ref_0)
-linearize code0 code1 code2 code3 bufp bufn ref0
-set wr_singlescale
-set wr_vecnames
-wrdata channel.dat code0 code1 code2 code3 bufp bufn ref0
+linearize bufp bufn ref0
+wrdata channel.dat bufp bufn ref0
 .endc
 .end

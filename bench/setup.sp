@@ -16,16 +16,20 @@ PENFLASH held-sample setup: the 64-sample record with the held sample changing l
 
 * The record, with its update time, comes from the configuration's include.
 .include bench/harness.inc
-.include bench/logic_cosim.inc
 
 vpd pd_source 0 0
 rpd pd_source pd 50
 
 .control
-save t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 code0 code1 code2 code3 valid
+save t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 clki pd
 + vvdda#branch vvddd#branch vvrefp#branch vvrefn#branch
 + vdda_source vddd_source vrefp_source vrefn_source vddd vssd
 tran 50p $&t_stop 0 100p
+
+* LOGIC INPUTS AT THE TRANSIENT'S OWN TIME POINTS, FOR THE LOGIC'S REPLAY
+set wr_singlescale
+set wr_vecnames
+wrdata logic.dat t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 clki pd
 
 * SUPPLY AVERAGES FOR THE SCORE
 meas tran i_vdda avg vvdda#branch from=20n to=$&t_stop
@@ -50,9 +54,7 @@ let vddd_droop_mv = (vddd_average - vddd_lowest) * 1e3
 echo "vddd_droop_mv = $&vddd_droop_mv"
 
 * CODES FOR THE SCORE
-linearize t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 code0 code1 code2 code3 valid
-set wr_singlescale
-set wr_vecnames
-wrdata channel.dat t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 code0 code1 code2 code3 valid
+linearize t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
+wrdata channel.dat t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
 .endc
 .end

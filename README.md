@@ -128,19 +128,19 @@ The ideal code is clip(floor((VINP - VINN) / 25 mV) + 8, 0, 15). CODE for the sa
 | Folder | Contents |
 |---|---|
 | `spice/` | one block a file: buffer, ladder, preamplifier, array, latch, dummy latch, latch row, bias, clock driver, supply decoupling, the core and the channel top |
-| `bench/` | ngspice decks, the seeded stimulus generator, the scoring of the channel runs, the model's fitting and agreement benches (`model_fit.py`, `agreement.py`, `model/`), the held-sample setup sweep, and the logic's own testbenches (`logic/`) |
-| `rtl/` | the logic in SystemVerilog and its wrapper for ngspice's d_cosim |
+| `bench/` | ngspice decks, the seeded stimulus generator, the scoring of the channel runs, the model's fitting and agreement benches (`model_fit.py`, `agreement.py`, `model/`), the held-sample setup sweep, the replay of the logic on a channel run (`logic_replay.py`), and the logic's own testbenches (`logic/`) |
+| `rtl/` | the logic in SystemVerilog |
 | `model/` | the behavioural model of the channel, with its FFT scoring |
 | `flow/` | synthesis to sky130_fd_sc_hd, conversion of the netlist to kit cells for the power-down bench, and the OpenROAD flow of the logic with its SDC |
 | `sizing/` | gm/ID sweeps of nfet_01v8 and pfet_01v8 and their look-up |
-| `layout/` | the shared column grid, the gdstk scripts that draw the ladder, the preamplifier array with its averaging ring and the latch row, the script that abuts them into the core, and the layout picture |
+| `layout/` | the shared column grid, the gdstk scripts that draw the ladder, the preamplifier array with its averaging ring and the latch row, the script that abuts them into the core, the merge of parallel fingers in the extracted array and latch row (`reduce_fingers.py`, with `extract.toml` for Magic's extraction), and the layout picture |
 | `signoff/` | sign-off configurations of the channel, of each drawn block and of the core, locked limits, planted faults and the pending list |
 | `tests/` | pytest tests of every measurement the project writes, and of the model |
 | `doc/` | datasheet, design review table, design notes, the plot script and the results-table script |
 
 ## Verification
 
-Benches are plain ngspice decks in `bench/`. Every input is fed through a source impedance (50 ohm and a 30 fF hold node on VINP and VINN, 50 ohm with 50 ps edges on CLK and PD, 1 ohm and 1 nH on every supply and reference pin, from one include, `bench/supplies.inc`), and CODE and VALID are loaded with 10 fF. The macro carries its own damped decoupling on VDDA and VDDD (`spice/penflash_decap.spice`). Held samples and common-mode steps of +/-50 mV about 1.15 V are seeded PWL sources written by `bench/stimulus.py`. Every record steps its input common mode at each sample, except the short `settle` record, which holds it so that the common-mode settling it prints is the loop's own. The logic runs from its RTL in d_cosim, except in `pd`, where the synthesised sky130_fd_sc_hd netlist runs as kit transistors so that its leakage counts. A bench prints its figures only when it has measured its whole record, and the scoring in `bench/score.py` and `bench/array_offset.py` fails on a missing or garbled waveform file.
+Benches are plain ngspice decks in `bench/`. Every input is fed through a source impedance (50 ohm and a 30 fF hold node on VINP and VINN, 50 ohm with 50 ps edges on CLK and PD, 1 ohm and 1 nH on every supply and reference pin, from one include, `bench/supplies.inc`). The macro carries its own damped decoupling on VDDA and VDDD (`spice/penflash_decap.spice`). Held samples and common-mode steps of +/-50 mV about 1.15 V are seeded PWL sources written by `bench/stimulus.py`. Every record steps its input common mode at each sample, except the short `settle` record, which holds it so that the common-mode settling it prints is the loop's own. The logic runs from its RTL after each transient (`bench/logic_replay.py`): Icarus replays every crossing of half the logic supply by the latch outputs, the internal clock and PD, at the transient's own time points, and CODE and VALID come back on the record's time grid. Nothing in the channel reads CODE or VALID, so the replay gives the logic's response to the same latch outputs that a co-simulation would; inside ngspice, d_cosim's bridges cut a time step at every crossing and doubled the channel's time points. On the tt record the two ways gave the same 64 codes but one, a sample 0.9 mV from level -7, which the changed time steps tip. In `pd` the synthesised sky130_fd_sc_hd netlist runs as kit transistors so that its leakage counts. A bench prints its figures only when it has measured its whole record, and the scoring in `bench/score.py` and `bench/array_offset.py` fails on a missing or garbled waveform file.
 
 Six planted faults, each a patch applied to a copy, must be caught: a bias resistor drawn ten times too long (`bias_startup` fails), a buffer degeneration resistor drawn twice as wide (the model's `sndr` fails), a wrong pair in one majority gate of the logic (`logic_bench` fails), an output strap via of the array placed at the other output's column (the array's LVS fails), and one latch's clock via left out of the latch row (the row's LVS fails). The last CI run caught every one.
 
@@ -171,4 +171,4 @@ The crossings of the specification's ranges (ss at -40 C and 1.89 V, ff at 85 C 
 
 ## Tools
 
-ngspice 45 (with d_cosim and Icarus Verilog), Yosys, Magic, netgen and KLayout (called by `signoff` for DRC, LVS and extraction), the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy, scipy, pytest, gdstk and matplotlib, and `signoff`. `.ci/run` installs the Python packages (numpy, scipy, pytest, gdstk, and matplotlib for the plot scripts) and the Debian packages it uses.
+ngspice 45, Icarus Verilog, Yosys, Magic, netgen and KLayout (called by `signoff` for DRC, LVS and extraction), the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with numpy, scipy, pytest, gdstk and matplotlib, and `signoff`. `.ci/run` installs the Python packages (numpy, scipy, pytest, gdstk, and matplotlib for the plot scripts) and the Debian packages it uses.

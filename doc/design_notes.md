@@ -75,6 +75,20 @@ Two bench settings went with it. The channel decks cap the internal step at 100 
 
 The figures are the user CPU time of ngspice on the deck of one `signoff sim` run, measured with `/usr/bin/time` while other runs shared the cores, so they carry about 10% of noise. The last ramp row also has KLU.
 
+With the core drawn, a channel cycle cost 4.4 to 5.1 CPU s in CI, and CI took 253 CPU minutes. `rusage all` on the first 100 ns of the tt record, with one part of the netlist changed at a time, showed two causes. The logic's d_cosim bridges: with them left out the stretch took 2,574 accepted and 791 rejected time points against 5,473 and 2,074, because every crossing of a latch output, of the internal clock or of PD schedules a digital event that the analog solution must stop at, and each such stop restarts the step small. And the extracted array's fingers: Magic writes each finger as its own transistor, 392 for the schematic's 126, 56 of them dummies with all four terminals on VSSA, and with the schematic array in their place the stretch ran in 22 s against 33 s with the same time points. The fixes:
+
+- The logic runs after the transient (`bench/logic_replay.py`): the decks write the latch outputs, the internal clock and PD at the transient's own time points, and Icarus replays their crossings of half the logic supply in time order through the RTL. No node of the channel reads CODE or VALID, so nothing is lost. On the tt record the two ways gave the same 64 codes but one, a sample 0.9 mV from level -7.
+- The channel and the array's and latch row's own configurations simulate Magic's extraction with each device's parallel fingers merged (`layout/reduce_fingers.py`, through the `extracted` key of the configurations, which signoff matches against the schematic): fingers of one model, length and finger width with the same gate, bulk and pair of diffusion nets become one device with nf fingers, whose drain and source areas are the sums of each finger's area on that side, and shorted dummies are left out. Every capacitor stays. The array falls from 392 transistors to 126 and the latch row from 869 to 491. On the offset bench at tt with no mismatch the array's figures were the same to the fourth decimal (offset 1.3265 mV rms, gain 2.2102, tail margin 65.02 mV), and the latch bench gave an offset of -3.25 mV and a delay of 604.13 ps against -3.25 mV and 604.09 ps on Magic's netlist.
+- The ramp's DC sweep runs in its own deck again, ahead of the transient, since it was only moved out to keep it away from d_cosim.
+
+| Change, nominal run at tt, quiet machine | Record CPU (70 cycles) | s a cycle |
+|---|---|---|
+| Drawn core, schematic latch row, d_cosim | 234 s | 3.3 |
+| Logic replayed after the transient | 99 s | 1.4 |
+| and the extracted latch row and array with merged fingers | 94 s | 1.3 |
+
+These three runs were `signoff sim ... record --corner tt --samples 0` with nothing else running, timed with `time`; they include about 12 s of netlist expansion each.
+
 ### Reference pins
 
 The resized latch and the wider preamplifier pairs took some of it back. The latch kicks its inputs harder and has four more devices, and the record deck at tt then took 219 s of CPU alone on a quiet machine (3.1 s a cycle). In the CI run that had the machine to itself, a cycle cost 2.9 to 3.1 s and the whole run 143.5 CPU minutes. An earlier CI run of the same netlists, made while other simulations shared the cores, took 202 CPU minutes, so the CPU cost of a run depends on its neighbours. Setting the inductance of one group of pins to 1 pH on a 120 ns stretch showed where the steps went: the reference pins cut the accepted points from 6,865 to 4,986, VDDD to 5,455 and VDDA to 5,796. The kickback reaches the reference pins through the preamplifiers' reference gates and the ladder. These did not help:
@@ -184,7 +198,7 @@ The ladder, the array and the latch row are drawn as three blocks on one column 
 - **Systematic latch offset of -5.25 mV.** The first extracted latch row had its OUTP line 0.4 um from the VSSD line, with 0.36 fF more than OUTN. A VSSD shield under OUTN cut the difference to 0.18 fF and the mean offset to -3.25 mV over 10 seeds.
 - **Latch decision at ss_cold over 850 ps on the drawn row.** The extracted row decided a 1 mV input in 866 ps at ss_cold. A scratch extraction with the met3 sheet and every MIM plate removed took the regeneration node only from 10.1 to 8.8 fF, so the plate was not the cause; most of the wire is on the two met1 output lines and their met2 drops. We took the load off the device side instead: the cross-coupled nfets went from L 0.3 to L 0.18 at W 6, which removes 40% of their gate from each regeneration node. The decision is 754 ps at ss_cold, 604 ps at tt and 493 ps at ff_hot on the extracted row, and the offset sigma 2.70 mV over 10 seeds (the cross-coupled pair's own sigma rises to 5.7 mV, which refers to the input at about a quarter). The shorter row first put two drain mcons 0.105 um apart, which merged into one oversize contact (ct.1_b); the row now starts where that contact lands on the pair's.
 - **Latch bench three times slower on the drawn row.** The extracted row has 869 transistor fingers against 470 devices of the schematic, and a search with its decision runs took 130 to 155 CPU s against 48 s. The offset row runs the search alone, and the decision runs are left to the three corner runs of `latch_delay`.
-- **The extracted latch row doubled the channel's cost.** The row's extraction has 892 transistor fingers and 2,435 capacitors against 515 devices in its schematic, and the tt record on the whole extracted core took 620 CPU s against 168 s, on a loaded machine. Merging parallel fingers into one multi-finger device each cut the row to 514 devices, but moved the nominal latch offset at tt from -3.25 to -11.25 mV with no mismatch, so the merged netlist does not stand for the layout and was dropped. The channel benches run the row's schematic, and the latch rows run on its extraction in the row's own configuration. This is open in `signoff/pending`.
+- **The extracted latch row doubled the channel's cost.** The row's extraction has 892 transistor fingers and 2,435 capacitors against 515 devices in its schematic, and the tt record on the whole extracted core took 620 CPU s against 168 s, on a loaded machine. A first merge of its parallel fingers into multi-finger devices cut the row to 514 devices but moved the nominal latch offset at tt from -3.25 to -11.25 mV with no mismatch, so it was dropped and the channel ran the row's schematic. The merge in `layout/reduce_fingers.py` groups fingers by the unordered pair of their diffusion nets and adds each finger's area and perimeter on its own side, so a finger written source first keeps its junctions where they are; on it the latch bench gives -3.25 mV and 604.13 ps against -3.25 mV and 604.09 ps on Magic's netlist, and the channel benches now run the extracted row.
 - **A DC sweep ahead of the transient broke the logic's co-simulation.** The ramp first ran its DC crossings in the same deck as its transient. In the first CI run with it, both ss_cold ramps hung in the d_cosim library's threads right after the sweep, and the tt ramp of sample 1 gave code 0 at every sample. The sweep now runs after the transient, from the ramp run's own deck with the logic left out (`bench/ramp_dc.py`, called by the ramp's scoring). Leaving the logic in or out of that sweep moved no crossing by more than 0.07 mV at tt, sample 1, so the kit devices keep their mismatch draw.
 - **Crossings of the drawn blocks.** The ladder bench at ss, -40 C, 1.89 V and ff, 85 C, 1.71 V gave a worst tap error of 0.0147 LSB over 10 seeds at both, and the rail deck gave a tail ratio of 0.9625 and 0.9661 and a least level gain of 2.180 and 2.200 there (`signoff sim` with `--at vdd=`, extracted ladder, schematic preamplifiers on the drawn rails). The resistor-against-transistor crossings and the latch row at the crossings were not run.
 - **Ramp transitions moved with the drawn core.** The last CI run put the ramp's mean transition shift at 0.16 to 0.28 LSB (-0.14 to -0.01 before) and each strobed transition up to 0.21 LSB from its DC crossing, about -0.1 LSB at the negative levels and +0.1 LSB at the positive ones. A shift that grows with the level is a strobed gain about 3% under the DC gain, not the P and N imbalance of one level, which the core's 0.2 fF rules out at about 0.02 LSB. The cause is not yet found; both rows are open in `signoff/pending`.
