@@ -5,7 +5,7 @@ LIBERTY = $(KIT_CELLS)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 BUILD = build/rtl
 RTL = rtl/penflash_logic.sv
 
-.PHONY: all rtl synth stimuli sizing layout main test signoff setup logic flow plots clean
+.PHONY: all rtl synth stimuli sizing drawn layout main test signoff setup logic flow plots clean
 
 all: rtl synth stimuli layout
 
@@ -37,11 +37,16 @@ sizing:
 	git diff --exit-code -- sizing/tables
 
 # LAYOUT
-layout:
+# drawn: the GDS of each block and of the core. layout: then Magic's extraction of the array and
+# the latch row, with their parallel fingers merged for the channel benches.
+drawn:
 	$(PYTHON) layout/penflash_ladder.py
 	$(PYTHON) layout/penflash_array.py
 	$(PYTHON) layout/penflash_latch_row.py
 	$(PYTHON) layout/penflash_core.py
+
+layout: drawn
+	rm -rf build/reduced
 	signoff extract layout/extract.toml penflash_array penflash_latch_row
 	$(PYTHON) layout/reduce_fingers.py build/extracted/penflash_array.spice build/reduced/penflash_array.spice
 	$(PYTHON) layout/reduce_fingers.py build/extracted/penflash_latch_row.spice build/reduced/penflash_latch_row.spice

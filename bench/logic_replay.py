@@ -8,6 +8,7 @@ record's time grid (0 V or the logic supply, NaN while unknown). Inside ngspice 
 logic cut a time step at every crossing and doubled the channel's time points.
 """
 import subprocess
+import tempfile
 from pathlib import Path
 
 import numpy as np
@@ -99,20 +100,19 @@ def outputs_on(time_s, changes, supply):
     return waves
 
 
-def replay(inputs, grid_s, supply, folder, image=IMAGE):
-    """CODE and VALID on grid_s from the logic's input waveforms, run in folder."""
+def replay(inputs, grid_s, supply, image=IMAGE):
+    """CODE and VALID on grid_s from the logic's input waveforms; the event files live in a scratch folder."""
     image = Path(image)
     if not image.exists():
         raise ReplayError(f"{image} is missing; run make rtl")
-    folder = Path(folder)
     events = input_events(inputs, supply / 2)
-    events_path, out_path = folder / "logic_events.txt", folder / "logic_outputs.txt"
-    write_events(events, events_path)
-    if out_path.exists():
-        out_path.unlink()
-    run = subprocess.run(["vvp", "-n", str(image), f"+events={events_path}", f"+out={out_path}"],
-                         capture_output=True, text=True)
-    (folder / "logic_replay.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
-        raise ReplayError(f"the logic replay failed (exit {run.returncode}): {(run.stdout + run.stderr).strip()[-300:]}")
-    return outputs_on(grid_s, read_changes(out_path, len(events)), supply)
+    with tempfile.TemporaryDirectory(prefix="penflash_replay_") as scratch:
+        events_path, out_path = Path(scratch) / "events.txt", Path(scratch) / "outputs.txt"
+        write_events(events, events_path)
+        run = subprocess.run(["vvp", "-n", str(image), f"+events={events_path}", f"+out={out_path}"],
+                             capture_output=True, text=True)
+        if run.returncode != 0 or "FATAL" in run.stdout + run.stderr:
+            raise ReplayError(f"the logic replay failed (exit {run.returncode}): "
+                              f"{(run.stdout + run.stderr).strip()[-300:]}")
+        changes = read_changes(out_path, len(events))
+    return outputs_on(grid_s, changes, supply)

@@ -269,9 +269,16 @@ def early_codes(codes, ideal, edges_ns, valid_rise_ns, tolerance=1):
 def logic_outputs(folder, grid_s, threshold):
     """CODE and VALID of the logic's RTL, replayed on the latch outputs that the deck wrote to logic.dat."""
     try:
-        return logic_replay.replay(read_waves(Path(folder) / "logic.dat"), grid_s, 2 * threshold, folder)
+        return logic_replay.replay(read_waves(Path(folder) / "logic.dat"), grid_s, 2 * threshold)
     except logic_replay.ReplayError as error:
         raise ScoreError(str(error)) from error
+
+
+def channel_waves(waves_path, threshold):
+    """A channel run's waveforms with the logic's CODE and VALID replayed beside them."""
+    waves = read_waves(waves_path)
+    waves.update(logic_outputs(Path(waves_path).parent, waves["time"], threshold))
+    return waves
 
 
 def score(name, waves_path, table=False):
@@ -279,9 +286,8 @@ def score(name, waves_path, table=False):
     if name == "pd":
         return {"ipd_ua": round(supply_current_ua(read_supplies(folder / "supplies.txt")), 4)}
     edges, differential, ideal = read_samples(name)
-    waves = read_waves(waves_path)
     threshold = logic_threshold()
-    waves.update(logic_outputs(folder, waves["time"], threshold))
+    waves = channel_waves(waves_path, threshold)
     codes = codes_of(waves, edges, threshold)
     figures = {}
     if table:

@@ -177,7 +177,7 @@ def read_spectrum(path):
 def record_data(build):
     folder = run_folder(build, "record", "tt")
     edges, _, ideal = score.read_samples("record")
-    waves = score.read_waves(folder / "channel.dat")
+    waves = score.channel_waves(folder / "channel.dat", logic_threshold(folder))
     codes = score.codes_of(waves, edges, logic_threshold(folder))
     return {"folders": [folder], "netlist": netlist([folder]), "ideal": ideal, "codes": codes}
 
@@ -187,7 +187,7 @@ def ramp_data(build):
     edges, differential, ideal = score.read_samples("ramp")
     runs = []
     for folder in folders:
-        waves = score.read_waves(folder / "channel.dat")
+        waves = score.channel_waves(folder / "channel.dat", logic_threshold(folder))
         codes = score.codes_of(waves, edges, logic_threshold(folder))
         transitions = score.transitions(codes, differential)
         runs.append((codes, code_linearity(transitions), score.linearity(transitions)))
@@ -211,7 +211,7 @@ def offset_data(build):
 def wake_data(build):
     folder = run_folder(build, "wake", "tt")
     threshold = logic_threshold(folder)
-    waves = score.read_waves(folder / "channel.dat")
+    waves = score.channel_waves(folder / "channel.dat", threshold)
     for name in CODE_BITS + ["valid", "bufp", "bufn", "ref0"]:
         if name not in waves:
             raise PlotError(f"{folder / 'channel.dat'} has no {name}")

@@ -76,7 +76,7 @@ def test_code_is_the_count_two_rising_edges_after_capture(tmp_path):
     # word 9 from the start; the first falling edge after release is at 7.5 ns, so CODE is 9 from the
     # rising edge at 15 ns and unknown or clear before the one at 10 ns
     waves = inputs([9], [0.0])
-    out = logic_replay.replay(waves, waves["time"], SUPPLY, tmp_path)
+    out = logic_replay.replay(waves, waves["time"], SUPPLY)
     grid = waves["time"] * 1e9
     assert code_at(out, grid, 14.9) != 9
     assert code_at(out, grid, 15.1) == 9
@@ -88,7 +88,7 @@ def test_word_is_captured_on_the_falling_edge(tmp_path, change, shows):
     # from the rising edge at 35 ns; one at 27.6 ns waits for the falling edge at 32.5 ns and shows
     # from 40 ns. A capture on the rising edge would show both from 40 ns.
     waves = inputs([4, 12], [0.0, change])
-    out = logic_replay.replay(waves, waves["time"], SUPPLY, tmp_path)
+    out = logic_replay.replay(waves, waves["time"], SUPPLY)
     grid = waves["time"] * 1e9
     assert code_at(out, grid, shows - 0.1) == 4
     assert code_at(out, grid, shows + 0.1) == 12
@@ -97,7 +97,7 @@ def test_word_is_captured_on_the_falling_edge(tmp_path, change, shows):
 def test_power_down_clears_code(tmp_path):
     waves = inputs([15], [0.0])
     waves["pd"] = np.where(waves["time"] * 1e9 > 30.2, SUPPLY, 0.0)
-    out = logic_replay.replay(waves, waves["time"], SUPPLY, tmp_path)
+    out = logic_replay.replay(waves, waves["time"], SUPPLY)
     grid = waves["time"] * 1e9
     assert code_at(out, grid, 29.0) == 15
     assert code_at(out, grid, 31.0) == 0
@@ -107,7 +107,7 @@ def test_power_down_clears_code(tmp_path):
 def test_missing_image_fails(tmp_path):
     waves = inputs([3], [0.0])
     with pytest.raises(logic_replay.ReplayError):
-        logic_replay.replay(waves, waves["time"], SUPPLY, tmp_path, image=tmp_path / "none.vvp")
+        logic_replay.replay(waves, waves["time"], SUPPLY, image=tmp_path / "none.vvp")
 
 
 def test_garbled_events_file_fails_in_the_rtl(tmp_path):

@@ -83,7 +83,9 @@ def replace_text(old, new):
 @pytest.mark.parametrize("name, garble", [
     ("spec/record/tt/channel.dat", garble_last_row),
     ("spec/ramp/tt_sample_2/channel.dat", replace_text("1.8", "1.8x")),
-    ("spec/wake/tt/channel.dat", replace_text(" valid ", " ")),
+    ("spec/wake/tt/channel.dat", replace_text(" bufn ", " ")),
+    ("spec/wake/tt/logic.dat", replace_text(" clki ", " ")),
+    ("spec/record/tt/logic.dat", garble_last_row),
     ("spec/offset/tt_sample_3/offset.dat", garble_last_row),
     ("spec/model/tt_sample_1/spectrum.csv", replace_text("bin,frequency_fs,power_dbfs\n", "")),
     ("spec/model/tt_sample_1/spectrum.csv", replace_text("\n1,", "\n1,0.5,")),

@@ -15,8 +15,6 @@ import stimulus  # noqa: E402
 SPEC = HERE / "penflash" / "spec"
 VDDD = 1.8
 LSB = stimulus.INPUT_LSB_V
-REGISTER_NS = score.LATENCY_EDGES * score.PERIOD_NS + 0.2   # CODE changes 0.2 ns after its edge
-HOLD_NS = score.PERIOD_NS - 0.1
 
 
 # FILES
@@ -39,27 +37,67 @@ def write_columns(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def code_waves(edges_ns, codes, before):
-    """Times (ns) and code of CODE as the channel registers it, one row pair a run of equal codes."""
+DECIDE_NS = 0.6        # a latch word settles this long after its strobing edge
+STEP_NS = 0.01         # rise and fall of every logic input in logic.dat
+
+
+def word_waves(edges_ns, codes, before):
+    """Times (ns) and code of the latch word: each sample's word from its decision to the next one's."""
     times, values = [0.0], [before]
-    start = 0
-    for index in range(1, len(codes) + 1):
-        if index == len(codes) or codes[index] != codes[start]:
-            times += [edges_ns[start] + REGISTER_NS, edges_ns[index - 1] + REGISTER_NS + HOLD_NS]
-            values += [codes[start], codes[start]]
-            start = index
+    for edge, code in zip(edges_ns, codes):
+        times.append(edge + DECIDE_NS)
+        values.append(code)
     return np.array(times), np.array(values)
 
 
-def channel_columns(times_ns, codes, extra=None):
-    codes = np.asarray(codes)
+def held(times_ns, change_ns, values):
+    """A step function that takes values[i] from change_ns[i] on, sampled at times_ns."""
+    return np.asarray(values)[np.searchsorted(change_ns, times_ns, side="right") - 1]
+
+
+def logic_columns(edges_ns, codes, before, stop_ns, release_ns=None):
+    """The latch outputs, the internal clock and PD as the deck writes them for the logic's replay.
+
+    The internal clock runs from the first lead-in edge, low while PD is high; each word settles
+    DECIDE_NS after its strobe. Every change is a STEP_NS ramp, so the replay finds it at its middle.
+    """
+    change, word = word_waves(edges_ns, codes, before)
+    rises = stimulus.FIRST_EDGE_NS + score.PERIOD_NS * np.arange(int(stop_ns // score.PERIOD_NS) + 1)
+    rises = rises[(rises < stop_ns) & (rises > (release_ns or -1.0))]
+    corners = np.concatenate([change, rises, rises + score.PERIOD_NS / 2, [release_ns or 0.0]])
+    times = np.unique(np.concatenate([[0.0, stop_ns], corners, corners + STEP_NS]))
+    times = times[times <= stop_ns]
+    # each step function is evaluated half a step earlier, so a change at t ramps from t to t + STEP_NS
+    late = times - STEP_NS / 2
+    clock_edges = np.sort(np.concatenate([rises, rises + score.PERIOD_NS / 2]))
+    clock_levels = np.tile([VDDD, 0.0], len(rises))
+    columns = {"time": times * 1e-9}
+    codes_at = held(late, change, word)
+    for level in range(score.LEVELS):
+        columns[f"t{level}"] = np.where(codes_at > level, VDDD, 0.0)
+    columns["clki"] = held(late, np.concatenate([[-1.0], clock_edges]), np.concatenate([[0.0], clock_levels]))
+    pd = np.zeros(len(times)) if release_ns is None else np.where(late < release_ns, VDDD, 0.0)
+    columns["pd"] = pd
+    return columns
+
+
+def channel_columns(times_ns, change_ns, word, extra=None):
+    """The latch outputs as the deck writes them in channel.dat, on its own time grid."""
+    codes = held(times_ns, change_ns, word)
     columns = {"time": times_ns * 1e-9}
     for level in range(score.LEVELS):
         columns[f"t{level}"] = np.where(codes > level, VDDD, 0.0)
-    for bit in range(4):
-        columns[f"code{bit}"] = np.where((codes >> bit) & 1, VDDD, 0.0)
-    columns.update(extra or {"valid": np.full(len(codes), VDDD)})
+    columns.update(extra or {})
     return columns
+
+
+def write_run(folder, edges, codes, before, release_ns=None, extra_times=None, extra=None):
+    stop = edges[-1] + 3 * score.PERIOD_NS
+    logic = logic_columns(edges, codes, before, stop, release_ns)
+    write_columns(folder / "logic.dat", logic)
+    change, word = word_waves(edges, codes, before)
+    times = extra_times if extra_times is not None else np.arange(0.0, stop + 0.01, 0.5)
+    write_columns(folder / "channel.dat", channel_columns(times, change, word, extra))
 
 
 # RUNS
@@ -69,8 +107,7 @@ def record():
     run_files(folder, "record")
     edges, _, ideal = score.read_samples("record")
     codes = np.clip(ideal - (np.arange(len(ideal)) % 5 == 0), 0, 15)
-    times, values = code_waves(edges, codes, 8)
-    write_columns(folder / "channel.dat", channel_columns(times, values))
+    write_run(folder, edges, codes, 8)
 
 
 def ramp():
@@ -81,8 +118,7 @@ def ramp():
         run_files(folder, "ramp")
         thresholds = (np.arange(1, 16) - 8) * LSB + shift
         codes = np.sum(differential[:, None] >= thresholds[None, :], axis=1)
-        times, values = code_waves(edges, codes, 8)
-        write_columns(folder / "channel.dat", channel_columns(times, values))
+        write_run(folder, edges, codes, 8, extra_times=np.arange(0.0, edges[-1] + 3 * score.PERIOD_NS + 0.01, 2.5))
 
 
 def model():
@@ -103,7 +139,7 @@ def model():
     others = np.delete(power, [0, cycles])
     sndr = 10 * np.log10(power[cycles] / np.sum(others))
     sfdr = 10 * np.log10(power[cycles] / np.max(others))
-    (folder / "run.log").write_text(f"model at tt, sample 1\nsndr_db = {sndr:.2f}\nsfdr_db = {sfdr:.2f}\n")
+    (folder / "command.log").write_text(f"model at tt, sample 1\nsndr_db = {sndr:.2f}\nsfdr_db = {sfdr:.2f}\n")
 
 
 def offset():
@@ -132,20 +168,11 @@ def wake():
     release = stimulus.records()["wake"][2]
     stop = edges[-1] + 3 * score.PERIOD_NS
     codes = np.where(edges >= release + 40, ideal, 0)
-    code_times, code_values = code_waves(edges, codes, 0)
-    valid_rise = release + 126
-    times = np.unique(np.concatenate([code_times, np.arange(0, stop + 0.01, 2.5), [valid_rise, valid_rise + 0.1]]))
-    current = np.searchsorted(code_times, times, side="right") - 1
-    codes_at = code_values[current]
+    times = np.arange(0, stop + 0.01, 0.5)
     after = np.maximum(times - release, 0)
     common = 1.2 + np.where(times < release, 0.15, 0.15 * np.exp(-after / 15))
-    extra = {
-        "valid": np.where(times > valid_rise, VDDD, 0.0),
-        "bufp": common + 0.01,
-        "bufn": common - 0.01,
-        "ref0": np.full(len(times), 1.2),
-    }
-    write_columns(folder / "channel.dat", channel_columns(times, codes_at, extra))
+    extra = {"bufp": common + 0.01, "bufn": common - 0.01, "ref0": np.full(len(times), 1.2)}
+    write_run(folder, edges, codes, 0, release_ns=release, extra_times=times, extra=extra)
 
 
 def main():

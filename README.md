@@ -15,7 +15,7 @@ VDDA, VDDD ──► damped MIM decoupling (local and bulk, on chip; the latch r
 
 Every figure below is from the CI run of `.ci/run` on 2026-12-23 from a clean clone of commit 0395094, with the machine otherwise quiet. It gave SIGNOFF PASS for the array, ladder, latch row and core configurations. The channel's configuration (`signoff/penflash.toml`) failed two rows, the ramp's mean transition shift and the kickback shift, which now stand in `signoff/pending`, so it reads SIGNOFF OPEN. The ss_cold and ff_hot cells of the buffer gain and CM error rows come from `signoff sim signoff/penflash.toml buffer` on the same netlists, since those two rows ran at tt alone in that run. The datasheet (`doc/datasheet.md`) gives every row of the channel's configuration with its source, the timing, the power-up rule and the main curves.
 
-The channel benches run the ladder and preamplifier array extracted from their layouts (capacitance only), with the buffer, bias, clock driver and latch row as schematic transistors with junction areas. The latch row is drawn and its rows run on its extraction, in its own configuration, but the channel still runs its schematic, because its extraction doubles the channel's device count (see `signoff/pending`). A range is the spread over the mismatch seeds of that corner. "Channel" means the whole channel as transistors, with the logic from its RTL.
+The channel benches run the ladder, the preamplifier array and the latch row (with its clock driver and local decoupling) extracted from their layouts (capacitance only), the array and the latch row with each device's parallel fingers merged (`layout/reduce_fingers.py`), and the buffer and bias as schematic transistors with junction areas. A range is the spread over the mismatch seeds of that corner. "Channel" means the whole channel as transistors, with the logic from its RTL.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|

@@ -202,3 +202,10 @@ The ladder, the array and the latch row are drawn as three blocks on one column 
 - **A DC sweep ahead of the transient broke the logic's co-simulation.** The ramp first ran its DC crossings in the same deck as its transient. In the first CI run with it, both ss_cold ramps hung in the d_cosim library's threads right after the sweep, and the tt ramp of sample 1 gave code 0 at every sample. The sweep now runs after the transient, from the ramp run's own deck with the logic left out (`bench/ramp_dc.py`, called by the ramp's scoring). Leaving the logic in or out of that sweep moved no crossing by more than 0.07 mV at tt, sample 1, so the kit devices keep their mismatch draw.
 - **Crossings of the drawn blocks.** The ladder bench at ss, -40 C, 1.89 V and ff, 85 C, 1.71 V gave a worst tap error of 0.0147 LSB over 10 seeds at both, and the rail deck gave a tail ratio of 0.9625 and 0.9661 and a least level gain of 2.180 and 2.200 there (`signoff sim` with `--at vdd=`, extracted ladder, schematic preamplifiers on the drawn rails). The resistor-against-transistor crossings and the latch row at the crossings were not run.
 - **Ramp transitions moved with the drawn core.** The last CI run put the ramp's mean transition shift at 0.16 to 0.28 LSB (-0.14 to -0.01 before) and each strobed transition up to 0.21 LSB from its DC crossing, about -0.1 LSB at the negative levels and +0.1 LSB at the positive ones. A shift that grows with the level is a strobed gain about 3% under the DC gain, not the P and N imbalance of one level, which the core's 0.2 fF rules out at about 0.02 LSB. The cause is not yet found; both rows are open in `signoff/pending`.
+- **Kickback into the array sets the strobed shift (second attempt on the kickback row, a diagnosis).** With the extracted latch row in the channel and no mismatch, the tt ramp gave a mean transition shift of -0.04 LSB and strobed transitions less their DC crossings of -0.21 to +0.11 LSB: about -0.07 LSB at level 0 and 1.7% of the level more at each level away from it, with the ramp's 0.066 LSB step on top. Runs of the same deck, each changing one thing (ngspice on copies of the run folder, outside CI):
+  - an ideal ladder (a voltage source on every tap): worst shift 0.196 LSB, so the taps' kick is not the cause;
+  - the latch inputs driven from the array outputs through unity-gain controlled sources, with 40 fF on each array output in place of the latch: worst shift 0.100 LSB, mean -0.03 LSB. So about half of the shift is the latches' kickback acting on the array and the buffer, the rest is within the ramp's step;
+  - 60 ns at a held input of +/-150 mV: the level outputs at the strobe lie within 1 mV of their DC values, and each strobe kicks the outputs' common mode down by about 450 mV and the buffer output by 5 to 7 mV in the input's direction. The shift therefore acts during a slow decision, when the latches of the levels around it have already resolved and kicked, not as a residue left from the cycle before.
+
+  The kickback row stays open in `signoff/pending`. The repairs left to try are cross-coupled neutralisation of the latch input pair's gate-drain capacitance, and a smaller input pair with the latch offset row's margin checked.
+
