@@ -206,7 +206,8 @@ The ladder, the array and the latch row are drawn as three blocks on one column 
 - **Ramp transitions moved with the drawn core.** The last CI run put the ramp's mean transition shift at 0.16 to 0.28 LSB (-0.14 to -0.01 before) and each strobed transition up to 0.21 LSB from its DC crossing, about -0.1 LSB at the negative levels and +0.1 LSB at the positive ones. A shift that grows with the level is a strobed gain about 3% under the DC gain, not the P and N imbalance of one level, which the core's 0.2 fF rules out at about 0.02 LSB. The cause is not yet found; both rows are open in `signoff/pending`.
 - **Kickback into the array sets the strobed shift (second attempt on the kickback row, a diagnosis).** With the extracted latch row in the channel and no mismatch, the tt ramp gave a mean transition shift of -0.04 LSB and strobed transitions less their DC crossings of -0.21 to +0.11 LSB: about -0.07 LSB at level 0 and 1.7% of the level more at each level away from it, with the ramp's 0.066 LSB step on top. Runs of the same deck, each changing one thing (ngspice on copies of the run folder, outside CI):
   - an ideal ladder (a voltage source on every tap): worst shift 0.196 LSB, so the taps' kick is not the cause;
-  - the latch inputs driven from the array outputs through unity-gain controlled sources, with 40 fF on each array output in place of the latch: worst shift 0.100 LSB, mean -0.03 LSB. So about half of the shift is the latches' kickback acting on the array and the buffer, the rest is within the ramp's step;
+  - an ideal buffer (controlled sources of the buffer's DC gain, 2.037, about a fixed common mode): worst shift 0.152 LSB with the same slope along the levels, so the buffer output's kick is a small part;
+  - the latch inputs driven from the array outputs through unity-gain controlled sources, with 40 fF on each array output in place of the latch: worst shift 0.100 LSB, mean -0.03 LSB. So about half of the shift is the latches' kickback acting on the array's outputs, the rest is within the ramp's step;
   - 60 ns at a held input of +/-150 mV: the level outputs at the strobe lie within 1 mV of their DC values, and each strobe kicks the outputs' common mode down by about 450 mV and the buffer output by 5 to 7 mV in the input's direction. The shift therefore acts during a slow decision, when the latches of the levels around it have already resolved and kicked, not as a residue left from the cycle before.
 
   The kickback row stays open in `signoff/pending`. The repairs left to try are cross-coupled neutralisation of the latch input pair's gate-drain capacitance, and a smaller input pair with the latch offset row's margin checked.
