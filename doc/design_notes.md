@@ -210,5 +210,5 @@ The ladder, the array and the latch row are drawn as three blocks on one column 
   - the latch inputs driven from the array outputs through unity-gain controlled sources, with 40 fF on each array output in place of the latch: worst shift 0.100 LSB, mean -0.03 LSB. So about half of the shift is the latches' kickback acting on the array's outputs, the rest is within the ramp's step;
   - 60 ns at a held input of +/-150 mV: the level outputs at the strobe lie within 1 mV of their DC values, and each strobe kicks the outputs' common mode down by about 450 mV and the buffer output by 5 to 7 mV in the input's direction. The shift therefore acts during a slow decision, when the latches of the levels around it have already resolved and kicked, not as a residue left from the cycle before.
 
-  The kickback row stays open in `signoff/pending`. The repairs left to try are cross-coupled neutralisation of the latch input pair's gate-drain capacitance, and a smaller input pair with the latch offset row's margin checked.
+- **Three latch repairs for the kickback shift (third attempt).** On the channel with the schematic latch row at tt and no mismatch (copies of the ramp's run folder, outside CI), the worst strobed transition less its DC crossing was 0.142 LSB with the drawn sizes, and 0.142 LSB again with an input pair of half the width (W 6.5), of half the length (L 0.3), and with 4 fF from each drain of the pair to the other input as neutralisation. No transition of the ramp moved by one of its steps in any of the three. The ramp's step, 0.066 LSB, quantises each strobed transition while the DC crossing is continuous, so the row's figure carries up to 0.033 LSB of that step, and a repair that moves a threshold by less than a step does not show on it. The shift grows by about 0.017 LSB a level, which is the strobed transitions lying close to the ideal 25 mV spacing (gain error -0.24% to -0.71%) while the DC crossings lie 2 to 3% closer together. The kickback row stays open in `signoff/pending`; a repair at the array's outputs (lower load resistance, or switches that isolate the latch inputs during the decision) is untried.
 
