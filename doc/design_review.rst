@@ -249,9 +249,9 @@ A third review read the drawn array, the circuits and benches, and the model, lo
    * - DR37
      - A drawn row of 21 full latches adds about a quarter to every channel bench, and the CI budget of 150 CPU minutes was already nearly spent.
      - serious
-     - The latches at levels +/-9 and +/-10 are the input stage alone, and the offset row of the latch row runs its threshold search without the decision runs. The extracted latch row still doubled the channel's devices, so the channel benches run its schematic. Even so the whole CI took 253 CPU minutes, over the 150 of the budget and the 170 ceiling, with a channel cycle at 4.4 to 5.1 CPU s. Open in ``signoff/pending``.
+     - The latches at levels +/-9 and +/-10 are the input stage alone, and the offset row of the latch row runs its threshold search without the decision runs. The logic runs after each transient, replayed in Icarus on the latch outputs, since d_cosim's bridges doubled the channel's time points, and the array and the latch row are simulated on Magic's extraction with their parallel fingers merged (392 transistors to 126, and 869 to 491). The channel benches run the extracted latch row, and the whole CI took 115.5 CPU minutes, with a channel cycle at 1.4 to 1.8 CPU s.
      - the README's verification table, from a whole CI run under ``/usr/bin/time``
-     - no
+     - yes
    * - DR39
      - A row on the disturbance that the latches leave on a ladder tap at the next strobe cannot fail, because the ladder settles in about 0.55 ns.
      - moderate

@@ -15,12 +15,12 @@ SOURCES = {
     "bias": "schematic",
     "latch": "extracted latch row",
     "model": "model, fitted to block runs",
-    "agreement": "schematic with extracted ladder and array, and model",
+    "agreement": "buffer and bias schematic, extracted ladder, array and latch row, and model",
     "logic": "RTL in Icarus",
     "flow": "routed logic",
     "penflash_array": "drawn array",
 }
-CHANNEL = "schematic with extracted ladder and array"
+CHANNEL = "buffer and bias schematic, extracted ladder, array and latch row"
 
 
 def rows():

@@ -13,64 +13,64 @@ VDDA, VDDD ──► damped MIM decoupling (local and bulk, on chip; the latch r
 
 ## Results
 
-Every figure below is from the CI run of `.ci/run` on 2026-12-23 from a clean clone of commit 0395094, with the machine otherwise quiet. It gave SIGNOFF PASS for the array, ladder, latch row and core configurations. The channel's configuration (`signoff/penflash.toml`) failed two rows, the ramp's mean transition shift and the kickback shift, which now stand in `signoff/pending`, so it reads SIGNOFF OPEN. The ss_cold and ff_hot cells of the buffer gain and CM error rows come from `signoff sim signoff/penflash.toml buffer` on the same netlists, since those two rows ran at tt alone in that run. The datasheet (`doc/datasheet.md`) gives every row of the channel's configuration with its source, the timing, the power-up rule and the main curves.
+Every figure below is from the CI run of `.ci/run` on 2026-12-24 from a clean clone of commit 20ae004, with the machine otherwise quiet. It gave SIGNOFF PASS for the array, ladder, latch row and core configurations. The channel's configuration (`signoff/penflash.toml`) reads SIGNOFF OPEN: its one failed row, the kickback shift, stands in `signoff/pending` after three recorded attempts. The datasheet (`doc/datasheet.md`) gives every row of the channel's configuration with its source, the timing, the power-up rule and the main curves.
 
 The channel benches run the ladder, the preamplifier array and the latch row (with its clock driver and local decoupling) extracted from their layouts (capacitance only), the array and the latch row with each device's parallel fingers merged (`layout/reduce_fingers.py`), and the buffer and bias as schematic transistors with junction areas. A range is the spread over the mismatch seeds of that corner. "Channel" means the whole channel as transistors, with the logic from its RTL.
 
 | Row | Limit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|
-| Offset sigma after averaging, mean of 10 seeds (mV) | 10 (stretch 7) | 4.14 | 4.168 | 4.273 | extracted ladder and array |
-| Peak DNL, 256-sample ramp, 2 seeds (LSB) | 0.7 | 0.1174 to 0.2258 | 0.1727 to 0.2202 | 0.1333 to 0.2075 | channel |
-| Peak INL, endpoint, 2 seeds (LSB) | 0.6 | 0.1502 to 0.1613 | 0.1835 to 0.2455 | 0.1333 to 0.2358 | channel |
-| Mean shift of the ramp's transitions, 2 seeds (LSB), project row | +/-0.25 | 0.1578 to 0.2632 | 0.1754 to 0.2544 | 0.171 to 0.2808 | channel |
-| Worst strobed transition less its DC crossing, 2 seeds (LSB), project row | 0.15 | 0.1704 to 0.2106 | 0.1393 to 0.144 | 0.1911 to 0.1973 | channel |
+| Offset sigma after averaging, mean of 10 seeds (mV) | 10 (stretch 7) | 3.944 | 3.973 | 4.058 | extracted ladder and array |
+| Peak DNL, 256-sample ramp, 2 seeds (LSB) | 0.7 | 0.1667 to 0.2075 | 0.1651 to 0.2398 | 0.1887 to 0.2488 | channel |
+| Peak INL, endpoint, 2 seeds (LSB) | 0.6 | 0.1698 to 0.2407 | 0.1468 to 0.2941 | 0.1887 to 0.3521 | channel |
+| Mean shift of the ramp's transitions, 2 seeds (LSB), project row | +/-0.25 | 0.0568 to 0.2017 | 0.0656 to 0.2105 | 0.0656 to 0.2017 | channel |
+| Worst strobed transition less its DC crossing, 2 seeds (LSB), project row, not met | 0.15 | 0.1659 to 0.202 | 0.1383 to 0.1893 | 0.1665 to 0.2134 | channel |
 | Codes beyond 1 LSB, 64-sample record | 0 | 0 | 0 | 0 | channel |
 | Thermometer words with a bubble, 64-sample record | 0 | 0 | 0 | 0 | channel |
-| Active power (mW) | 16 | 10.61 |  |  | channel |
-| Power-down current, all supply and reference pins (uA) | 2 | 0.0301 | 0.0091 | 0.3177 | channel, logic as kit cells |
-| Release of PD to codes within 1 LSB (ns) | 200 | 40 | 45 | 40 | channel |
-| Release of PD to VALID (ns) | 200 | 126.3 | 126.5 | 126.3 | channel |
+| Active power (mW) | 16 | 11.15 |  |  | channel |
+| Power-down current, all supply and reference pins (uA) | 2 | 0.0145 | 0.3916 | 0.3432 | channel, logic as kit cells |
+| Release of PD to codes within 1 LSB (ns) | 200 | 40 | 40 | 40 | channel |
+| Release of PD to VALID (ns) | 200 | 125.5 | 125.6 | 125.4 | channel |
 | Wrong codes while VALID is asserted | 0 | 0 | 0 | 0 | channel |
 | Bias start-up (ns) | 200 | 50.3 | 35.96 | 53.58 | schematic |
 | Bias start-up at ss, -40 C, 1.89 V (ns), project row | 200 |  | 31.53 |  | schematic |
-| CM loop phase margin (deg) | 60 | 64.99 | 67.1 | 63.71 | schematic, extracted array as load |
-| SNDR of the model near Nyquist, 8192 points, 2 seeds (dB) | 23 | 25.69 to 25.87 | 25.18 to 25.35 | 25.68 to 25.87 | model |
-| SFDR of the model near Nyquist, 2 seeds (dB) | stretch 32 | 37.76 to 38.51 | 36.29 to 36.79 | 36.89 to 39.08 | model |
-| Model SNDR less transistor SNDR, 128-sample sine, 2 seeds (dB) | 1.5 | 0.109 to 0.178 |  |  | channel and model |
+| CM loop phase margin (deg) | 60 | 64.99 | 67.09 | 63.71 | schematic, extracted array as load |
+| SNDR of the model near Nyquist, 8192 points, 2 seeds (dB) | 23 | 25.59 to 25.92 | 24.95 to 25.55 | 25.71 to 25.79 | model |
+| SFDR of the model near Nyquist, 2 seeds (dB) | stretch 32 | 36.01 to 38.79 | 36.24 to 38.71 | 37.6 to 38.31 | model |
+| Model SNDR less transistor SNDR, 128-sample sine, 2 seeds (dB) | 1.5 | 0.031 to 0.104 |  |  | channel and model |
 | Logic bench failures | 0 | 0 |  |  | RTL |
 | Logic reset unknowns | 0 | 0 |  |  | RTL |
 | Routed logic setup slack (ns) | 0 | 0.589 |  |  | routed logic |
 | Routed logic hold slack (ns) | 0 | 0.204 |  |  | routed logic |
 | Route violations | 0 | 0 |  |  | routed logic |
-| Buffer gain, 10 seeds, project row | 1.9 to 2.1 | 1.988 to 2.02 | 1.937 to 1.975 | 2.032 to 2.062 | schematic |
+| Buffer gain, 10 seeds, project row | 1.9 to 2.1 | 1.988 to 2.02 | 1.937 to 1.975 | 2.032 to 2.061 | schematic |
 | Buffer gain at ss, -40 C, 1.89 V, 10 seeds | 1.9 to 2.1 |  | 1.968 to 2.008 |  | schematic |
 | Buffer gain at ff, 85 C, 1.71 V, 10 seeds | 1.9 to 2.1 |  |  | 1.951 to 1.975 | schematic |
-| Load sources' share of the pair current at ss, -40 C, 1.89 V, 10 seeds | 0.05 |  | 0.1329 to 0.2154 |  | schematic |
-| Buffer output CM less R(0), 10 seeds (mV), project row | +/-20 | -8.114 to 9.332 | -10.37 to 8.357 | -6.615 to 10.08 | schematic |
-| CM error at ss, -40 C, 1.89 V, 10 seeds (mV) | +/-20 |  | -7.024 to 11.62 |  | schematic |
-| CM error at ff, 85 C, 1.71 V, 10 seeds (mV) | +/-20 |  |  | -10.49 to 6.252 | schematic |
-| CM settled within 20 mV of R(0) after release (ns), project row | 120 | 75.46 | 69.74 | 67.79 | channel |
-| CM settling, 2 seeds (ns) | 120 |  | 69.88 to 70.97 |  | channel |
-| Least level gain of the array, 10 seeds, project row | 1.8 | 2.032 to 2.241 | 1.854 to 2.085 | 2.171 to 2.356 | extracted ladder and array |
-| Least tail margin above saturation (mV), project row | 0 | 65.02 | 71.37 | 44.61 | extracted ladder and array |
-| Lowest preamplifier output level (V), project row | 1.30 | 1.472 | 1.45 | 1.488 | extracted ladder and array |
+| Load sources' share of the pair current at ss, -40 C, 1.89 V, 10 seeds | 0.05 |  | 0.133 to 0.2154 |  | schematic |
+| Buffer output CM less R(0), 10 seeds (mV), project row | +/-20 | -8.114 to 9.332 | -10.37 to 8.356 | -6.613 to 10.08 | schematic |
+| CM error at ss, -40 C, 1.89 V, 10 seeds (mV) | +/-20 |  | -7.025 to 11.62 |  | schematic |
+| CM error at ff, 85 C, 1.71 V, 10 seeds (mV) | +/-20 |  |  | -10.49 to 6.254 | schematic |
+| CM settled within 20 mV of R(0) after release (ns), project row | 120 | 75.89 | 70.5 | 68.28 | channel |
+| CM settling, 2 seeds (ns) | 120 |  | 70.62 to 71.65 |  | channel |
+| Least level gain of the array, 10 seeds, project row | 1.8 | 2.033 to 2.259 | 1.907 to 2.162 | 2.134 to 2.334 | extracted ladder and array |
+| Least tail margin above saturation (mV), project row | 0 | 65.02 | 71.47 | 44.31 | extracted ladder and array |
+| Lowest preamplifier output level (V), project row | 1.30 | 1.472 | 1.441 | 1.497 | extracted ladder and array |
 | Least tail current over largest on the drawn rails, project row | 0.95 | 0.9656 | 0.9627 | 0.9655 | schematic preamplifiers on drawn rail resistance |
 | Least level gain on the drawn rails, project row | 1.8 | 2.199 | 2.101 | 2.275 | same |
 | Worst OUTP less OUTN wire capacitance, array alone (fF), project row | 0.2 | 0.1966 |  |  | extracted array |
 | Worst ladder tap error, 10 seeds (LSB of 50 mV), project row | 0.05 | 0.006003 to 0.01469 | 0.006014 to 0.01472 | 0.005996 to 0.01468 | extracted ladder |
-| Latch offset sigma, 10 seeds (mV), project row | 5 | 2.7 |  |  | extracted latch row |
-| Latch decision for 1 mV (ps), project row | 1000 | 604.1 | 753.6 | 493.5 | extracted latch row |
-| Latch decision at ss_cold (ps), project row | 850 |  | 753.6 |  | extracted latch row |
+| Latch offset sigma, 10 seeds (mV), project row | 5 | 2.477 |  |  | extracted latch row |
+| Latch decision for 1 mV (ps), project row | 1000 | 604.2 | 742.9 | 497 | extracted latch row |
+| Latch decision at ss_cold (ps), project row | 850 |  | 742.9 |  | extracted latch row |
 | Worst OUTP less OUTN wire capacitance, core (fF), project row | 0.3 | 0.1996 |  |  | extracted core |
 
 Rows with less than 15% margin:
 
-- The buffer gain spans 1.937 to 2.062 over the corners, supply ends and seeds, 1.9% from either end of its +/-5% band. The corners and supply ends take 3.5% of the band between them, the seeds another 1 to 2%.
-- The least level gain of the array is 1.854 for one seed at ss_cold, 3% over its 1.8. The row takes the weakest of 21 levels in every seed.
+- The buffer gain spans 1.937 to 2.061 over the corners, supply ends and seeds, 1.9% from either end of its +/-5% band. The corners and supply ends take 3.5% of the band between them, the seeds another 1 to 2%.
+- The least level gain of the array is 1.907 for one seed at ss_cold, 6% over its 1.8. The row takes the weakest of 21 levels in every seed.
 - The CM loop phase margin is 63.7 to 67.1 degrees, 6 to 12% over its 60. The larger CM amplifier inputs that hold the CM error within +/-12 mV over 10 seeds brought it down from 75 degrees.
 - The OUTP less OUTN capacitance of the array alone is 0.197 fF against 0.2 fF, 2% under; the core's row, 0.1996 fF against 0.3 fF, is the one the plan asks for.
-- The lowest preamplifier output level is 1.324 V at ff, 85 C, 1.71 V (a supply-end row), 2% over the 1.30 V down to which the latch has been run.
-- The latch decides in 754 ps at ss_cold, 11% under its 850 ps.
+- The lowest preamplifier output level is 1.333 V at ff, 85 C, 1.71 V (a supply-end row), 2.5% over the 1.30 V down to which the latch has been run.
+- The latch decides in 743 ps at ss_cold, 13% under its 850 ps.
 
 The held sample must settle 2.0 ns before the strobing edge at ss_cold and 1.5 ns at ff_hot (`make setup`, on the netlists before the core was drawn). The sampler gives 3.5 ns.
 
@@ -142,30 +142,30 @@ The ideal code is clip(floor((VINP - VINN) / 25 mV) + 8, 0, 15). CODE for the sa
 
 Benches are plain ngspice decks in `bench/`. Every input is fed through a source impedance (50 ohm and a 30 fF hold node on VINP and VINN, 50 ohm with 50 ps edges on CLK and PD, 1 ohm and 1 nH on every supply and reference pin, from one include, `bench/supplies.inc`). The macro carries its own damped decoupling on VDDA and VDDD (`spice/penflash_decap.spice`). Held samples and common-mode steps of +/-50 mV about 1.15 V are seeded PWL sources written by `bench/stimulus.py`. Every record steps its input common mode at each sample, except the short `settle` record, which holds it so that the common-mode settling it prints is the loop's own. The logic runs from its RTL after each transient (`bench/logic_replay.py`): Icarus replays every crossing of half the logic supply by the latch outputs, the internal clock and PD, at the transient's own time points, and CODE and VALID come back on the record's time grid. Nothing in the channel reads CODE or VALID, so the replay gives the logic's response to the same latch outputs that a co-simulation would; inside ngspice, d_cosim's bridges cut a time step at every crossing and doubled the channel's time points. On the tt record the two ways gave the same 64 codes but one, a sample 0.9 mV from level -7, which the changed time steps tip. In `pd` the synthesised sky130_fd_sc_hd netlist runs as kit transistors so that its leakage counts. A bench prints its figures only when it has measured its whole record, and the scoring in `bench/score.py` and `bench/array_offset.py` fails on a missing or garbled waveform file.
 
-Six planted faults, each a patch applied to a copy, must be caught: a bias resistor drawn ten times too long (`bias_startup` fails), a buffer degeneration resistor drawn twice as wide (the model's `sndr` fails), a wrong pair in one majority gate of the logic (`logic_bench` fails), an output strap via of the array placed at the other output's column (the array's LVS fails), and one latch's clock via left out of the latch row (the row's LVS fails). The last CI run caught every one.
+Five planted faults, each a patch applied to a copy, must be caught: a bias resistor drawn ten times too long (`bias_startup` fails), a buffer degeneration resistor drawn twice as wide (the model's `sndr` fails), a wrong pair in one majority gate of the logic (`logic_bench` fails), an output strap via of the array placed at the other output's column (the array's LVS fails), and one latch's clock via left out of the latch row (the row's LVS fails). The last CI run caught every one.
 
 | Bench | Configuration | Circuit and stimulus | Rows | Runs in CI | Time in CI, all runs | Time a channel cycle |
 |---|---|---|---|---|---|---|
-| offset | channel, array | ladder, extracted array, bias; DC sweep of the array input | offset_sigma, array_gain, array_tail_margin, array_output_level | 35 and 30 | 785 s and 681 s | |
-| ramp | channel | channel; 256-sample staircase over 105% of full scale, then a DC sweep of the same deck without the logic | dnl, inl, ramp_offset, kickback_shift | 6 | 7,952 s | 5.1 s |
-| record | channel | channel; 64 samples of a 31/64 fs sine at 95% of full scale | codes_tt, codes, bubbles, power | 3 | 1,036 s | 4.9 s |
-| wake | channel | channel; PD high, released at 20 ns, then 50 samples | wake, valid_time, valid_safe | 3 | 748 s | 4.4 s |
-| settle | channel | channel; as wake, 32 samples at a held input common mode | cm_settle, cm_settle_mismatch | 5 | 871 s | 4.5 s |
-| pd | channel | channel with the logic as kit cells; PD high, CLK running | pd_current | 3 | 200 s | |
+| offset | channel, array | ladder, extracted array, bias; DC sweep of the array input | offset_sigma, array_gain, array_tail_margin, array_output_level | 35 and 30 | 392 s and 401 s | |
+| ramp | channel | channel; DC sweep of the same circuit with the clock low, then a 256-sample staircase over 105% of full scale | dnl, inl, ramp_offset, kickback_shift | 6 | 2,875 s | 1.8 s |
+| record | channel | channel; 64 samples of a 31/64 fs sine at 95% of full scale | codes_tt, codes, bubbles, power | 3 | 330 s | 1.6 s |
+| wake | channel | channel; PD high, released at 20 ns, then 50 samples | wake, valid_time, valid_safe | 3 | 238 s | 1.4 s |
+| settle | channel | channel; as wake, 32 samples at a held input common mode | cm_settle, cm_settle_mismatch | 5 | 314 s | 1.7 s |
+| pd | channel | channel with the logic as kit cells; PD high, CLK running | pd_current | 3 | 175 s | |
 | bias | channel | bias alone with its loads; supply ramp, and PD release from the clamped state | bias_startup, bias_startup_slow_high | 4 | 9 s | |
-| buffer | channel | buffer with the extracted ladder and array as load; DC at three inputs | buffer_gain, buffer_source_share, cm_error and their supply ends | 30 | 81 s | |
-| cmloop | channel | buffer with the extracted array as load, loop opened at a metal strap (Tian's method) | cm_loop_phase_margin | 3 | 93 s | |
-| model | channel | command; buffer DC sweep with the extracted array, latch threshold search, `.noise` of one level, held step; then the model's 8192-point FFT | sndr, sfdr_stretch | 6 | 368 s | |
-| agreement | channel | command; 128-sample sine on the channel without the logic, DC sweep of the same circuit, latch and noise runs; then the model on the same record | model_agreement | 2 | 928 s | |
+| buffer | channel | buffer with the extracted ladder and array as load; DC at three inputs | buffer_gain, buffer_source_share, cm_error and their supply ends | 50 | 76 s | |
+| cmloop | channel | buffer with the extracted array as load, loop opened at a metal strap (Tian's method) | cm_loop_phase_margin | 3 | 45 s | |
+| model | channel | command; buffer DC sweep with the extracted array, latch threshold search, `.noise` of one level, held step; then the model's 8192-point FFT | sndr, sfdr_stretch | 6 | 320 s | |
+| agreement | channel | command; 128-sample sine on the channel without the logic, DC sweep of the same circuit, latch and noise runs; then the model on the same record | model_agreement | 2 | 562 s | | |
 | logic | channel | command; Icarus testbench of every word with up to two bubbles, PD at twelve phases, and the reset test | logic_bench, logic_reset | 1 | 1 s | |
-| flow | channel | command; ORFS on sky130hd, slow and fast libraries, 5% derate | flow_setup, flow_hold, flow_violations, logic_area | 1 | 74 s | |
-| rails | array | schematic preamplifiers on the drawn rail resistance, fed from both ends | array_rail_tail_ratio, array_rail_gain | 3 | 47 s | |
+| flow | channel | command; ORFS on sky130hd, slow and fast libraries, 5% derate | flow_setup, flow_hold, flow_violations, logic_area | 1 | 65 s | |
+| rails | array | schematic preamplifiers on the drawn rail resistance, fed from both ends | array_rail_tail_ratio, array_rail_gain | 3 | 53 s | |
 | caps | array | reads the extracted array | array_output_cap_imbalance | 1 | under 1 s | |
-| ladder | ladder | extracted ladder; operating point | ladder_tap_error | 30 | 7 s | |
-| latch | latch row | extracted latch row; threshold search of the level 0 latch, then 1 mV decisions | latch_row_offset_sigma, latch_delay, latch_delay_slow | 13 | 996 s | |
+| ladder | ladder | extracted ladder; operating point | ladder_tap_error | 30 | 9 s | |
+| latch | latch row | extracted latch row; threshold search of the level 0 latch, then 1 mV decisions | latch_row_offset_sigma, latch_delay, latch_delay_slow | 13 | 686 s | |
 | core_caps | core | reads the extracted core | core_output_imbalance | 1 | under 1 s | |
 
-Times are the wall time of each run folder in the CI run above, in which every ngspice run has one thread and eight run at a time on eight cores. The whole run took 38.6 minutes of wall time and 253.1 CPU minutes of user time (and 2.2 of system time) for `.ci/run` and every process under it. That is over the budget of 150 CPU minutes and over the 170 at which a 2-core machine no longer finishes CI within 120 minutes; it is listed in `signoff/pending`. A channel cycle costs 4.4 to 5.1 CPU s against 2.3 to 2.4 s before the ladder and latch row were drawn, and the ramp takes 54% of the run. It gave 289 passed tests with one listed miss.
+Times are the wall time of each run folder in the CI run above, in which every ngspice run has one thread and eight run at a time on eight cores; a channel cycle's time includes about 12 s of netlist expansion a run, and the ramp's includes its DC sweep. The whole run took 20.9 minutes of wall time and 115.5 CPU minutes of user time (and 1.4 of system time) for `.ci/run` and every process under it, measured with `/usr/bin/time` on a fresh clone with an empty HOME, against the budget of 150 CPU minutes. A 2-core machine would need about 58 minutes of wall time. The CI run before, with the logic co-simulated in ngspice and the array's fingers unmerged, took 253.1 CPU minutes at 4.4 to 5.1 CPU s a channel cycle (design notes, Simulation time). It gave 311 passed tests with one listed miss.
 
 The crossings of the specification's ranges (ss at -40 C and 1.89 V, ff at 85 C and 1.71 V, resistor corners against transistor corners, input CM at 1.10 and 1.20 V) run outside CI from `bench/crossings.toml`, and their figures are in the design notes. The supply crossings of ss_cold and ff_hot are also rows for the buffer gain, the CM error, the load sources' share, the bias start-up, the tail margin and the output level.
 

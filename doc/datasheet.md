@@ -54,11 +54,11 @@ From the 256-sample ramp with two mismatch seeds at each corner, the mean shift 
 | Held sample settled before the rising edge of CLK that strobes it | at least 2.0 ns | `make setup` on the netlists of bf4ee4a, schematic with the extracted array |
 | Latency | CODE for the sample strobed at rising edge k is registered at edge k+2 | RTL |
 | CODE read after the registering edge in every channel bench | 2.5 ns | channel benches |
-| Latch decision after the internal clock edge, 1 mV input | 420 to 620 ps | latch bench, schematic |
+| Latch decision after the internal clock edge, 1 mV input | 497 to 743 ps | latch bench, extracted latch row |
 | Setup and hold slack of the routed logic, latch decision times at its inputs and the 2.5 ns read at CODE | 0.589 ns and 0.204 ns | flow bench, routed logic at the kit's ss, -40 C, 1.60 V and ff, -40 C, 1.95 V libraries, 5% derate |
 | PD asserted to CODE and VALID cleared | asynchronous | RTL |
-| PD released to codes within 1 LSB | 35 to 65 ns | wake bench |
-| PD released to VALID | 126.3 to 126.5 ns | wake bench |
+| PD released to codes within 1 LSB | 40 ns | wake bench |
+| PD released to VALID | 125.4 to 125.6 ns | wake bench |
 
 The held value must settle 2.0 ns before the rising edge that strobes it. At ss_cold a held value that moves 2.0 ns before the edge still gives a clean 64-sample record and 1.5 ns gives 22 codes beyond 1 LSB, while ff_hot stays clean down to 1.5 ns (design notes, Held-sample setup). The upstream sampler changes its held value 3.5 ns before the edge, which leaves 1.5 ns of margin.
 
@@ -68,45 +68,45 @@ The latches evaluate while the internal clock is high and reset while it is low.
 
 PD must be held high until both supplies are within range. It is the logic's only reset, so VALID has no meaning before the first release of PD.
 
-While PD is high, the bias lines are pulled to their off rails, the ladder is opened at its VREFP end, the internal clock is held low so the latches sit in reset, and CODE, VALID and the wake-up counter are cleared. CLK may keep running. The current from every supply and reference pin together is then at most 0.17 uA (ff_hot).
+While PD is high, the bias lines are pulled to their off rails, the ladder is opened at its VREFP end, the internal clock is held low so the latches sit in reset, and CODE, VALID and the wake-up counter are cleared. CLK may keep running. The current from every supply and reference pin together is then at most 0.39 uA (ss_cold).
 
-After PD falls, the bias restarts within 54 ns, and the buffer's output common mode settles within 20 mV of R(0) within 79 ns at the three corners. At ss, -40 C, 1.89 V, a crossing run outside CI, it takes up to 90 ns with mismatch. Codes are within 1 LSB from 65 ns at the latest, at the three corners and at that crossing. The release passes two flops on the internal clock, and the counter then counts 24 rising edges before VALID rises, about 126 ns after the release. The wake-up plot below shows one release at tt.
+After PD falls, the bias restarts within 54 ns, and the buffer's output common mode settles within 20 mV of R(0) within 76 ns at the three corners. At ss, -40 C, 1.89 V, a crossing run outside CI, it takes up to 90 ns with mismatch. Codes are within 1 LSB from 40 ns at the three corners, and from 65 ns at that crossing. The release passes two flops on the internal clock, and the counter then counts 24 rising edges before VALID rises, about 126 ns after the release. The wake-up plot below shows one release at tt.
 
 ## Power
 
 | Pin | Current at tt (mA) |
 |---|---|
-| VDDA | 3.58 |
-| VDDD | 0.94 |
+| VDDA | 4.74 |
+| VDDD | 1.44 |
 | VREFP, into the ladder | 0.049 |
 
-The channel draws 8.16 mW at tt and 200 MS/s, from the record bench of the CI run named under Results. At the crossings of the ranges it draws from 7.0 mW (ss, -40 C, 1.89 V) to 9.6 mW (ff, 85 C, 1.71 V). The crossing figures in this datasheet come from `signoff sim bench/crossings.toml` runs outside CI on the netlists of commit bf4ee4a, schematic with the extracted array, and are listed in the design notes (Crossings).
+The channel draws 11.15 mW at tt and 200 MS/s, from the record bench of the CI run named under Results. At the crossings of the ranges it draws from 9.58 mW (ss, -40 C, 1.89 V) to 13.15 mW (ff, 85 C, 1.71 V), from `signoff sim bench/crossings.toml record` runs outside CI on the netlists of commit b16b361, with the extracted ladder, array and latch row (design notes, Crossings). The other crossing figures in this datasheet come from such runs on the netlists of commit bf4ee4a, schematic with the extracted array.
 
 ## Results
 
-Every row of the specification and every row the project adds, with its limit and its value at each corner. A range is the spread over the mismatch seeds of that corner. The last column says whether the figure comes from the model, the schematic or an extracted layout. Every bench that contains the preamplifier array runs on the array extracted from its layout (capacitance only), with the buffer, ladder, latches and bias as schematic transistors with junction areas and estimated wire loads.
+Every row of the specification and every row the project adds, with its limit and its value at each corner. A range is the spread over the mismatch seeds of that corner. The last column says whether the figure comes from the model, the schematic or an extracted layout. Every channel bench runs on the ladder, the array and the latch row extracted from their layouts (capacitance only), the array and the latch row with their parallel fingers merged, with the buffer and bias as schematic transistors with junction areas.
 
-The table is written by `doc/results_table.py` from the values of the CI run of `.ci/run` on 2026-12-23 (commit 0395094). The channel's configuration missed `ramp_offset` and `kickback_shift`, which stand in `signoff/pending`. In that run `buffer_gain` and `cm_error` ran at tt alone; their ss_cold and ff_hot figures (1.937 to 1.975 and 2.032 to 2.062, -10.37 to 8.357 mV and -6.615 to 10.08 mV over 10 seeds) come from `signoff sim signoff/penflash.toml buffer` on the same netlists. Every bench that contains the array runs on the ladder and array extracted from their layouts (capacitance only), with the buffer, bias, clock driver and latch row as schematic transistors with junction areas.
+The table is written by `doc/results_table.py` from the values of the CI run of `.ci/run` on 2026-12-24 (commit 20ae004). The channel's configuration missed `kickback_shift`, which stands in `signoff/pending`.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
-| Offset sigma after averaging on the extracted array, at the comparator inputs (`offset_sigma`) | at most 10 | mV | 4.14 | 4.168 | 4.273 | extracted array |
-| Offset sigma after averaging, stretch goal (`offset_sigma_stretch`) | at most 7 (stretch) | mV | 4.14 | 4.168 | 4.273 | extracted array |
-| Peak DNL from a 256-cycle ramp on transistors, fixed mismatch seeds (`dnl`) | at most 0.7 | LSB | 0.1174 to 0.2258 | 0.1727 to 0.2202 | 0.1333 to 0.2075 | schematic with extracted ladder and array |
-| Peak INL from a 256-cycle ramp on transistors, fixed mismatch seeds (`inl`) | at most 0.6 | LSB | 0.1502 to 0.1613 | 0.1835 to 0.2455 | 0.1333 to 0.2358 | schematic with extracted ladder and array |
-| Codes more than 1 LSB from ideal, 64 samples at 200 MS/s on transistors, typical (`codes_tt`) | at most 0 | codes | 0 |  |  | schematic with extracted ladder and array |
-| Codes more than 1 LSB from ideal, 64 samples at 200 MS/s on transistors (`codes`) | at most 0 | codes | 0 | 0 | 0 | schematic with extracted ladder and array |
-| Thermometer words with a bubble, 64 samples at 200 MS/s on transistors (`bubbles`) | at most 0 | codes | 0 | 0 | 0 | schematic with extracted ladder and array |
-| Active power from the supply and reference pins at 200 MS/s (`power`) | at most 16 | mW | 10.61 |  |  | schematic with extracted ladder and array |
-| Power-down current from the supply and reference pins together (`pd_current`) | at most 2 | uA | 0.0301 | 0.0091 | 0.3177 | schematic with extracted ladder and array |
-| Power-down release to codes within 1 LSB (`wake`) | at most 200 | ns | 40 | 45 | 40 | schematic with extracted ladder and array |
-| Power-down release to VALID asserted (`valid_time`) | at most 200 | ns | 126.3 | 126.5 | 126.3 | schematic with extracted ladder and array |
-| Codes more than 1 LSB from ideal while VALID is asserted (`valid_safe`) | at most 0 | codes | 0 | 0 | 0 | schematic with extracted ladder and array |
+| Offset sigma after averaging on the extracted array, at the comparator inputs (`offset_sigma`) | at most 10 | mV | 3.944 | 3.973 | 4.058 | extracted array |
+| Offset sigma after averaging, stretch goal (`offset_sigma_stretch`) | at most 7 (stretch) | mV | 3.944 | 3.973 | 4.058 | extracted array |
+| Peak DNL from a 256-cycle ramp on transistors, fixed mismatch seeds (`dnl`) | at most 0.7 | LSB | 0.1667 to 0.2075 | 0.1651 to 0.2398 | 0.1887 to 0.2488 | buffer and bias schematic, extracted ladder, array and latch row |
+| Peak INL from a 256-cycle ramp on transistors, fixed mismatch seeds (`inl`) | at most 0.6 | LSB | 0.1698 to 0.2407 | 0.1468 to 0.2941 | 0.1887 to 0.3521 | buffer and bias schematic, extracted ladder, array and latch row |
+| Codes more than 1 LSB from ideal, 64 samples at 200 MS/s on transistors, typical (`codes_tt`) | at most 0 | codes | 0 |  |  | buffer and bias schematic, extracted ladder, array and latch row |
+| Codes more than 1 LSB from ideal, 64 samples at 200 MS/s on transistors (`codes`) | at most 0 | codes | 0 | 0 | 0 | buffer and bias schematic, extracted ladder, array and latch row |
+| Thermometer words with a bubble, 64 samples at 200 MS/s on transistors (`bubbles`) | at most 0 | codes | 0 | 0 | 0 | buffer and bias schematic, extracted ladder, array and latch row |
+| Active power from the supply and reference pins at 200 MS/s (`power`) | at most 16 | mW | 11.15 |  |  | buffer and bias schematic, extracted ladder, array and latch row |
+| Power-down current from the supply and reference pins together (`pd_current`) | at most 2 | uA | 0.0145 | 0.3916 | 0.3432 | buffer and bias schematic, extracted ladder, array and latch row |
+| Power-down release to codes within 1 LSB (`wake`) | at most 200 | ns | 40 | 40 | 40 | buffer and bias schematic, extracted ladder, array and latch row |
+| Power-down release to VALID asserted (`valid_time`) | at most 200 | ns | 125.5 | 125.6 | 125.4 | buffer and bias schematic, extracted ladder, array and latch row |
+| Codes more than 1 LSB from ideal while VALID is asserted (`valid_safe`) | at most 0 | codes | 0 | 0 | 0 | buffer and bias schematic, extracted ladder, array and latch row |
 | Bias generator start-up, worst of supply ramp and power-down release (`bias_startup`) | at most 200 | ns | 50.3 | 35.96 | 53.58 | schematic |
-| Phase margin of the buffer output common-mode loop (`cm_loop_phase_margin`) | at least 60 | deg | 64.99 | 67.1 | 63.71 | schematic, extracted array as load |
-| SNDR near Nyquist from an 8192-point FFT of the model (`sndr`) | at least 23 | dB | 25.69 to 25.87 | 25.18 to 25.35 | 25.68 to 25.87 | model, fitted to block runs |
-| SFDR near Nyquist from an 8192-point FFT of the model, stretch goal (`sfdr_stretch`) | at least 32 (stretch) | dB | 37.76 to 38.51 | 36.29 to 36.79 | 36.89 to 39.08 | model, fitted to block runs |
-| Model SNDR against a 128-sample coherent-sine transistor run, same record (`model_agreement`) | at most 1.5 | dB | 0.109 to 0.178 |  |  | schematic with extracted ladder and array, and model |
+| Phase margin of the buffer output common-mode loop (`cm_loop_phase_margin`) | at least 60 | deg | 64.99 | 67.09 | 63.71 | schematic, extracted array as load |
+| SNDR near Nyquist from an 8192-point FFT of the model (`sndr`) | at least 23 | dB | 25.59 to 25.92 | 24.95 to 25.55 | 25.71 to 25.79 | model, fitted to block runs |
+| SFDR near Nyquist from an 8192-point FFT of the model, stretch goal (`sfdr_stretch`) | at least 32 (stretch) | dB | 36.01 to 38.79 | 36.24 to 38.71 | 37.6 to 38.31 | model, fitted to block runs |
+| Model SNDR against a 128-sample coherent-sine transistor run, same record (`model_agreement`) | at most 1.5 | dB | 0.031 to 0.104 |  |  | buffer and bias schematic, extracted ladder, array and latch row, and model |
 | Failed checks of the self-checking logic bench (`logic_bench`) | at most 0 | checks | 0 |  |  | RTL in Icarus |
 | Output bits unknown after reset (`logic_reset`) | at most 0 | bits | 0 |  |  | RTL in Icarus |
 | Worst setup slack of the routed logic (`flow_setup`) | at least 0 | ns | 0.589 |  |  | routed logic |
@@ -114,25 +114,25 @@ The table is written by `doc/results_table.py` from the values of the CI run of 
 | Routing and DRC violations of the routed logic (`flow_violations`) | at most 0 | violations | 0 |  |  | routed logic |
 | Area of the drawn preamplifier array with its averaging network (`array_area`) | reported (stretch) | um2 | 11460 |  |  | drawn array |
 | Core area of the routed logic (`logic_area`) | reported (stretch) | um2 | 3468 |  |  | routed logic |
-| Mean shift of the ramp's 15 transitions from their ideal inputs, on transistors with the extracted array (`ramp_offset`) | -0.25 to 0.25 | LSB | 0.1578 to 0.2632 | 0.1754 to 0.2544 | 0.171 to 0.2808 | schematic with extracted ladder and array |
-| Least margin of any preamplifier tail above its saturation voltage, at the thresholds (`array_tail_margin`) | at least 0 | mV | 65.02 | 71.37 | 44.61 | extracted array |
-| Tail margin at ss and -40 C with the supply at 1.89 V (`array_tail_margin_slow_high`) | at least 0 | mV |  | 69.58 |  | extracted array |
-| Tail margin at ff and 85 C with the supply at 1.71 V (`array_tail_margin_fast_low`) | at least 0 | mV |  |  | 47.83 | extracted array |
-| Lowest preamplifier output common mode at a threshold, against the latch's input range (`array_output_level`) | at least 1.3 | V | 1.472 | 1.45 | 1.488 | extracted array |
-| Preamplifier output level at ss and -40 C with the supply at 1.89 V (`array_output_level_slow_high`) | at least 1.3 | V |  | 1.618 |  | extracted array |
-| Preamplifier output level at ff and 85 C with the supply at 1.71 V (`array_output_level_fast_low`) | at least 1.3 | V |  |  | 1.324 | extracted array |
-| Buffer differential gain over full scale, with the array as its load (`buffer_gain`) | 1.9 to 2.1 | V/V | 1.988 to 2.02 |  |  | schematic, extracted ladder and array as load |
+| Mean shift of the ramp's 15 transitions from their ideal inputs, on transistors with the extracted array (`ramp_offset`) | -0.25 to 0.25 | LSB | 0.0568 to 0.2017 | 0.0656 to 0.2105 | 0.0656 to 0.2017 | buffer and bias schematic, extracted ladder, array and latch row |
+| Least margin of any preamplifier tail above its saturation voltage, at the thresholds (`array_tail_margin`) | at least 0 | mV | 65.02 | 71.47 | 44.31 | extracted array |
+| Tail margin at ss and -40 C with the supply at 1.89 V (`array_tail_margin_slow_high`) | at least 0 | mV |  | 69.7 |  | extracted array |
+| Tail margin at ff and 85 C with the supply at 1.71 V (`array_tail_margin_fast_low`) | at least 0 | mV |  |  | 47.54 | extracted array |
+| Lowest preamplifier output common mode at a threshold, against the latch's input range (`array_output_level`) | at least 1.3 | V | 1.472 | 1.441 | 1.497 | extracted array |
+| Preamplifier output level at ss and -40 C with the supply at 1.89 V (`array_output_level_slow_high`) | at least 1.3 | V |  | 1.608 |  | extracted array |
+| Preamplifier output level at ff and 85 C with the supply at 1.71 V (`array_output_level_fast_low`) | at least 1.3 | V |  |  | 1.333 | extracted array |
+| Buffer differential gain over full scale, with the array as its load (`buffer_gain`) | 1.9 to 2.1 | V/V | 1.988 to 2.02 | 1.937 to 1.975 | 2.032 to 2.061 | schematic, extracted ladder and array as load |
 | Buffer gain at ss and -40 C with the supply at 1.89 V (`buffer_gain_slow_high`) | 1.9 to 2.1 | V/V |  | 1.968 to 2.008 |  | schematic, extracted ladder and array as load |
 | Buffer gain at ff and 85 C with the supply at 1.71 V (`buffer_gain_fast_low`) | 1.9 to 2.1 | V/V |  |  | 1.951 to 1.975 | schematic, extracted ladder and array as load |
-| Power-down release to the buffer output CM within 20 mV of R(0) at every strobe, before VALID at about 126 ns (`cm_settle`) | at most 120 | ns | 75.46 | 69.74 | 67.79 | schematic with extracted ladder and array |
-| CM settling after power-down release with mismatch, at the slow corner (`cm_settle_mismatch`) | at most 120 | ns |  | 69.88 to 70.97 |  | schematic with extracted ladder and array |
-| Share of the pair current that the PMOS load sources carry (`buffer_source_share`) | at least 0.05 |  |  | 0.1329 to 0.2154 |  | schematic, extracted ladder and array as load |
-| Buffer output common mode less R(0) at ss and -40 C with the supply at 1.89 V (`cm_error_slow_high`) | -20 to 20 | mV |  | -7.024 to 11.62 |  | schematic, extracted ladder and array as load |
-| Buffer output common mode less R(0) at ff and 85 C with the supply at 1.71 V (`cm_error_fast_low`) | -20 to 20 | mV |  |  | -10.49 to 6.252 | schematic, extracted ladder and array as load |
+| Power-down release to the buffer output CM within 20 mV of R(0) at every strobe, before VALID at about 126 ns (`cm_settle`) | at most 120 | ns | 75.89 | 70.5 | 68.28 | buffer and bias schematic, extracted ladder, array and latch row |
+| CM settling after power-down release with mismatch, at the slow corner (`cm_settle_mismatch`) | at most 120 | ns |  | 70.62 to 71.65 |  | buffer and bias schematic, extracted ladder, array and latch row |
+| Share of the pair current that the PMOS load sources carry (`buffer_source_share`) | at least 0.05 |  |  | 0.133 to 0.2154 |  | schematic, extracted ladder and array as load |
+| Buffer output common mode less R(0) at ss and -40 C with the supply at 1.89 V (`cm_error_slow_high`) | -20 to 20 | mV |  | -7.025 to 11.62 |  | schematic, extracted ladder and array as load |
+| Buffer output common mode less R(0) at ff and 85 C with the supply at 1.71 V (`cm_error_fast_low`) | -20 to 20 | mV |  |  | -10.49 to 6.254 | schematic, extracted ladder and array as load |
 | Bias start-up at ss and -40 C with the supply at 1.89 V (`bias_startup_slow_high`) | at most 200 | ns |  | 31.53 |  | schematic |
-| Worst strobed transition of the ramp less its DC crossing from the same circuit (`kickback_shift`) | at most 0.15 | LSB | 0.1704 to 0.2106 | 0.1393 to 0.144 | 0.1911 to 0.1973 | schematic with extracted ladder and array |
-| Buffer output common mode less R(0), in the closed loop with the array as load (`cm_error`) | -20 to 20 | mV | -8.114 to 9.332 |  |  | schematic, extracted ladder and array as load |
-| Array gain after averaging at each level's threshold (`array_gain`) | at least 1.8 | V/V | 2.032 to 2.241 | 1.854 to 2.085 | 2.171 to 2.356 | extracted array |
+| Worst strobed transition of the ramp less its DC crossing from the same circuit (`kickback_shift`) | at most 0.15 | LSB | 0.1659 to 0.202 | 0.1383 to 0.1893 | 0.1665 to 0.2134 | buffer and bias schematic, extracted ladder, array and latch row |
+| Buffer output common mode less R(0), in the closed loop with the array as load (`cm_error`) | -20 to 20 | mV | -8.114 to 9.332 | -10.37 to 8.356 | -6.613 to 10.08 | schematic, extracted ladder and array as load |
+| Array gain after averaging at each level's threshold (`array_gain`) | at least 1.8 | V/V | 2.033 to 2.259 | 1.907 to 2.162 | 2.134 to 2.334 | extracted array |
 
 The drawn blocks' own rows, from the same run:
 
@@ -165,7 +165,7 @@ The buffer, bias generator and bulk decoupling are not drawn, so the macro has n
 
 ![Transfer curve from the ramp](ramp_tt.png)
 
-Codes of the 256-sample ramp bench at tt for mismatch samples 1 and 2, schematic with the extracted array.
+Codes of the 256-sample ramp bench at tt for mismatch samples 1 and 2, buffer and bias schematic with the extracted ladder, array and latch row.
 
 ![DNL and INL from the ramp](linearity_tt.png)
 

@@ -89,6 +89,8 @@ With the core drawn, a channel cycle cost 4.4 to 5.1 CPU s in CI, and CI took 25
 
 These three runs were `signoff sim ... record --corner tt --samples 0` with nothing else running, timed with `time`; they include about 12 s of netlist expansion each.
 
+The whole CI on commit 20ae004 then took 115.5 CPU minutes of user time and 20.9 minutes of wall time on eight cores (253.1 and 38.6 before), with the ramp at 2,875 s over its six runs against 7,952 s (README, Verification).
+
 ### Reference pins
 
 The resized latch and the wider preamplifier pairs took some of it back. The latch kicks its inputs harder and has four more devices, and the record deck at tt then took 219 s of CPU alone on a quiet machine (3.1 s a cycle). In the CI run that had the machine to itself, a cycle cost 2.9 to 3.1 s and the whole run 143.5 CPU minutes. An earlier CI run of the same netlists, made while other simulations shared the cores, took 202 CPU minutes, so the CPU cost of a run depends on its neighbours. Setting the inductance of one group of pins to 1 pH on a 120 ns stretch showed where the steps went: the reference pins cut the accepted points from 6,865 to 4,986, VDDD to 5,455 and VDDA to 5,796. The kickback reaches the reference pins through the preamplifiers' reference gates and the ladder. These did not help:
