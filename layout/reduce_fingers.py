@@ -36,6 +36,9 @@ def parameters(fields, line):
     for key in ("w", "l"):
         if key not in values:
             raise ReduceError(f"transistor without {key}: {line!r}")
+    unread = set(values) - {"w", "l", "nf", "ad", "as", "pd", "ps"}
+    if unread:
+        raise ReduceError(f"parameter {', '.join(sorted(unread))} is not merged: {line!r}")
     return values
 
 

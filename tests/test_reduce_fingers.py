@@ -64,6 +64,7 @@ def test_shorted_dummy_is_left_out_but_a_tied_off_one_stays():
     f"X1 A G B VSS {NFET} ad=0 pd=0 as=0 ps=0 w=two l=0.5",
     f"X1 A G B VSS {NFET} ad=0 pd=0 as=0 ps=0 l=0.5",
     f"X1 A G B VSS {NFET} ad=0 pd=0 0.3 w=2 l=0.5",
+    f"X1 A G B VSS {NFET} ad=0 pd=0 as=0 ps=0 w=2 l=0.5 m=2",     # a multiplier the merge would drop
 ])
 def test_garbled_transistor_fails(line):
     with pytest.raises(reduce_fingers.ReduceError):
