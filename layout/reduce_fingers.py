@@ -16,7 +16,6 @@ import sys
 from pathlib import Path
 
 TRANSISTOR = re.compile(r"sky130_fd_pr__[np]fet_\w+$")
-SIDES = {"drain": ("ad", "pd"), "source": ("as", "ps")}
 
 
 class ReduceError(Exception):
@@ -86,16 +85,13 @@ def merged(key, members):
     model, length, _, gate, bulk, _ = key
     name, drain, source, _ = members[0]
     totals = {"w": 0.0, "nf": 0.0, "ad": 0.0, "pd": 0.0, "as": 0.0, "ps": 0.0}
-    for _, finger_drain, finger_source, values in members:
+    for _, finger_drain, _, values in members:
         totals["w"] += values["w"]
         totals["nf"] += values.get("nf", 1)
         # a finger written the other way round brings its source side to the drain
-        same = finger_drain == drain
-        for side in ("drain", "source"):
-            area, perimeter = SIDES[side if same else ("source" if side == "drain" else "drain")]
-            target_area, target_perimeter = SIDES[side]
-            totals[target_area] += values.get(area, 0.0)
-            totals[target_perimeter] += values.get(perimeter, 0.0)
+        sides = ("ad", "pd", "as", "ps") if finger_drain == drain else ("as", "ps", "ad", "pd")
+        for target, side in zip(("ad", "pd", "as", "ps"), sides):
+            totals[target] += values.get(side, 0.0)
     return (f"{name} {drain} {gate} {source} {bulk} {model} w={number(totals['w'])} l={number(length)}"
             f" nf={int(round(totals['nf']))} ad={number(totals['ad'])} as={number(totals['as'])}"
             f" pd={number(totals['pd'])} ps={number(totals['ps'])}")
