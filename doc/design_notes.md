@@ -203,7 +203,8 @@ The ladder, the array and the latch row are drawn as three blocks on one column 
 - **The extracted latch row doubled the channel's cost.** The row's extraction has 892 transistor fingers and 2,435 capacitors against 515 devices in its schematic, and the tt record on the whole extracted core took 620 CPU s against 168 s, on a loaded machine. A first merge of its parallel fingers into multi-finger devices cut the row to 514 devices but moved the nominal latch offset at tt from -3.25 to -11.25 mV with no mismatch, so it was dropped and the channel ran the row's schematic. The merge in `layout/reduce_fingers.py` groups fingers by the unordered pair of their diffusion nets and adds each finger's area and perimeter on its own side, so a finger written source first keeps its junctions where they are; on it the latch bench gives -3.25 mV and 604.13 ps against -3.25 mV and 604.09 ps on Magic's netlist, and the channel benches now run the extracted row.
 - **A DC sweep ahead of the transient broke the logic's co-simulation.** The ramp first ran its DC crossings in the same deck as its transient. In the first CI run with it, both ss_cold ramps hung in the d_cosim library's threads right after the sweep, and the tt ramp of sample 1 gave code 0 at every sample. The sweep now runs after the transient, from the ramp run's own deck with the logic left out (`bench/ramp_dc.py`, called by the ramp's scoring). Leaving the logic in or out of that sweep moved no crossing by more than 0.07 mV at tt, sample 1, so the kit devices keep their mismatch draw.
 - **Crossings of the drawn blocks.** The ladder bench at ss, -40 C, 1.89 V and ff, 85 C, 1.71 V gave a worst tap error of 0.0147 LSB over 10 seeds at both, and the rail deck gave a tail ratio of 0.9625 and 0.9661 and a least level gain of 2.180 and 2.200 there (`signoff sim` with `--at vdd=`, extracted ladder, schematic preamplifiers on the drawn rails). The resistor-against-transistor crossings and the latch row at the crossings were not run.
-- **Crossings of the channel with the extracted latch row.** With the extracted array and latch row (merged fingers) in the channel and no mismatch, the 64-sample record gave no code beyond 1 LSB and no bubble at all four crossings of `bench/crossings.toml` (ss, -40 C, 1.89 V; ff, 85 C, 1.71 V; ss with low resistors; ff with high resistors), at 9.58, 13.15, 10.57 and 11.72 mW. The latch bench on the extracted row gave 604.95 ps and -2.75 mV at ss, -40 C, 1.89 V and 587.79 ps and -3.25 mV at ff, 85 C, 1.71 V (`signoff sim signoff/penflash_latch_row.toml latch --at vddd=`). These crossings were run outside CI, before the last CI run. Not run: the latch bench at the two crossings of transistor corners against resistor and capacitor corners.
+- **Crossings of the channel with the extracted latch row.** With the extracted array and latch row (merged fingers) in the channel and no mismatch, the 64-sample record gave no code beyond 1 LSB and no bubble at all four crossings of `bench/crossings.toml` (ss, -40 C, 1.89 V; ff, 85 C, 1.71 V; ss with low resistors; ff with high resistors), at 9.58, 13.15, 10.57 and 11.72 mW. The latch bench on the extracted row gave 604.95 ps and -2.75 mV at ss, -40 C, 1.89 V and 587.79 ps and -3.25 mV at ff, 85 C, 1.71 V (`signoff sim signoff/penflash_latch_row.toml latch --at vddd=`). These crossings were run outside CI, before the last CI run. Not run: the latch bench at the two crossings of transistor corners against resistor and capacitor corners. The ramp was not run at any crossing, so `ramp_offset`, now met at the three corners, is not shown at the crossings.
+- **The planted layout faults stopped their own build.** Once `make layout` ran Magic's extraction through `signoff extract` for the finger merge, the array's planted strap-via fault failed in the build: the extraction's match refused the faulted layout and wrote no netlist, and signoff counts a failed build as no catch. The drawing scripts now form their own target, `make drawn`, which the fault builds call, and the fault is again caught by the array's LVS.
 
 - **Ramp transitions moved with the drawn core.** The last CI run put the ramp's mean transition shift at 0.16 to 0.28 LSB (-0.14 to -0.01 before) and each strobed transition up to 0.21 LSB from its DC crossing, about -0.1 LSB at the negative levels and +0.1 LSB at the positive ones. A shift that grows with the level is a strobed gain about 3% under the DC gain, not the P and N imbalance of one level, which the core's 0.2 fF rules out at about 0.02 LSB. The cause is not yet found; both rows are open in `signoff/pending`.
 - **Kickback into the array sets the strobed shift (second attempt on the kickback row, a diagnosis).** With the extracted latch row in the channel and no mismatch, the tt ramp gave a mean transition shift of -0.04 LSB and strobed transitions less their DC crossings of -0.21 to +0.11 LSB: about -0.07 LSB at level 0 and 1.7% of the level more at each level away from it, with the ramp's 0.066 LSB step on top. Runs of the same deck, each changing one thing (ngspice on copies of the run folder, outside CI):
