@@ -14,5 +14,5 @@ csample_n vinn 0 30f
 
 * CHANNEL
 xdut vinp vinn vrefp vrefn clk pd clki
-+ t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
++ tm8 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 tp8
 + vdda vssa vddd vssd penflash_channel

@@ -23,7 +23,7 @@ vsample_n sample_n 0 1.125
 * Each latch output keeper is a symmetric bistable, and the operating point would otherwise
 * leave it at its mid-rail balance, which no real latch holds and which draws about 0.4 uA a
 * latch at ss_cold. The initial conditions hold every output low while the operating point is found.
-.ic v(t0)=0 v(t1)=0 v(t2)=0 v(t3)=0 v(t4)=0 v(t5)=0 v(t6)=0 v(t7)=0 v(t8)=0 v(t9)=0 v(t10)=0 v(t11)=0 v(t12)=0 v(t13)=0 v(t14)=0
+.ic v(tm8)=0 v(tp8)=0 v(t0)=0 v(t1)=0 v(t2)=0 v(t3)=0 v(t4)=0 v(t5)=0 v(t6)=0 v(t7)=0 v(t8)=0 v(t9)=0 v(t10)=0 v(t11)=0 v(t12)=0 v(t13)=0 v(t14)=0
 
 vpd pd_source 0 {vddd}
 rpd pd_source pd 50

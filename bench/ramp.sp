@@ -48,11 +48,11 @@ wrdata dc.dat swept level0 level1 level2 level3 level4 level5 level6 level7 leve
 destroy all
 
 * STAIRCASE
-save t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 clki pd
+save tm8 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 tp8 clki pd
 tran 50p $&t_stop 0 100p
 
 * LOGIC INPUTS AT THE TRANSIENT'S OWN TIME POINTS, FOR THE LOGIC'S REPLAY
-wrdata logic.dat t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 clki pd
+wrdata logic.dat tm8 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 tp8 clki pd
 
 * CODES FOR THE SCORE
 linearize t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14

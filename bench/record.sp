@@ -21,7 +21,7 @@ vpd pd_source 0 0
 rpd pd_source pd 50
 
 .control
-save t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 clki pd
+save tm8 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 tp8 clki pd
 + vvdda#branch vvddd#branch vvrefp#branch vvrefn#branch
 + vdda_source vddd_source vrefp_source vrefn_source vddd vssd
 tran 50p $&t_stop 0 100p
@@ -29,7 +29,7 @@ tran 50p $&t_stop 0 100p
 * LOGIC INPUTS AT THE TRANSIENT'S OWN TIME POINTS, FOR THE LOGIC'S REPLAY
 set wr_singlescale
 set wr_vecnames
-wrdata logic.dat t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 clki pd
+wrdata logic.dat tm8 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 tp8 clki pd
 
 * SUPPLY AVERAGES FOR THE SCORE
 meas tran i_vdda avg vvdda#branch from=20n to=$&t_stop

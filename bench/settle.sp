@@ -21,13 +21,13 @@ vpd pd_source 0 pwl(0 {vddd} {t_release} {vddd} {t_release + 50p} 0)
 rpd pd_source pd 50
 
 .control
-save t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 clki pd xdut.bufp xdut.bufn xdut.ref_0
+save tm8 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 tp8 clki pd xdut.bufp xdut.bufn xdut.ref_0
 tran 50p $&t_stop 0 100p
 
 * LOGIC INPUTS AT THE TRANSIENT'S OWN TIME POINTS, FOR THE LOGIC'S REPLAY
 set wr_singlescale
 set wr_vecnames
-wrdata logic.dat t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 clki pd
+wrdata logic.dat tm8 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 tp8 clki pd
 
 * COMMON MODE FOR THE SCORE
 let bufp = v(xdut.bufp)
