@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 """Run the logic's RTL on a channel transient's latch outputs, after the transient.
 
-Nothing in the channel reads CODE or VALID, so the logic need not run inside ngspice: each input's
-crossings of half the logic supply, interpolated between the transient's own time points, are
-replayed in Icarus in time order, and the RTL's CODE and VALID come back as waveforms on the
-record's time grid (0 V or the logic supply, NaN while unknown). Inside ngspice the bridges to the
+Nothing in the channel reads CODE, OVR or VALID, so the logic need not run inside ngspice: each
+input's crossings of half the logic supply, interpolated between the transient's own time points,
+are replayed in Icarus in time order, and the RTL's CODE, OVR and VALID come back as waveforms on
+the record's time grid (0 V or the logic supply, NaN while unknown). Inside ngspice the bridges to the
 logic cut a time step at every crossing and doubled the channel's time points.
 """
 import subprocess
@@ -15,8 +15,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 IMAGE = ROOT / "build" / "rtl" / "penflash_logic_replay.vvp"
-INPUTS = [f"t{level}" for level in range(15)] + ["clki", "pd"]
-OUTPUTS = ["code0", "code1", "code2", "code3", "valid"]
+INPUTS = ["tm8"] + [f"t{level}" for level in range(15)] + ["tp8", "clki", "pd"]
+OUTPUTS = ["code0", "code1", "code2", "code3", "ovr", "valid"]
 
 
 class ReplayError(Exception):
@@ -64,21 +64,21 @@ def write_events(events, path):
 
 
 def read_changes(path, events):
-    """(time_ns, bits) of each logged change; bits are code0..code3 then valid, NaN where unknown."""
+    """(time_ns, bits) of each logged change; bits are code0..code3, ovr and valid, NaN where unknown."""
     if not Path(path).exists():
         raise ReplayError(f"{path} is missing: the replay wrote nothing")
     lines = Path(path).read_text().splitlines()
     if not lines or not lines[-1].startswith("end "):
         raise ReplayError(f"{path} has no end line: the replay stopped early")
     fields = lines[-1].split()
-    if len(fields) != 3 or int(fields[2]) != events:
+    if len(fields) != 3 or not fields[2].isdigit() or int(fields[2]) != events:
         raise ReplayError(f"{path}: the replay applied {fields[2:]} events, not {events}")
     changes = []
     for line in lines[:-1]:
         fields = line.split()
-        if len(fields) != 3 or len(fields[1]) != 4 or len(fields[2]) != 1:
+        if len(fields) != 4 or len(fields[1]) != 4 or len(fields[2]) != 1 or len(fields[3]) != 1:
             raise ReplayError(f"{path}: unparsed line {line!r}")
-        bits = [fields[1][3 - bit] for bit in range(4)] + [fields[2]]
+        bits = [fields[1][3 - bit] for bit in range(4)] + [fields[2], fields[3]]
         if any(bit not in "01xz" for bit in bits):
             raise ReplayError(f"{path}: unparsed line {line!r}")
         changes.append((float(fields[0]), [float(bit) if bit in "01" else np.nan for bit in bits]))
@@ -86,7 +86,7 @@ def read_changes(path, events):
 
 
 def outputs_on(time_s, changes, supply):
-    """CODE and VALID as waveforms on a time grid: each holds its last logged value, NaN before any."""
+    """CODE, OVR and VALID as waveforms on a time grid: each holds its last logged value, NaN before any."""
     time_ns = np.asarray(time_s) * 1e9
     at = np.array([change[0] for change in changes])
     bits = np.array([change[1] for change in changes]).reshape(-1, len(OUTPUTS))
@@ -101,7 +101,7 @@ def outputs_on(time_s, changes, supply):
 
 
 def replay(inputs, grid_s, supply, image=IMAGE):
-    """CODE and VALID on grid_s from the logic's input waveforms; the event files live in a scratch folder."""
+    """CODE, OVR and VALID on grid_s from the logic's input waveforms; the event files live in a scratch folder."""
     image = Path(image)
     if not image.exists():
         raise ReplayError(f"{image} is missing; run make rtl")

@@ -1,9 +1,11 @@
 #!/usr/bin/env python3
-"""Fit the behavioural model to block runs at the corner and seed that signoff sets, then score it."""
+"""Fit the behavioural model to strobed runs of the channel at the corner and seed that signoff sets, then score it."""
 import json
 import os
+import re
 import subprocess
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -12,16 +14,42 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "bench"))
 sys.path.insert(0, str(ROOT / "model"))
 
-import array_offset  # noqa: E402
 import penflash_model as model  # noqa: E402
-from score import ScoreError, read_waves  # noqa: E402
+import score  # noqa: E402
+import stimulus  # noqa: E402
+from score import THERMOMETER_READ_NS, ScoreError, read_waves  # noqa: E402
 
 DECKS = ROOT / "bench" / "model"
 CELLS = ("penflash_buffer", "penflash_ladder", "penflash_array", "penflash_preamp", "penflash_latch_row", "penflash_bias")
-STEP_AT_S = 10e-9
-EDGE_S = 100e-12
-UPDATE_BEFORE_STROBE_S = 3.5e-9
-SAMPLE_AFTER_STROBE_S = 2.0e-9
+LEVELS = model.LEVELS
+LEVEL_NAMES = [f"m{-level}" if level < 0 else (f"p{level}" if level > 0 else "0") for level in LEVELS]
+LATCHES = ["tm8"] + [f"t{index}" for index in range(15)] + ["tp8"]
+LSB_V = model.INPUT_LSB_V
+
+PERIOD_NS = stimulus.PERIOD_NS
+FIRST_EDGE_NS = stimulus.FIRST_EDGE_NS
+UPDATE_BEFORE_EDGE_NS = stimulus.UPDATE_BEFORE_EDGE_NS
+EDGE_NS = stimulus.EDGE_NS
+LEAD_SAMPLES = 2
+STOP_AFTER_READ_NS = 0.6
+
+# DC sweep at half an LSB off every level, 1.5 LSB past the +/-8 levels
+SWEEP_V = (-0.2375, 0.2375, 0.025)
+
+# Bisection about each DC crossing, 0.8 LSB / 2^5 = 0.025 LSB at the end
+BRACKET_LSB = 0.4
+PASSES = 5
+
+STEP_V = (-0.19, 0.19)
+STEP_SAMPLES = (2, 2)           # held low, then high
+SETTLING_WINDOW_NS = (-1.0, -0.1)   # before the strobe
+# ngspice has no clock noise, so the strobe's timing error is an assumed figure.
+JITTER_RMS_S = 1e-12
+
+DECIDED = (0.2, 0.8)            # fractions of the logic supply that count as a decision
+ERROR_LINES = re.compile(r"^\s*(error\b|fatal\b)|simulation\(s\) aborted|timestep too small|"
+                         r"source stepping failed|transient op started|no such (command|vector)|"
+                         r"undefined parameter|unable to open|is not a valid", re.I)
 
 
 class BenchError(Exception):
@@ -36,8 +64,9 @@ def setting(name):
 
 
 # DECKS
-def compose(deck, header, netlist, folder):
-    """The deck with signoff's header and netlist in place of its own models and cells."""
+
+def compose(deck, header, netlist, folder, name=None, held=None):
+    """The deck with signoff's header and netlist in place of its own models and cells, and its held samples."""
     lines = Path(deck).read_text().splitlines()
     out = [lines[0], f'.include "{header}"', f'.include "{netlist}"']
     for line in lines[1:]:
@@ -47,12 +76,16 @@ def compose(deck, header, netlist, folder):
             continue
         if keyword == ".include":
             target = words[1].strip('"')
-            if any(cell in target for cell in CELLS):
+            if target == "$HELD":
+                if held is None:
+                    raise BenchError(f"{Path(deck).name} takes held samples and none were given")
+                line = f'.include "{held}"'
+            elif any(cell in target for cell in CELLS):
                 continue
-            if not target.startswith("/"):
+            elif not target.startswith("/"):
                 line = f'.include "{ROOT / target}"'
         out.append(line.replace("$ROOT", str(ROOT)))
-    path = Path(folder) / Path(deck).name
+    path = Path(folder) / (name or Path(deck).name)
     path.write_text("\n".join(out) + "\n")
     return path
 
@@ -63,88 +96,260 @@ def simulate(deck, folder):
         result = subprocess.run(["ngspice", "-b", Path(deck).name], cwd=folder, stdout=handle,
                                 stderr=subprocess.STDOUT)
     text = log.read_text()
-    errors = [line for line in text.splitlines() if line.lower().startswith("error")]
+    errors = [line for line in text.splitlines() if ERROR_LINES.search(line)]
     if result.returncode != 0 or errors:
-        first = errors[0] if errors else f"exit code {result.returncode}"
+        first = errors[0].strip() if errors else f"exit code {result.returncode}"
         raise BenchError(f"{Path(deck).name} failed ({first}); see {log}")
     return text
 
 
-# PARAMETERS
-def transfer_parameters(waves):
-    """Buffer transfer, and each main level's threshold and gain at the array input."""
-    sweep = array_offset.sweep_of(waves)
-    if "out" not in waves:
-        raise ScoreError("the buffer output is missing from the sweep")
-    output = waves["out"]
-    buffer = model.fit_buffer(sweep, output)
-    slope = np.gradient(output, sweep)
-    thresholds, gains = [], []
-    for level in array_offset.LEVELS:
-        crossing, level_slope = array_offset.crossing(sweep, array_offset.level_column(waves, "out", level))
-        thresholds.append(float(np.interp(crossing, sweep, output)))
-        gains.append(float(level_slope / np.interp(crossing, sweep, slope)))
-    return buffer, thresholds, gains
+def held_include(samples=None, sweep=None, noise=False):
+    """Held differential samples at the harness's strobes, about the common mode cm_in."""
+    lines = ["* generated by bench/model_fit.py, do not edit"]
+    if sweep is not None:
+        low, high, step = sweep
+        lines.append(f".csparam sweep_low={low:.6e} sweep_high={high:.6e} sweep_step={step:.6e}")
+    if noise:
+        lines.append("vdiff_wave diff_wave 0 dc 0 ac 1")
+    else:
+        samples = list(samples)
+        edges = edge_times(len(samples))
+        times, values = [0.0], [samples[0]]
+        for index in range(1, len(samples)):
+            update = edges[index] - UPDATE_BEFORE_EDGE_NS
+            times += [update, update + EDGE_NS]
+            values += [samples[index - 1], samples[index]]
+        stop = edges[-1] + THERMOMETER_READ_NS + STOP_AFTER_READ_NS
+        lines.append(f".csparam t_stop={stop * 1e-9:.6e}")
+        lines.append("vdiff_wave diff_wave 0 pwl(")
+        lines += [f"+ {time:.4f}n {value:.7f}" for time, value in zip(times, values)]
+        lines.append("+ )")
+    lines.append("bsample_p sample_p 0 v = {cm_in} + v(diff_wave) / 2")
+    lines.append("bsample_n sample_n 0 v = {cm_in} - v(diff_wave) / 2")
+    return "\n".join(lines) + "\n"
 
 
-def latch_thresholds(waves, supply, count=15):
-    """Input at which each latch turns from low to high decisions over a rising ramp of strobes."""
-    time, clock, ramp = waves["time"], waves["clki"], waves["ramp"]
-    high = clock > supply / 2
-    edges = time[1:][high[1:] & ~high[:-1]]
-    if len(edges) < 4:
-        raise ScoreError(f"{len(edges)} clock edges in the threshold search")
-    inputs = np.interp(edges, time, ramp)
-    if np.any(np.diff(inputs) <= 0):
-        raise ScoreError("the search ramp does not rise from strobe to strobe")
-    thresholds = []
-    for index in range(count):
-        name = f"q{index}"
+def edge_times(count):
+    """Rising CLK edges of the harness (ns), one for each held sample."""
+    return FIRST_EDGE_NS + PERIOD_NS * np.arange(count)
+
+
+def run(deck, folder, header, netlist, samples=None, name=None, **held):
+    name = name or Path(deck).name
+    held_path = Path(folder) / (Path(name).stem + "_held.inc")
+    held_path.write_text(held_include(samples, **held))
+    return simulate(compose(deck, header, netlist, folder, name, held_path), folder)
+
+
+# DC CROSSINGS
+
+def dc_crossings(waves):
+    """Input at each level's rising zero crossing and the level's gain there."""
+    if "swept" not in waves:
+        raise ScoreError("the DC sweep has no swept input")
+    swept = np.asarray(waves["swept"], dtype=float)
+    if len(swept) < 4 or np.any(np.diff(swept) <= 0):
+        raise ScoreError("the DC sweep does not rise over at least four points")
+    crossings, gains = [], []
+    for name in LEVEL_NAMES:
+        column = f"level_{name}"
+        if column not in waves:
+            raise ScoreError(f"DC output {column} is missing")
+        crossing, gain = score.rising_crossing(swept, waves[column], column)
+        crossings.append(crossing)
+        gains.append(gain)
+    crossings, gains = np.array(crossings), np.array(gains)
+    if np.any(gains <= 0):
+        raise ScoreError("a level's gain at its crossing is not positive")
+    return crossings, gains
+
+
+# THRESHOLD SEARCH
+
+@dataclass
+class Search:
+    low: np.ndarray
+    high: np.ndarray
+    low_seen: np.ndarray        # a probe at low did not fire
+    high_seen: np.ndarray       # a probe at high fired
+
+
+def start_search(crossings, half_width=BRACKET_LSB * LSB_V):
+    crossings = np.asarray(crossings, dtype=float)
+    unseen = np.zeros(len(crossings), bool)
+    return Search(crossings - half_width, crossings + half_width, unseen.copy(), unseen.copy())
+
+
+def probes(search):
+    return (search.low + search.high) / 2
+
+
+def update_search(search, probed, fired):
+    """The bracket halved for every level: a level that fired at its probe has its threshold below it."""
+    fired = np.asarray(fired, dtype=bool)
+    high = np.where(fired, probed, search.high)
+    low = np.where(fired, search.low, probed)
+    return Search(low, high, search.low_seen | ~fired, search.high_seen | fired)
+
+
+def check_bracket(search):
+    """Fails for a level whose decisions all fell on one side, since its threshold may lie outside the bracket."""
+    for index, level in enumerate(LEVELS):
+        if not search.high_seen[index]:
+            raise ScoreError(f"level {level:+d} fired at no probe up to {search.low[index] * 1e3:.3f} mV, so its "
+                             f"strobed threshold may lie more than {BRACKET_LSB} LSB above its DC crossing")
+        if not search.low_seen[index]:
+            raise ScoreError(f"level {level:+d} fired at every probe down to {search.high[index] * 1e3:.3f} mV, so its "
+                             f"strobed threshold may lie more than {BRACKET_LSB} LSB below its DC crossing")
+
+
+def pass_samples(probed):
+    """Lead-in samples at the first probe, then one probe a level from -8 to +8."""
+    probed = list(probed)
+    return [probed[0]] * LEAD_SAMPLES + probed
+
+
+def read_decisions(waves, edges_ns, supply):
+    """Decision of every latch after each strobe, read where score.py reads the thermometer."""
+    if "time" not in waves:
+        raise ScoreError("the search run has no time axis")
+    time_ns = np.asarray(waves["time"]) * 1e9
+    read_ns = np.asarray(edges_ns, dtype=float) + THERMOMETER_READ_NS
+    if read_ns.min() < time_ns[0] or read_ns.max() > time_ns[-1]:
+        raise ScoreError("a read time lies outside the simulated window")
+    low, high = DECIDED[0] * supply, DECIDED[1] * supply
+    columns = []
+    for name in LATCHES:
         if name not in waves:
-            raise ScoreError(f"latch {index} has no decisions in the search")
-        decisions = np.interp(edges + SAMPLE_AFTER_STROBE_S, time, waves[name]) > supply / 2
-        turns = np.flatnonzero(decisions[1:] != decisions[:-1])
-        if len(turns) != 1 or decisions[0] or not decisions[-1]:
-            raise ScoreError(f"latch {index} does not turn once from low to high inside the search")
-        turn = turns[0]
-        thresholds.append(float((inputs[turn] + inputs[turn + 1]) / 2))
-    return thresholds
+            raise ScoreError(f"latch output {name} is missing")
+        values = np.interp(read_ns, time_ns, waves[name])
+        undecided = ~((values < low) | (values > high))
+        if np.any(undecided | np.isnan(values)):
+            at = read_ns[np.argmax(undecided | np.isnan(values))]
+            raise ScoreError(f"latch output {name} is undecided at {at:.2f} ns")
+        columns.append(values > high)
+    return np.array(columns).T
 
 
-def noise_parameter(folder, gain):
-    waves = read_waves(Path(folder) / "noise.dat")
-    frequency = waves.get("frequency")
-    if frequency is None:
-        raise ScoreError("the noise run wrote no frequency column")
-    return model.noise_sigma(frequency, waves["onoise_spectrum"], gain)
+def probe_decisions(waves, samples, supply):
+    """Each level's decision at its own probe, the sample LEAD_SAMPLES + index of the pass."""
+    words = read_decisions(waves, edge_times(len(samples)), supply)
+    rows = LEAD_SAMPLES + np.arange(len(LEVELS))
+    return words[rows, np.arange(len(LEVELS))]
 
 
-def settling_parameter(folder):
-    waves = read_waves(Path(folder) / "step.dat")
-    step = STEP_AT_S + EDGE_S / 2
-    return model.settling_residue(waves["time"], waves["out"], step, step + UPDATE_BEFORE_STROBE_S)
+def settled_thresholds(search, samples, residue):
+    """Threshold T = m - r (m - x_prev) of each bracket's middle m, x_prev the sample ahead of its last probe."""
+    middle = probes(search)
+    before = np.asarray(samples, dtype=float)[LEAD_SAMPLES - 1:LEAD_SAMPLES - 1 + len(LEVELS)]
+    return middle - residue * (middle - before)
 
 
-def parameters_of(corner, seed, buffer, thresholds, gains, latches, noise, residue):
+# HELD STEP
+
+def strobe_times(waves, supply):
+    """Times at which the internal clock rises through half the logic supply."""
+    for name in ("time", "clki", "buffer"):
+        if name not in waves:
+            raise ScoreError(f"the step run has no {name}")
+    time, clock = np.asarray(waves["time"]), np.asarray(waves["clki"])
+    above = clock > supply / 2
+    rising = np.flatnonzero(~above[:-1] & above[1:])
+    fraction = (supply / 2 - clock[rising]) / (clock[rising + 1] - clock[rising])
+    return time[rising] + fraction * (time[rising + 1] - time[rising])
+
+
+def step_settling(waves, supply):
+    """Residue r and slope s = r / tau at the first strobe after the held step, from e(t) = y(t_k + t) - y(t_k+1 + t).
+
+    The next strobe's waveform is the settled one at the same clock phase, so the clock's coupling and the
+    latches' kickback, which repeat every period, drop out of e(t). The time constant comes from the settling
+    ahead of the strobe, since the last 0.1 ns also holds the start of the latches' evaluation.
+    """
+    strobes = strobe_times(waves, supply)
+    count = sum(STEP_SAMPLES)
+    if len(strobes) != count:
+        raise ScoreError(f"{len(strobes)} strobes in the step run, expected {count}")
+    time, output = np.asarray(waves["time"]), np.asarray(waves["buffer"])
+    first = STEP_SAMPLES[0]
+    window = np.linspace(*SETTLING_WINDOW_NS, 19) * 1e-9
+    if strobes[first - 1] + window[0] < time[0] or strobes[first + 1] > time[-1]:
+        raise ScoreError("the step run does not span the strobes around the step")
+    initial, final = np.interp(strobes[[first - 1, first + 1]], time, output)
+    step = final - initial
+    if abs(step) < 0.1:
+        raise ScoreError("the buffer output holds no full-scale step")
+
+    def error(offsets):
+        return (np.interp(strobes[first] + offsets, time, output)
+                - np.interp(strobes[first + 1] + offsets, time, output)) / step
+
+    residue = -float(error(np.array([0.0]))[0])
+    settling = -error(window)
+    if residue == 0 or np.any(np.sign(settling) != np.sign(residue)):
+        raise ScoreError("the held step is not settling from one side ahead of the strobe")
+    tau = -1 / np.polyfit(window, np.log(np.abs(settling)), 1)[0]
+    if tau <= 0:
+        raise ScoreError("the held step does not settle ahead of the strobe")
+    return residue, float(residue / tau)
+
+
+# FIT
+
+def channel_fit(folder, header, netlist, supply, corner, seed):
+    """Every model parameter from runs of the channel in folder, with the search record in search.csv."""
+    folder = Path(folder)
+
+    # DC CROSSINGS AND HELD STEP
+    step = [STEP_V[0]] * STEP_SAMPLES[0] + [STEP_V[1]] * STEP_SAMPLES[1]
+    run(DECKS / "crossings.sp", folder, header, netlist, step, sweep=SWEEP_V)
+    crossings, gains = dc_crossings(read_waves(folder / "crossings.dat"))
+    residue, slope = step_settling(read_waves(folder / "step.dat"), supply)
+
+    # NOISE
+    run(DECKS / "noise.sp", folder, header, netlist, noise=True)
+    noise = read_waves(folder / "noise.dat")
+    if "frequency" not in noise or "onoise_spectrum" not in noise:
+        raise ScoreError("the noise run wrote no output noise spectrum")
+    output_noise = model.noise_rms(noise["frequency"], noise["onoise_spectrum"])
+
+    # STROBED SEARCH
+    search = start_search(crossings)
+    rows = []
+    for number in range(1, PASSES + 1):
+        samples = pass_samples(probes(search))
+        name = f"search{number}.sp"
+        run(DECKS / "search.sp", folder, header, netlist, samples, name=name)
+        (folder / "strobes.dat").rename(folder / f"search{number}.dat")
+        fired = probe_decisions(read_waves(folder / f"search{number}.dat"), samples, supply)
+        rows += [(number, level, probe, int(decision))
+                 for level, probe, decision in zip(LEVELS, probes(search), fired)]
+        search = update_search(search, probes(search), fired)
+    check_bracket(search)
+    write_search(folder / "search.csv", rows)
+    thresholds = settled_thresholds(search, samples, residue)
+
     return {
         "corner": corner,
         "seed": int(seed) if seed else 0,
-        "buffer": {**buffer, "source": "simulation"},
-        "array": {"thresholds_v": list(thresholds), "gains": list(gains), "source": "simulation"},
-        "latch": {"offsets_v": list(latches), "source": "simulation"},
-        "noise": {"sigma_v": noise, "source": "estimate"},
-        "settling": {"residue": residue, "source": "simulation"},
+        "levels": {
+            "thresholds_v": [float(value) for value in thresholds],
+            "dc_crossings_v": [float(value) for value in crossings],
+            "gains": [float(value) for value in gains],
+            "search_low_v": [float(value) for value in search.low],
+            "search_high_v": [float(value) for value in search.high],
+            "source": "simulation",
+        },
+        "settling": {"residue": residue, "slope_per_s": slope, "source": "simulation"},
+        "jitter": {"rms_s": JITTER_RMS_S, "source": "estimate"},
+        "noise": {"output_v": output_noise, "source": "estimate"},
     }
 
 
-def fitted_parameters(folder, transfer, supply, corner, seed):
-    """Every model parameter from the block runs in folder, with the buffer and levels from transfer."""
-    buffer, thresholds, gains = transfer_parameters(read_waves(Path(folder) / transfer))
-    latches = latch_thresholds(read_waves(Path(folder) / "latches.dat"), supply)
-    middle = list(array_offset.LEVELS).index(0)
-    noise = noise_parameter(folder, gains[middle])
-    residue = settling_parameter(folder)
-    return parameters_of(corner, seed, buffer, thresholds, gains, latches, noise, residue)
+def write_search(path, rows):
+    lines = ["# generated by bench/model_fit.py, do not edit", "pass,level,probe_v,fired"]
+    lines += [f"{number},{level},{probe:.7f},{fired}" for number, level, probe, fired in rows]
+    Path(path).write_text("\n".join(lines) + "\n")
 
 
 def main():
@@ -154,12 +359,8 @@ def main():
         corner = setting("SIGNOFF_CORNER")
         supply = float(setting("SIGNOFF_VDDD"))
         seed = os.environ.get("SIGNOFF_SEED") or None
-
-        # BLOCK RUNS
-        for deck in ("buffer.sp", "latches.sp", "noise.sp", "step.sp"):
-            simulate(compose(DECKS / deck, header, netlist, folder), folder)
-
-        parameters = fitted_parameters(folder, "buffer.dat", supply, corner, seed)
+        parameters = channel_fit(folder, header, netlist, supply, corner, seed)
+        model.parse(parameters)
     except (BenchError, ScoreError, model.ModelError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         return 1

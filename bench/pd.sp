@@ -29,12 +29,13 @@ vpd pd_source 0 {vddd}
 rpd pd_source pd 50
 
 * LOGIC AS KIT CELLS
-xlogic clki pd t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14
-+ code0 code1 code2 code3 valid vddd vssd penflash_logic_cells
+xlogic clki pd tm8 t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 tp8
++ code0 code1 code2 code3 ovr valid vddd vssd penflash_logic_cells
 ccode0 code0 0 10f
 ccode1 code1 0 10f
 ccode2 code2 0 10f
 ccode3 code3 0 10f
+covr ovr 0 10f
 cvalid valid 0 10f
 
 .control

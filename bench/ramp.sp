@@ -25,7 +25,7 @@ rpd pd_source pd 50
 * The same circuit and mismatch draw ahead of the transient, with the clock at its DC value, low,
 * so that every latch stays in reset.
 save diff_wave xdut.op_m7 xdut.on_m7 xdut.op_m6 xdut.on_m6 xdut.op_m5 xdut.on_m5 xdut.op_m4 xdut.on_m4 xdut.op_m3 xdut.on_m3 xdut.op_m2 xdut.on_m2 xdut.op_m1 xdut.on_m1 xdut.op_0 xdut.on_0 xdut.op_p1 xdut.on_p1 xdut.op_p2 xdut.on_p2 xdut.op_p3 xdut.on_p3 xdut.op_p4 xdut.on_p4 xdut.op_p5 xdut.on_p5 xdut.op_p6 xdut.on_p6 xdut.op_p7 xdut.on_p7
-dc vdiff_wave -0.22 0.22 4m
+dc vdiff_wave -0.2375 0.2375 25m
 let level0 = v(xdut.op_m7) - v(xdut.on_m7)
 let level1 = v(xdut.op_m6) - v(xdut.on_m6)
 let level2 = v(xdut.op_m5) - v(xdut.on_m5)

@@ -105,6 +105,12 @@ def codes_of(waves, edges_ns, threshold):
     return bits @ (1 << np.arange(4))
 
 
+def flags_of(waves, edges_ns, threshold):
+    """OVR of each sample, read with its CODE."""
+    times = edges_ns + LATENCY_EDGES * PERIOD_NS + CODE_READ_NS
+    return bits_at(waves, ["ovr"], times, threshold)[:, 0]
+
+
 def thermometers_of(waves, edges_ns, threshold):
     times = edges_ns + THERMOMETER_READ_NS
     return bits_at(waves, [f"t{level}" for level in range(LEVELS)], times, threshold)
@@ -146,6 +152,29 @@ def transitions(codes, inputs):
     return np.array(edges)
 
 
+def overrange_transitions(flags, inputs):
+    """Inputs at which OVR clears below full scale and sets above it, on a rising staircase."""
+    flags, inputs = np.asarray(flags, dtype=bool), np.asarray(inputs, dtype=float)
+    steps = np.diff(inputs)
+    if len(inputs) < 2 or np.any(steps <= 0) or not np.allclose(steps, steps[0], rtol=1e-3):
+        raise ScoreError("the ramp is not a rising staircase of equal steps")
+    step = steps[0]
+    lower, upper = inputs < 0, inputs > 0
+    below = int(np.sum(flags & lower))
+    above = int(np.sum(flags & upper))
+    if below == 0 or below == np.sum(lower):
+        raise ScoreError("OVR does not clear once below full scale inside the ramp")
+    if above == 0 or above == np.sum(upper):
+        raise ScoreError("OVR does not set once above full scale inside the ramp")
+    return inputs[0] + (below - 0.5) * step, inputs[-1] - (above - 0.5) * step
+
+
+def overrange_errors(low_v, high_v):
+    """Each OVR transition less its ideal input, -200 mV and +200 mV, in LSB."""
+    edge = stimulus.FULL_SCALE_V / 2
+    return (low_v + edge) / stimulus.INPUT_LSB_V, (high_v - edge) / stimulus.INPUT_LSB_V
+
+
 def linearity(edges):
     """Peak DNL and endpoint INL, in LSB, from the 15 transitions."""
     edges = np.asarray(edges, dtype=float)
@@ -170,25 +199,48 @@ def offset_and_gain(edges):
     return float(offset), float(gain * 100)
 
 
+def rising_crossing(swept, output, name):
+    """Input at which output crosses zero once on a rising curve, by a cubic through the four nearest
+    sweep points, and the output's slope there. A sweep of 25 mV steps then gives the crossing
+    within a few microvolts of a 4 mV sweep, at a sixth of the points."""
+    swept, output = np.asarray(swept, dtype=float), np.asarray(output, dtype=float)
+    if not np.all(np.isfinite(output)):
+        raise ScoreError(f"DC output {name} holds a value that is not finite")
+    rising = np.flatnonzero((output[:-1] < 0) & (output[1:] >= 0))
+    falling = np.flatnonzero((output[:-1] >= 0) & (output[1:] < 0))
+    if len(rising) != 1 or len(falling) != 0:
+        raise ScoreError(f"{name} does not cross zero once on a rising curve inside the sweep")
+    k = rising[0]
+    window = slice(max(k - 1, 0), min(k + 3, len(swept)))
+    centre = swept[k]
+    curve = np.polynomial.Polynomial.fit(swept[window] - centre, output[window], len(swept[window]) - 1).convert()
+
+    # The curve passes through both points beside the crossing, so halving keeps the sign change.
+    # Polynomial roots would not do, since a nearly straight curve has a vanishing cubic term.
+    low, high = 0.0, swept[k + 1] - centre
+    for _ in range(60):
+        middle = (low + high) / 2
+        if curve(middle) < 0:
+            low = middle
+        else:
+            high = middle
+    root = (low + high) / 2
+    return float(root + centre), float(curve.deriv()(root))
+
+
 def dc_crossings(waves):
     """Input at which each main level's output difference crosses zero, from the DC sweep."""
     if "swept" not in waves:
         raise ScoreError("the DC sweep has no swept input")
     swept = waves["swept"]
-    if np.any(np.diff(swept) <= 0):
-        raise ScoreError("the DC sweep does not rise")
+    if len(swept) < 4 or np.any(np.diff(swept) <= 0):
+        raise ScoreError("the DC sweep does not rise over at least four points")
     crossings = []
     for level in range(LEVELS):
         name = f"level{level}"
         if name not in waves:
             raise ScoreError(f"DC output {name} is missing")
-        output = waves[name]
-        rising = np.flatnonzero((output[:-1] < 0) & (output[1:] >= 0))
-        falling = np.flatnonzero((output[:-1] >= 0) & (output[1:] < 0))
-        if len(rising) != 1 or len(falling) != 0:
-            raise ScoreError(f"{name} does not cross zero once on a rising curve")
-        k = rising[0]
-        crossings.append(float(np.interp(0.0, output[k:k + 2], swept[k:k + 2])))
+        crossings.append(rising_crossing(swept, waves[name], name)[0])
     return np.array(crossings)
 
 
@@ -291,14 +343,16 @@ def score(name, waves_path, table=False):
     codes = codes_of(waves, edges, threshold)
     figures = {}
     if table:
-        print("sample  differential_mV  ideal  code")
-        for index, (value, expected, code) in enumerate(zip(differential, ideal, codes)):
+        flags = flags_of(waves, edges, threshold)
+        print("sample  differential_mV  ideal  code  ovr")
+        for index, (value, expected, code, flag) in enumerate(zip(differential, ideal, codes, flags)):
             mark = "" if abs(code - expected) <= 1 else "  error"
-            print(f"{index:6d}  {value * 1e3:15.2f}  {expected:5d}  {code:4d}{mark}")
+            print(f"{index:6d}  {value * 1e3:15.2f}  {expected:5d}  {code:4d}  {flag:3d}{mark}")
     if name == "record":
         words = thermometers_of(waves, edges, threshold)
         figures["errors"] = count_errors(codes, ideal)
         figures["bubbles"] = count_bubbles(words)
+        figures["ovr_count"] = int(np.sum(flags_of(waves, edges, threshold)))
         figures["power_mw"] = round(power_mw(read_supplies(folder / "supplies.txt")), 3)
     elif name == "ramp":
         edges_v = transitions(codes, differential)
@@ -313,6 +367,10 @@ def score(name, waves_path, table=False):
         for index, shift in enumerate(shifts):
             figures[f"shift_{level_label(index)}_lsb"] = round(float(shift), 4)
         figures["kickback_lsb"] = round(float(np.max(np.abs(shifts))), 4)
+        low, high = overrange_errors(*overrange_transitions(flags_of(waves, edges, threshold), differential))
+        figures["ovr_low_lsb"] = round(float(low), 4)
+        figures["ovr_high_lsb"] = round(float(high), 4)
+        figures["ovr_error_lsb"] = round(float(max(abs(low), abs(high))), 4)
     elif name == "wake":
         release = stimulus.records()["wake"][2]
         rise = valid_time(waves, release, threshold)

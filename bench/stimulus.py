@@ -44,7 +44,7 @@ def records():
     """Every bench record: name -> (differential samples, common-mode seed, release time)."""
     table = {}
     table["record"] = (sine(64, 31, 0.95, 0.3), 11, None)
-    table["ramp"] = (ramp(256, 1.05), 12, None)
+    table["ramp"] = (ramp(256, 1.10), 12, None)   # past full scale on both sides, for the OVR transitions
     table["agreement"] = (sine(128, 61, 0.95, 0.3), 13, None)
     wake_rng = np.random.default_rng(14)
     table["wake"] = (uniform(50, wake_rng), 15, 20.0)
@@ -66,6 +66,10 @@ def held_levels(differential, cm_seed):
         return values, np.full(len(values), CM_NOMINAL_V)
     rng = np.random.default_rng(cm_seed)
     common = CM_NOMINAL_V + rng.uniform(-CM_STEP_V, CM_STEP_V, len(values))
+
+    # The lead-in holds the nominal common mode, which is also the DC value that a deck's DC
+    # sweep sees ahead of its transient.
+    common[:LEAD_SAMPLES] = CM_NOMINAL_V
     return values, common
 
 

@@ -13,14 +13,19 @@ set_timing_derate -late 1.05
 # The latches decide after the rising edge and hold their word until the next decision. The word
 # is captured on the falling edge, so the latest decision sets up to the falling edge that follows,
 # and the earliest must hold past the falling edge before it.
+# The latest decision is the latch row's limit on its decision time, which flow/run_flow.py reads
+# from the latch row's configuration into PENFLASH_LATCH_DELAY_NS. This one SDC times both Liberty
+# corners, so the delay is the larger of the every-corner and slow-corner limits at both, which is
+# stricter at the slow corner than its own limit.
+set latch_delay $::env(PENFLASH_LATCH_DELAY_NS)
 set thermometer [get_ports {thermometer[*]}]
-set_input_delay -clock clk -max 0.620 $thermometer   ;# latch decision time at ss_cold, latch bench of the signoff run of 2026-12-23
-set_input_delay -clock clk -min 0.420 $thermometer   ;# latch decision time at ff_hot, same run (496 ps at tt)
+set_input_delay -clock clk -max $latch_delay $thermometer
+set_input_delay -clock clk -min 0.0 $thermometer     ;# a latch output cannot change before the edge that starts its decision
 
-# CODE AND VALID
-set outputs [get_ports {code[*] valid}]
-set_load 0.010 $outputs                              ;# 10 fF, the load on CODE and VALID in the channel benches
-set_output_delay -clock clk 2.5 $outputs             ;# the channel benches read CODE 2.5 ns after the edge that registers it
+# CODE, OVR AND VALID
+set outputs [get_ports {code[*] ovr valid}]
+set_load 0.010 $outputs                              ;# 10 fF, the load on CODE, OVR and VALID in the channel benches
+set_output_delay -clock clk 2.5 $outputs             ;# the channel benches read CODE and OVR 2.5 ns after the edge that registers them
 
 # POWER-DOWN
 # PD clears every register asynchronously and holds the internal clock low. Its release is

@@ -7,6 +7,7 @@ import shutil
 import subprocess
 import sys
 import time
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -14,6 +15,8 @@ DESIGN = "penflash_logic"
 PLATFORM = "sky130hd"
 CORNERS = ("slow", "fast")
 CHECKS = ("setup", "hold")
+LATCH_LIMITS = ROOT / "signoff" / "penflash_latch_row.toml"
+LATCH_DELAY_ROWS = ("latch_delay", "latch_delay_slow")
 
 # Timing of the routed database at both corners, with the flow's own extraction.
 SLACK_QUERY = """\
@@ -104,6 +107,32 @@ def core_area(path):
     return area
 
 
+def row_limit(rows, name, path):
+    """The max of the row called name, in ns, from a configuration's [[spec]] rows in ps."""
+    found = [row for row in rows if isinstance(row, dict) and row.get("name") == name]
+    if len(found) != 1:
+        raise FlowError(f"{path} has {len(found)} rows called {name}, not one")
+    limit, unit = found[0].get("max"), found[0].get("unit")
+    if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit) or limit <= 0:
+        raise FlowError(f"{path}: row {name} has no positive max")
+    if unit != "ps":
+        raise FlowError(f"{path}: row {name} is in {unit!r}, not ps")
+    return limit / 1000.0
+
+
+def latch_delay(path=LATCH_LIMITS):
+    """The latest latch decision after the clock edge that the thermometer inputs are timed for, in ns."""
+    try:
+        rows = tomllib.loads(Path(path).read_text()).get("spec", [])
+    except FileNotFoundError:
+        raise FlowError(f"missing configuration {path}") from None
+    except tomllib.TOMLDecodeError as problem:
+        raise FlowError(f"unreadable configuration {path}: {problem}") from None
+    if not isinstance(rows, list):
+        raise FlowError(f"{path} has no [[spec]] rows")
+    return max(row_limit(rows, name, path) for name in LATCH_DELAY_ROWS)
+
+
 # FLOW
 def environment(folder):
     env = dict(os.environ)
@@ -129,6 +158,9 @@ def run(command, log, env, cwd=None):
 
 def flow(folder):
     env = environment(folder)
+    env["PENFLASH_LATCH_DELAY_NS"] = f"{latch_delay():.4f}"
+    print(f"flow: thermometer inputs timed for a latch decision {env['PENFLASH_LATCH_DELAY_NS']} ns after the edge",
+          file=sys.stderr)
     work = folder / "orfs"
     if work.exists():
         shutil.rmtree(work)

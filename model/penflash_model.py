@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Behavioural model of the PENFLASH channel: SNDR and SFDR of a coherent sine from simulated block parameters."""
+"""Behavioural model of the PENFLASH channel: SNDR and SFDR of a coherent sine from the channel's strobed thresholds."""
 import argparse
 import csv
 import json
@@ -11,8 +11,9 @@ from pathlib import Path
 
 import numpy as np
 
-LEVELS = 15
-LEVEL_INDICES = np.arange(-7, 8)
+LEVELS = np.arange(-8, 9)       # latches tm8, t0 .. t14, tp8
+LEVEL_COUNT = len(LEVELS)
+MAIN = slice(1, 16)             # levels -7 .. +7, the code's 15 transitions
 FULL_SCALE_V = 0.4              # differential peak to peak at the input
 INPUT_LSB_V = FULL_SCALE_V / 16
 FULL_SCALE_AMPLITUDE_V = FULL_SCALE_V / 2
@@ -26,12 +27,12 @@ NOISE_SEED = 1
 
 SOURCES = ("simulation", "estimate")
 SECTIONS = {
-    "buffer": ("coefficients", "offset_v", "source"),
-    "array": ("thresholds_v", "gains", "source"),
-    "latch": ("offsets_v", "source"),
-    "noise": ("sigma_v", "source"),
-    "settling": ("residue", "source"),
+    "levels": ("thresholds_v", "dc_crossings_v", "gains", "search_low_v", "search_high_v", "source"),
+    "settling": ("residue", "slope_per_s", "source"),
+    "jitter": ("rms_s", "source"),
+    "noise": ("output_v", "source"),
 }
+ESTIMATES = ("jitter", "noise")     # ngspice has no clock jitter and its devices are silent in transient
 
 
 class ModelError(Exception):
@@ -39,17 +40,24 @@ class ModelError(Exception):
 
 
 @dataclass
-class Parameters:
+class Fitted:
     corner: str
     seed: int
-    buffer_offset_v: float
-    coefficients: np.ndarray    # c1, c3, c5
-    thresholds_v: np.ndarray    # at the array input, level -7 .. +7
-    gains: np.ndarray
-    latch_offsets_v: np.ndarray
-    noise_sigma_v: float        # at the array input
-    residue: float
+    thresholds_v: np.ndarray    # input-referred, strobed, levels -8 .. +8
+    dc_crossings_v: np.ndarray
+    gains: np.ndarray           # level output over differential input at the DC crossing
+    search_low_v: np.ndarray
+    search_high_v: np.ndarray
+    residue: float              # share of the last held step left at the strobe
+    slope_per_s: float          # slope of the normalised held step at the strobe
+    jitter_rms_s: float
+    noise_output_v: float       # rms noise at a level's output, from level 0
     sources: dict
+
+    @property
+    def noise_sigma_v(self):
+        """Input-referred comparator noise of each level, sigma_j = v_n / A_j."""
+        return self.noise_output_v / self.gains
 
 
 # PARAMETERS
@@ -85,11 +93,19 @@ def _section(data, name):
         raise ModelError(f"{name} holds unknown key {unknown[0]!r}")
     if section["source"] not in SOURCES:
         raise ModelError(f"{name}.source is {section['source']!r}, not one of {', '.join(SOURCES)}")
+    if name in ESTIMATES and section["source"] != "estimate":
+        raise ModelError(f"{name}.source is {section['source']!r}, but the {name} term is an estimate")
     return section
 
 
+def _rising(values, where):
+    if np.any(np.diff(values) <= 0):
+        raise ModelError(f"{where} do not rise from level to level")
+    return values
+
+
 def parse(data):
-    """Parameters from the decoded JSON object, with every key and value checked."""
+    """Fitted parameters from the decoded JSON object, with every key and value checked."""
     if not isinstance(data, dict):
         raise ModelError("the parameters are not a JSON object")
     unknown = sorted(set(data) - set(SECTIONS) - {"corner", "seed"})
@@ -102,40 +118,45 @@ def parse(data):
         raise ModelError(f"corner is {data['corner']!r}, not a corner name")
     if isinstance(data["seed"], bool) or not isinstance(data["seed"], int):
         raise ModelError(f"seed is {data['seed']!r}, not an integer")
+    sections = {name: _section(data, name) for name in SECTIONS}
 
-    buffer = _section(data, "buffer")
-    array = _section(data, "array")
-    latch = _section(data, "latch")
-    noise = _section(data, "noise")
-    settling = _section(data, "settling")
-
-    coefficients = _numbers(buffer["coefficients"], 3, "buffer.coefficients")
-    if coefficients[0] <= 0:
-        raise ModelError(f"buffer gain c1 is {coefficients[0]}, it must be positive")
-    gains = _numbers(array["gains"], LEVELS, "array.gains")
+    levels = sections["levels"]
+    thresholds = _rising(_numbers(levels["thresholds_v"], LEVEL_COUNT, "levels.thresholds_v"),
+                         "levels.thresholds_v")
+    crossings = _rising(_numbers(levels["dc_crossings_v"], LEVEL_COUNT, "levels.dc_crossings_v"),
+                        "levels.dc_crossings_v")
+    gains = _numbers(levels["gains"], LEVEL_COUNT, "levels.gains")
     if np.any(gains <= 0):
-        raise ModelError("array.gains holds a value that is not positive")
-    sigma = _number(noise["sigma_v"], "noise.sigma_v")
-    if sigma < 0:
-        raise ModelError(f"noise.sigma_v is {sigma}, it must not be negative")
-    # The comparator noise comes from a .noise run and is never a simulation of the decisions.
-    if noise["source"] != "estimate":
-        raise ModelError(f"noise.source is {noise['source']!r}, the comparator noise is an estimate")
-    residue = _number(settling["residue"], "settling.residue")
+        raise ModelError("levels.gains holds a value that is not positive")
+    low = _numbers(levels["search_low_v"], LEVEL_COUNT, "levels.search_low_v")
+    high = _numbers(levels["search_high_v"], LEVEL_COUNT, "levels.search_high_v")
+    if np.any(high <= low):
+        raise ModelError("levels.search_high_v lies at or below levels.search_low_v")
+
+    residue = _number(sections["settling"]["residue"], "settling.residue")
     if not -1 < residue < 1:
         raise ModelError(f"settling.residue is {residue}, outside -1 to 1")
+    slope = _number(sections["settling"]["slope_per_s"], "settling.slope_per_s")
+    jitter = _number(sections["jitter"]["rms_s"], "jitter.rms_s")
+    if jitter < 0:
+        raise ModelError(f"jitter.rms_s is {jitter}, it must not be negative")
+    noise = _number(sections["noise"]["output_v"], "noise.output_v")
+    if noise < 0:
+        raise ModelError(f"noise.output_v is {noise}, it must not be negative")
 
-    return Parameters(
+    return Fitted(
         corner=data["corner"],
         seed=data["seed"],
-        buffer_offset_v=_number(buffer["offset_v"], "buffer.offset_v"),
-        coefficients=coefficients,
-        thresholds_v=_numbers(array["thresholds_v"], LEVELS, "array.thresholds_v"),
+        thresholds_v=thresholds,
+        dc_crossings_v=crossings,
         gains=gains,
-        latch_offsets_v=_numbers(latch["offsets_v"], LEVELS, "latch.offsets_v"),
-        noise_sigma_v=sigma,
+        search_low_v=low,
+        search_high_v=high,
         residue=residue,
-        sources={name: data[name]["source"] for name in SECTIONS},
+        slope_per_s=slope,
+        jitter_rms_s=jitter,
+        noise_output_v=noise,
+        sources={name: section["source"] for name, section in sections.items()},
     )
 
 
@@ -155,28 +176,54 @@ def load(path):
 
 # CHANNEL
 
-def buffer_output(inputs, parameters):
-    """y = o + c1 x + c3 x^3 + c5 x^5."""
-    x = np.asarray(inputs, dtype=float)
-    c1, c3, c5 = parameters.coefficients
-    return parameters.buffer_offset_v + c1 * x + c3 * x ** 3 + c5 * x ** 5
+def _record(inputs):
+    inputs = np.asarray(inputs, dtype=float)
+    if inputs.ndim != 1 or len(inputs) == 0:
+        raise ModelError("the input record must be a non-empty list of samples")
+    if not np.all(np.isfinite(inputs)):
+        raise ModelError("the input record holds a value that is not finite")
+    return inputs
 
 
-def level_thresholds(parameters):
-    """Threshold of each level at the array input, T_j + L_j / A_j."""
-    return parameters.thresholds_v + parameters.latch_offsets_v / parameters.gains
+def previous_samples(inputs, previous=None):
+    """The held value before each sample. Without a given first, the record is one period of a coherent input."""
+    before = np.roll(inputs, 1)
+    if previous is not None:
+        before[0] = _number(previous, "the sample before the record")
+    return before
 
 
-def strobed_input(array_inputs, residue):
-    """Array input at the strobe, y_k + r (y_k-1 - y_k)."""
-    # The record is one period of a coherent input, so the sample before the first is the last.
-    previous = np.roll(array_inputs, 1)
-    return array_inputs + residue * (previous - array_inputs)
+def aperture(inputs, before, residue, slope_per_s=0.0, timing_s=0.0):
+    """Input at the strobe, x_k - (r - s dt) (x_k - x_k-1), for a strobe dt late."""
+    return inputs - (residue - slope_per_s * timing_s) * (inputs - before)
 
 
-def bubble_correct(words):
-    """Three-input majority over each bit and its neighbours, padded with 1 below and 0 above."""
+def decisions(inputs, fitted, previous=None):
+    """Latch decisions [sample, level -8 .. +8]: level j fires at sample k when x_k - r (x_k - x_k-1) > T_j."""
+    inputs = _record(inputs)
+    strobed = aperture(inputs, previous_samples(inputs, previous), fitted.residue)
+    return strobed[:, None] > fitted.thresholds_v[None, :]
+
+
+def noisy_decisions(inputs, fitted, seed=NOISE_SEED, previous=None):
+    """Level j fires when x_k - (r - s dt_k) (x_k - x_k-1) + n_kj > T_j.
+
+    The strobe's timing error dt_k is drawn once a sample, since one clock strobes every latch, and each
+    latch draws its own noise n_kj of sigma v_n / A_j.
+    """
+    inputs = _record(inputs)
+    rng = np.random.default_rng(seed)
+    timing = rng.normal(0.0, fitted.jitter_rms_s, size=len(inputs))
+    noise = rng.normal(0.0, 1.0, size=(len(inputs), LEVEL_COUNT)) * fitted.noise_sigma_v[None, :]
+    strobed = aperture(inputs, previous_samples(inputs, previous), fitted.residue, fitted.slope_per_s, timing)
+    return strobed[:, None] + noise > fitted.thresholds_v[None, :]
+
+
+def correct(words):
+    """c_i = majority(p_i, p_i+1, p_i+2) over p = {0, w[16:0], 1}, so a 1 lies below bit 0 and a 0 above bit 16."""
     words = np.asarray(words, dtype=bool)
+    if words.ndim != 2 or words.shape[1] != LEVEL_COUNT:
+        raise ModelError(f"a latch word holds {LEVEL_COUNT} bits")
     count = len(words)
     padded = np.hstack([np.ones((count, 1), bool), words, np.zeros((count, 1), bool)])
     below, middle, above = padded[:, :-2], padded[:, 1:-1], padded[:, 2:]
@@ -184,36 +231,21 @@ def bubble_correct(words):
 
 
 def encode(words):
-    """Codes from latch words (bit i set when level i - 7 fired), as the logic encodes them."""
-    corrected = bubble_correct(words)
-    count = len(corrected)
-    one_hot = np.zeros((count, LEVELS + 1), bool)
-    one_hot[:, 0] = ~corrected[:, 0]
-    one_hot[:, 1:LEVELS] = corrected[:, :-1] & ~corrected[:, 1:]
-    one_hot[:, LEVELS] = corrected[:, -1]
+    """Codes of 17-bit latch words (bit 0 is level -8): the ones in c[15:1].
 
-    # Every set one-hot bit is ORed into the code, as in the logic, so a word left with two edges gives their OR.
-    codes = np.zeros(count, dtype=int)
-    for index in range(LEVELS + 1):
-        codes |= np.where(one_hot[:, index], index, 0)
-    return codes
+    No end override, because a flip at +7 and +8 on a word of code 0 would then read 15.
+    """
+    return correct(words)[:, MAIN].sum(axis=1).astype(int)
 
 
-def quantize(inputs, parameters, seed=NOISE_SEED):
+def overrange(words):
+    corrected = correct(words)
+    return corrected[:, 16] | ~corrected[:, 0]
+
+
+def quantize(inputs, fitted, seed=NOISE_SEED, previous=None):
     """Codes for a record of held differential inputs."""
-    inputs = np.asarray(inputs, dtype=float)
-    if inputs.ndim != 1 or len(inputs) == 0:
-        raise ModelError("the input record must be a non-empty list of samples")
-    if not np.all(np.isfinite(inputs)):
-        raise ModelError("the input record holds a value that is not finite")
-
-    array_inputs = buffer_output(inputs, parameters)
-    at_strobe = strobed_input(array_inputs, parameters.residue)
-
-    rng = np.random.default_rng(seed)
-    noise = rng.normal(0.0, parameters.noise_sigma_v, size=(len(inputs), LEVELS))
-    words = at_strobe[:, None] - level_thresholds(parameters)[None, :] + noise > 0
-    return encode(words)
+    return encode(noisy_decisions(inputs, fitted, seed, previous))
 
 
 # STIMULUS AND SCORING
@@ -269,9 +301,9 @@ def figure_record():
     return coherent_sine(FIGURE_COUNT, FIGURE_CYCLES, FIGURE_AMPLITUDE * FULL_SCALE_AMPLITUDE_V)
 
 
-def figures(parameters, seed=NOISE_SEED):
+def figures(fitted, seed=NOISE_SEED):
     """SNDR and SFDR of the 8192-point sine at 4093/8192 fs, and its codes."""
-    codes = quantize(figure_record(), parameters, seed)
+    codes = quantize(figure_record(), fitted, seed)
     sndr, sfdr = score_codes(codes, FIGURE_CYCLES)
     return sndr, sfdr, codes
 
@@ -280,35 +312,19 @@ def figures(parameters, seed=NOISE_SEED):
 
 @dataclass
 class Linearity:
-    thresholds_v: np.ndarray    # input-referred transitions to codes 1 .. 15
     dnl: np.ndarray             # codes 1 .. 14, LSB
     inl: np.ndarray             # transitions 1 .. 15, endpoint, LSB
     dnl_peak: float
     inl_peak: float
 
 
-def input_thresholds(parameters):
-    """Differential input at which each level fires, the buffer inverted at every level threshold."""
-    offset = parameters.buffer_offset_v
-    c1, c3, c5 = parameters.coefficients
-    found = []
-    for target in level_thresholds(parameters):
-        roots = np.roots([c5, 0.0, c3, 0.0, c1, offset - target])
-        real = roots[np.abs(roots.imag) <= 1e-9 * max(1.0, np.abs(roots).max())].real
-        # The linear estimate picks the branch when the polynomial folds back outside the input range.
-        linear = (target - offset) / c1
-        found.append(real[np.argmin(np.abs(real - linear))])
-    return np.array(found)
-
-
-def linearity(parameters):
-    edges = input_thresholds(parameters)
-    lsb = (edges[-1] - edges[0]) / (LEVELS - 1)
-    if lsb <= 0:
-        raise ModelError("the end thresholds do not rise, so no endpoint LSB exists")
+def linearity(fitted):
+    """DNL and endpoint INL of the 15 main thresholds."""
+    edges = fitted.thresholds_v[MAIN]
+    lsb = (edges[-1] - edges[0]) / (len(edges) - 1)
     dnl = np.diff(edges) / lsb - 1
-    inl = (edges - edges[0]) / lsb - np.arange(LEVELS)
-    return Linearity(edges, dnl, inl, float(np.max(np.abs(dnl))), float(np.max(np.abs(inl))))
+    inl = (edges - edges[0]) / lsb - np.arange(len(edges))
+    return Linearity(dnl, inl, float(np.max(np.abs(dnl))), float(np.max(np.abs(inl))))
 
 
 # FITTING
@@ -325,44 +341,8 @@ def _vector(values, where, minimum=2):
     return values
 
 
-def fit_buffer(inputs, outputs):
-    """Least-squares offset and odd polynomial to fifth order of a buffer transfer, as the buffer section of the parameters."""
-    x = _vector(inputs, "buffer input", minimum=4)
-    y = _vector(outputs, "buffer output", minimum=4)
-    if len(x) != len(y):
-        raise ModelError(f"{len(x)} buffer inputs for {len(y)} outputs")
-    basis = np.column_stack([np.ones_like(x), x, x ** 3, x ** 5])
-    solution, _, rank, _ = np.linalg.lstsq(basis, y, rcond=None)
-    if rank < 4:
-        raise ModelError("the buffer sweep has too few distinct inputs for a fifth-order fit")
-    offset, c1, c3, c5 = solution
-    return {"coefficients": [float(c1), float(c3), float(c5)], "offset_v": float(offset)}
-
-
-def settling_residue(times, values, step_time, strobe_time):
-    """Fraction of a step still unsettled at the strobe, against the value at the end of the record."""
-    times = _vector(times, "step response times")
-    values = _vector(values, "step response values")
-    if len(times) != len(values):
-        raise ModelError(f"{len(times)} times for {len(values)} values")
-    if np.any(np.diff(times) <= 0):
-        raise ModelError("the step response times do not increase")
-    if not strobe_time > step_time:
-        raise ModelError(f"the strobe at {strobe_time} does not follow the step at {step_time}")
-    if step_time < times[0] or strobe_time >= times[-1]:
-        raise ModelError(f"the record from {times[0]} to {times[-1]} does not span the step at {step_time} "
-                         f"and the strobe at {strobe_time}")
-
-    initial = np.interp(step_time, times, values)
-    at_strobe = np.interp(strobe_time, times, values)
-    final = values[-1]
-    if final == initial:
-        raise ModelError("the record holds no step")
-    return float((final - at_strobe) / (final - initial))
-
-
-def noise_sigma(frequencies, density, gain):
-    """Input-referred RMS noise from an output noise density in V/sqrt(Hz), trapezoid rule over the band given."""
+def noise_rms(frequencies, density):
+    """RMS of an output noise density in V/sqrt(Hz), trapezoid rule over the band given."""
     frequencies = _vector(frequencies, "noise frequencies")
     density = _vector(density, "noise density")
     if len(frequencies) != len(density):
@@ -371,13 +351,8 @@ def noise_sigma(frequencies, density, gain):
         raise ModelError("the noise frequencies do not increase")
     if np.any(density < 0):
         raise ModelError("the noise density holds a negative value")
-    gain = _number(gain, "noise gain")
-    if gain <= 0:
-        raise ModelError(f"the noise gain is {gain}, it must be positive")
-
     spectral = density ** 2
-    output_power = np.sum(np.diff(frequencies) * (spectral[1:] + spectral[:-1]) / 2)
-    return float(np.sqrt(output_power) / gain)
+    return float(np.sqrt(np.sum(np.diff(frequencies) * (spectral[1:] + spectral[:-1]) / 2)))
 
 
 # RECORDS
@@ -413,22 +388,25 @@ def record_cycles(inputs):
 
 # REPORT
 
-def print_parameters(parameters):
-    sources = parameters.sources
-    c1, c3, c5 = parameters.coefficients
-    print(f"corner {parameters.corner}, seed {parameters.seed}")
-    print(f"buffer ({sources['buffer']}): offset {parameters.buffer_offset_v * 1e3:+.3f} mV, "
-          f"c1 {c1:.4f}, c3 {c3:+.4f} V/V^3, c5 {c5:+.4f} V/V^5")
-    print(f"array ({sources['array']}), latch ({sources['latch']}):")
-    print("  level  threshold_mV  gain   latch_mV  level_mV  input_mV")
-    inputs = input_thresholds(parameters)
-    for level, threshold, gain, latch, effective, at_input in zip(
-            LEVEL_INDICES, parameters.thresholds_v, parameters.gains,
-            parameters.latch_offsets_v, level_thresholds(parameters), inputs):
-        print(f"  {level:+5d}  {threshold * 1e3:12.3f}  {gain:5.3f}  {latch * 1e3:8.3f}  "
-              f"{effective * 1e3:8.3f}  {at_input * 1e3:8.3f}")
-    print(f"noise ({sources['noise']}): sigma {parameters.noise_sigma_v * 1e3:.4f} mV at the array input")
-    print(f"settling ({sources['settling']}): residue {parameters.residue:.5f}")
+def print_parameters(fitted):
+    sources = fitted.sources
+    lsb = INPUT_LSB_V
+    print(f"corner {fitted.corner}, seed {fitted.seed}")
+    print(f"levels ({sources['levels']}), strobed on the channel, input-referred:")
+    print("  level  threshold_mV  dc_crossing_mV  strobed_less_dc_LSB  gain  search_LSB  noise_uV")
+    for level, threshold, crossing, gain, low, high, sigma in zip(
+            LEVELS, fitted.thresholds_v, fitted.dc_crossings_v, fitted.gains,
+            fitted.search_low_v, fitted.search_high_v, fitted.noise_sigma_v):
+        print(f"  {level:+5d}  {threshold * 1e3:12.3f}  {crossing * 1e3:14.3f}  "
+              f"{(threshold - crossing) / lsb:+19.4f}  {gain:4.2f}  {(high - low) / lsb:10.4f}  {sigma * 1e6:8.1f}")
+    shift = (fitted.thresholds_v - fitted.dc_crossings_v) / lsb
+    print(f"strobed less DC: mean {np.mean(shift):+.4f} LSB, worst {shift[np.argmax(np.abs(shift))]:+.4f} LSB")
+    print(f"settling ({sources['settling']}): residue r {fitted.residue:.5f}, "
+          f"slope s {fitted.slope_per_s * 1e-9:.5f} /ns at the strobe")
+    print(f"jitter ({sources['jitter']}): {fitted.jitter_rms_s * 1e12:.2f} ps rms, "
+          f"aperture x_k - (r - s dt) (x_k - x_k-1)")
+    print(f"noise ({sources['noise']}): {fitted.noise_output_v * 1e3:.4f} mV rms at level 0's output, "
+          f"so sigma_j is v_n / A_j at the input")
 
 
 def write_spectrum(path, values):
@@ -455,26 +433,23 @@ def main(argv=None):
         parser.error("--cycles applies to a --record table only")
 
     try:
-        parameters = load(arguments.parameters)
-        print_parameters(parameters)
+        fitted = load(arguments.parameters)
+        print_parameters(fitted)
         if arguments.record:
             inputs = read_record(arguments.record)
             cycles = arguments.cycles if arguments.cycles is not None else record_cycles(inputs)
             _check_cycles(len(inputs), cycles)
-            codes = quantize(inputs, parameters, arguments.noise_seed)
+            codes = quantize(inputs, fitted, arguments.noise_seed)
             sndr, _ = score_codes(codes, cycles)
             print(f"record {arguments.record}: {len(inputs)} samples, {cycles} cycles")
             print(f"sndr_db = {sndr:.3f}")
         else:
-            sndr, sfdr, codes = figures(parameters, arguments.noise_seed)
+            sndr, sfdr, codes = figures(fitted, arguments.noise_seed)
             print(f"sndr_db = {sndr:.3f}")
             print(f"sfdr_db = {sfdr:.3f}")
         if arguments.spectrum:
             write_spectrum(arguments.spectrum, codes_to_volts(codes))
-    except ModelError as error:
-        print(f"penflash_model failed: {error}", file=sys.stderr)
-        return 1
-    except OSError as error:
+    except (ModelError, OSError) as error:
         print(f"penflash_model failed: {error}", file=sys.stderr)
         return 1
     return 0

@@ -5,7 +5,6 @@ from pathlib import Path
 
 import numpy as np
 import pytest
-from scipy.optimize import brentq
 from scipy.stats import norm
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -16,29 +15,32 @@ LSB = model.INPUT_LSB_V
 COUNT = model.FIGURE_COUNT
 CYCLES = model.FIGURE_CYCLES
 FULL_SCALE = model.FULL_SCALE_AMPLITUDE_V
-LEVEL_ZERO = 7      # index of level 0 in the level lists
+LEVEL_ZERO = 8      # index of level 0 in the 17 levels
 
 
 def ideal_data():
+    levels = [float(level * LSB) for level in model.LEVELS]
     return {
         "corner": "tt", "seed": 1,
-        "buffer": {"coefficients": [2.0, 0.0, 0.0], "offset_v": 0.0, "source": "simulation"},
-        "array": {"thresholds_v": [level * 0.05 for level in range(-7, 8)], "gains": [2.0] * 15,
-                  "source": "simulation"},
-        "latch": {"offsets_v": [0.0] * 15, "source": "simulation"},
-        "noise": {"sigma_v": 0.0, "source": "estimate"},
-        "settling": {"residue": 0.0, "source": "simulation"},
+        "levels": {"thresholds_v": list(levels), "dc_crossings_v": list(levels), "gains": [4.4] * 17,
+                   "search_low_v": [value - 3e-4 for value in levels],
+                   "search_high_v": [value + 3e-4 for value in levels], "source": "simulation"},
+        "settling": {"residue": 0.0, "slope_per_s": 0.0, "source": "simulation"},
+        "jitter": {"rms_s": 0.0, "source": "estimate"},
+        "noise": {"output_v": 0.0, "source": "estimate"},
     }
 
 
 def channel_data():
     data = ideal_data()
-    data["buffer"]["coefficients"] = [2.0, -0.3, 0.0]
-    data["array"]["thresholds_v"] = list(np.arange(-7, 8) * 0.05 + np.random.default_rng(1).normal(0, 4e-3, 15))
-    data["array"]["gains"] = [2.1] * 15
-    data["latch"]["offsets_v"] = list(np.random.default_rng(2).normal(0, 3.4e-3, 15))
-    data["noise"]["sigma_v"] = 0.5e-3
-    data["settling"]["residue"] = 0.002
+    rng = np.random.default_rng(1)
+    crossings = model.LEVELS * LSB + rng.normal(0, 2.5e-3, 17)
+    data["levels"]["dc_crossings_v"] = list(crossings)
+    data["levels"]["thresholds_v"] = list(crossings + rng.normal(-1.5e-3, 1e-3, 17))
+    data["levels"]["gains"] = list(4.4 + rng.normal(0, 0.1, 17))
+    data["settling"] = {"residue": 0.003, "slope_per_s": 5e6, "source": "simulation"}
+    data["jitter"]["rms_s"] = 1e-12
+    data["noise"]["output_v"] = 1.8e-3
     return data
 
 
@@ -82,14 +84,6 @@ def test_ideal_sndr_matches_a_fine_sine_fit(amplitude):
         assert sndr == pytest.approx(25.59, abs=0.02)
 
 
-@pytest.mark.xfail(strict=True, reason="listed miss: the exact 4-bit staircase gives 25.59 dB, 0.01 dB below the "
-                   "6.02 N + 1.76 dB band of 25.8 +/- 0.2 dB")
-def test_ideal_sndr_within_the_textbook_band():
-    inputs = model.coherent_sine(COUNT, CYCLES, FULL_SCALE)
-    sndr, _ = model.score_codes(model.quantize(inputs, parameters()), CYCLES)
-    assert sndr == pytest.approx(25.8, abs=0.2)
-
-
 def test_fft_scoring_matches_a_sine_fit_of_the_same_codes():
     codes = model.quantize(model.figure_record(), parameters(channel_data()))
     phases = 2 * np.pi * CYCLES * np.arange(COUNT) / COUNT + model.FIGURE_PHASE
@@ -101,81 +95,219 @@ def test_codes_map_to_the_input_full_scale():
     assert model.codes_to_volts([0, 8, 15]) == pytest.approx([-0.1875, 0.0125, 0.1875])
 
 
-# BUBBLE CORRECTION AND ENCODING
+# ENCODER
 
 def word(*ones):
-    bits = np.zeros(15, dtype=bool)
+    bits = np.zeros(17, dtype=bool)
     bits[list(ones)] = True
     return bits
 
 
-@pytest.mark.parametrize("bits, code", [
-    (word(), 0),
-    (word(*range(15)), 15),
-    (word(0, 1, 2), 3),
-    (word(0, 1, 3), 3),
-    (word(0, 1, 2, 5), 3),
-    (word(1), 1),
-    (word(0, 3, 4), 5),
-    (word(0, 3, 4, 5), 7),
-    (word(*range(14)), 14),
+def thermometer(ones):
+    return word(*range(ones))
+
+
+@pytest.mark.parametrize("ones", range(18))
+def test_thermometer_codes_follow_the_definition(ones):
+    bits = thermometer(ones)[None, :]
+    assert model.encode(bits)[0] == min(max(ones - 1, 0), 15)
+    assert model.overrange(bits)[0] == (ones in (0, 17))
+
+
+# Bit 0 is level -8 (tm8), bits 1 .. 15 are t0 .. t14 and bit 16 is level +8 (tp8).
+@pytest.mark.parametrize("bits, code, ovr", [
+    (word(0, 1, 3, 4), 4, False),               # one flip inside the run, filled
+    (word(0, 1, 2, 3, 4, 8), 4, False),         # one flip above the run, dropped
+    (word(1, 2, 3, 4), 4, False),               # bit 0 cleared under a run, filled
+    (word(1), 0, False),                        # bit 0 cleared under bit 1 alone: in range, code 0
+    (word(*range(15), 16), 15, False),          # lone +8 over a run of 15, dropped
+    (word(0, 1, 2, 3, 4, 7, 8), 6, False),      # two flips above the run stay, 2 LSB high
+    (word(0, 1, 4), 1, False),                  # two flips inside the run spread it, 3 LSB low
+    (word(*range(16)), 15, False),
+    (word(*range(17)), 15, True),
+    (word(), 0, True),
+    (word(16), 0, True),                        # +8 alone is dropped, and the word lies below -8
+    (word(0, 15, 16), 1, True),                 # +7 and +8 flipped over code 0: a 1 LSB error and a false OVR, not code 15
 ])
-def test_encoding_follows_the_logic(bits, code):
-    # word(0, 3, 4, 5) keeps two edges after the majority (one-hot 1 and 6), and the logic ORs them to 7
+def test_flipped_words_follow_the_definition(bits, code, ovr):
     assert model.encode(bits[None, :])[0] == code
+    assert model.overrange(bits[None, :])[0] == ovr
 
 
-def test_ramp_transitions_lie_at_the_level_thresholds():
-    channel = channel_data()
-    channel["noise"]["sigma_v"] = 0.0
-    channel["settling"]["residue"] = 0.0
-    fitted = parameters(channel)
-    ramp = np.linspace(-0.21, 0.21, 42001)
-    codes = model.quantize(ramp, fitted)
+@pytest.mark.parametrize("ones", range(18))
+def test_one_flip_moves_the_code_by_one_at_most(ones):
+    true = min(max(ones - 1, 0), 15)
+    for flipped in range(17):
+        bits = thermometer(ones)
+        bits[flipped] = ~bits[flipped]
+        assert abs(model.encode(bits[None, :])[0] - true) <= 1
+
+
+def test_encoder_takes_17_bits_only():
+    with pytest.raises(model.ModelError):
+        model.encode(np.zeros((1, 15), bool))
+
+
+def test_ramp_transitions_lie_at_the_thresholds():
+    fitted = parameters(channel_data())
+    fitted.noise_output_v = 0.0
+    fitted.jitter_rms_s = 0.0
+    fitted.residue = 0.0
+    ramp = np.linspace(-0.22, 0.22, 44001)
+    words = model.decisions(ramp, fitted)
+    codes = model.encode(words)
     assert np.all(np.diff(codes) >= 0)
     steps = ramp[np.flatnonzero(np.diff(codes)) + 1]
-    assert steps == pytest.approx(model.input_thresholds(fitted), abs=1.1e-5)
+    assert steps == pytest.approx(fitted.thresholds_v[model.MAIN], abs=1.1e-5)
+    ovr = model.overrange(words)
+    assert ramp[np.flatnonzero(np.diff(ovr))[0] + 1] == pytest.approx(fitted.thresholds_v[0], abs=1.1e-5)
+    assert ramp[np.flatnonzero(np.diff(ovr))[1] + 1] == pytest.approx(fitted.thresholds_v[16], abs=1.1e-5)
 
 
-# OFFSETS, GAINS AND LINEARITY
+def test_overrange_at_full_scale():
+    fitted = parameters()
+    words = model.decisions([-0.2001, -0.1999, 0.1999, 0.2001], fitted, previous=0.0)
+    assert list(model.overrange(words)) == [True, False, False, True]
+    assert list(model.encode(words)) == [0, 0, 15, 15]
 
-def offset_data(latch_v=0.05, gain=2.0):
+
+# DECISIONS AND APERTURE
+
+@pytest.mark.parametrize("timing, expected", [(1e-10, 0.0982), (-1e-10, 0.0978), (0.0, 0.098)])
+def test_aperture_equation(timing, expected):
+    # x_k - (r - s dt) (x_k - x_k-1) with r = 0.01 and s = 1e7 /s, so a late strobe sees less residue
+    assert model.aperture(0.1, -0.1, 0.01, 1e7, timing) == pytest.approx(expected, abs=1e-12)
+
+
+def test_decisions_are_deterministic_and_match_quantize_without_noise():
+    data = channel_data()
+    noisy = parameters(data)
+    data["noise"]["output_v"] = 0.0
+    data["jitter"]["rms_s"] = 0.0
+    quiet = parameters(data)
+    record = model.figure_record()[:512]
+    assert np.array_equal(model.decisions(record, noisy), model.decisions(record, noisy))
+    assert np.array_equal(model.decisions(record, noisy), model.decisions(record, quiet))
+    assert np.array_equal(model.encode(model.decisions(record, quiet)), model.quantize(record, quiet))
+    assert model.decisions(record, noisy).shape == (512, 17)
+
+
+def residue_codes(residue):
     data = ideal_data()
-    data["latch"]["offsets_v"][LEVEL_ZERO] = latch_v
-    data["array"]["gains"][LEVEL_ZERO] = gain
+    data["settling"]["residue"] = residue
+    # level 0 fires once x_k - r (x_k - x_k-1) > 0, so after -0.1 V with r = 0.1 the crossing lies at 0.01 / 0.9 V
+    crossing = 0.01 / 0.9
+    record = [-0.1, crossing - 5e-4, 0.1, -0.1, crossing + 5e-4, 0.1]
+    codes = model.quantize(record, parameters(data))
+    return codes[1], codes[4]
+
+
+def test_residue_of_the_previous_sample_moves_the_threshold():
+    assert residue_codes(0.1) == (7, 8)
+
+
+@pytest.mark.parametrize("residue", [0.2, 0.05, -0.1, 0.0])
+def test_residue_check_sees_a_wrong_residue(residue):
+    assert residue_codes(residue) != (7, 8)
+
+
+def test_the_sample_before_the_record_is_the_last_unless_given():
+    data = ideal_data()
+    data["settling"]["residue"] = 0.1
+    fitted = parameters(data)
+    # 0.012 after a held 0.1 V strobes at 0.0208 V; after -0.1 V at 0.0008 V; both above level 0
+    assert model.decisions([0.012, 0.1], fitted)[0, LEVEL_ZERO]
+    assert model.decisions([0.012, -0.1], fitted)[0, LEVEL_ZERO]
+    assert not model.decisions([0.005, -0.1], fitted)[0, LEVEL_ZERO]
+    assert model.decisions([0.005, -0.1], fitted, previous=0.1)[0, LEVEL_ZERO]
+
+
+def fired_fraction(data, input_v, samples=20000):
+    fitted = parameters(data)
+    words = model.noisy_decisions(np.full(samples, input_v), fitted)
+    return np.mean(words[:, LEVEL_ZERO])
+
+
+def test_noise_fires_a_level_one_sigma_away_at_its_probability():
+    # 8.8 mV rms at the output over a gain of 4.4 is 2 mV at the input
+    data = ideal_data()
+    data["noise"]["output_v"] = 8.8e-3
+    assert fired_fraction(data, 2e-3) == pytest.approx(norm.cdf(1), abs=0.011)
+
+
+@pytest.mark.parametrize("output_v, gain", [(17.6e-3, 4.4), (4.4e-3, 4.4), (8.8e-3, 8.8), (8.8e-3, 2.2)])
+def test_noise_check_sees_a_factor_of_two(output_v, gain):
+    data = ideal_data()
+    data["noise"]["output_v"] = output_v
+    data["levels"]["gains"][LEVEL_ZERO] = gain
+    assert abs(fired_fraction(data, 2e-3) - norm.cdf(1)) > 0.05
+
+
+def jitter_fraction(jitter_s, slope_per_s, pairs=20000):
+    data = ideal_data()
+    data["jitter"]["rms_s"] = jitter_s
+    data["settling"]["slope_per_s"] = slope_per_s
+    fitted = parameters(data)
+    record = np.tile([-0.1, 1e-3], pairs)
+    return np.mean(model.noisy_decisions(record, fitted)[1::2, LEVEL_ZERO])
+
+
+def test_jitter_spreads_the_strobed_input_by_the_slope():
+    # sigma = s sigma_t (x_k - x_k-1) = 1e9 /s x 9.9 ps x 0.101 V = 1 mV, and the input lies 1 mV above level 0
+    assert jitter_fraction(9.9e-12, 1e9) == pytest.approx(norm.cdf(1), abs=0.011)
+
+
+@pytest.mark.parametrize("jitter_s, slope_per_s", [(19.8e-12, 1e9), (4.95e-12, 1e9), (9.9e-12, 2e9)])
+def test_jitter_check_sees_a_factor_of_two(jitter_s, slope_per_s):
+    assert abs(jitter_fraction(jitter_s, slope_per_s) - norm.cdf(1)) > 0.05
+
+
+def test_noise_is_seeded():
+    data = channel_data()
+    data["noise"]["output_v"] = 20e-3
+    fitted = parameters(data)
+    first = model.quantize(model.figure_record(), fitted)
+    assert np.array_equal(first, model.quantize(model.figure_record(), fitted))
+    assert not np.array_equal(first, model.quantize(model.figure_record(), fitted, seed=2))
+
+
+@pytest.mark.parametrize("record", [[], [[0.1, 0.2]], [0.0, float("nan")]])
+def test_a_bad_record_fails(record):
+    with pytest.raises(model.ModelError):
+        model.decisions(record, parameters())
+
+
+# LINEARITY
+
+def moved_data(index, shift_lsb):
+    data = ideal_data()
+    data["levels"]["thresholds_v"][index] += shift_lsb * LSB
     return data
 
 
-def dnl_error(data):
+def test_half_lsb_threshold_gives_its_dnl():
+    result = model.linearity(parameters(moved_data(LEVEL_ZERO, 0.5)))
     expected_dnl = np.zeros(14)
-    expected_dnl[LEVEL_ZERO - 1], expected_dnl[LEVEL_ZERO] = 0.5, -0.5
+    expected_dnl[6], expected_dnl[7] = 0.5, -0.5
     expected_inl = np.zeros(15)
-    expected_inl[LEVEL_ZERO] = 0.5
-    result = model.linearity(parameters(data))
-    return max(np.max(np.abs(result.dnl - expected_dnl)), np.max(np.abs(result.inl - expected_inl)))
-
-
-def test_half_lsb_latch_offset_gives_its_dnl():
-    # 50 mV at the latch over a gain of 2 is 25 mV at the array input, half an LSB
-    assert dnl_error(offset_data()) < 1e-9
-    result = model.linearity(parameters(offset_data()))
-    assert result.dnl_peak == pytest.approx(0.5)
-    assert result.inl_peak == pytest.approx(0.5)
-
-
-@pytest.mark.parametrize("latch_v, gain", [(0.1, 2.0), (-0.05, 2.0), (0.05, 4.0), (0.05, 1.0)])
-def test_dnl_check_sees_a_wrong_offset_or_gain(latch_v, gain):
-    assert dnl_error(offset_data(latch_v, gain)) > 0.2
+    expected_inl[7] = 0.5
+    assert result.dnl == pytest.approx(expected_dnl, abs=1e-9)
+    assert result.inl == pytest.approx(expected_inl, abs=1e-9)
 
 
 @pytest.mark.parametrize("first, second", [(0.3, -0.6), (-0.6, 0.3)])
 def test_linearity_picks_the_worst_in_either_order(first, second):
-    data = ideal_data()
-    data["array"]["thresholds_v"][3] += first * 0.05
-    data["array"]["thresholds_v"][10] += second * 0.05
+    data = moved_data(4, first)
+    data["levels"]["thresholds_v"][11] += second * LSB
     result = model.linearity(parameters(data))
     assert result.dnl_peak == pytest.approx(0.6)
     assert result.inl_peak == pytest.approx(0.6)
+
+
+def test_the_overrange_levels_leave_the_linearity_alone():
+    data = moved_data(0, 0.4)
+    data["levels"]["thresholds_v"][16] -= 0.4 * LSB
+    assert model.linearity(parameters(data)).inl_peak == pytest.approx(0.0, abs=1e-12)
 
 
 def sndr_loss_error(data):
@@ -189,101 +321,13 @@ def sndr_loss_error(data):
     return abs(sndr - expected)
 
 
-def test_half_lsb_offset_costs_its_added_error_power():
-    assert sndr_loss_error(offset_data()) < 0.05
+def test_half_lsb_threshold_costs_its_added_error_power():
+    assert sndr_loss_error(moved_data(LEVEL_ZERO, 0.5)) < 0.05
 
 
-@pytest.mark.parametrize("latch_v, gain", [(0.1, 2.0), (0.05, 4.0), (0.05, 1.0)])
-def test_sndr_loss_check_sees_a_wrong_offset_or_gain(latch_v, gain):
-    assert sndr_loss_error(offset_data(latch_v, gain)) > 0.2
-
-
-# BUFFER NONLINEARITY
-
-def buffer_data(c3, offset_v=3e-3):
-    data = ideal_data()
-    data["buffer"]["coefficients"] = [2.0, c3, 0.0]
-    data["buffer"]["offset_v"] = offset_v
-    return data
-
-
-def expected_input_thresholds(c3, offset_v=3e-3):
-    return np.array([brentq(lambda x: offset_v + 2.0 * x + c3 * x ** 3 - level * 0.05, -0.3, 0.3)
-                     for level in range(-7, 8)])
-
-
-def test_compressive_buffer_moves_the_outer_thresholds_out():
-    expected = expected_input_thresholds(-0.3)
-    fitted = parameters(buffer_data(-0.3))
-    assert model.input_thresholds(fitted) == pytest.approx(expected, abs=1e-9)
-    top = expected[-1]
-    assert top > 0.175 - 1.5e-3 + 1e-4
-    codes = model.quantize([top - 2e-5, top + 2e-5], fitted)
-    assert list(codes) == [14, 15]
-
-
-def test_threshold_check_sees_a_swapped_c3():
-    found = model.input_thresholds(parameters(buffer_data(0.3)))
-    assert np.max(np.abs(found - expected_input_thresholds(-0.3))) > 1e-3
-
-
-def test_swapped_c3_changes_the_inl_sign():
-    # against the endpoint line a compressive buffer pulls the inner positive levels low, so level +4 has negative INL
-    compressive = model.linearity(parameters(buffer_data(-0.3, 0.0))).inl
-    expansive = model.linearity(parameters(buffer_data(0.3, 0.0))).inl
-    assert compressive[LEVEL_ZERO + 4] < -0.01
-    assert expansive[LEVEL_ZERO + 4] > 0.01
-    assert compressive[LEVEL_ZERO - 4] == pytest.approx(-compressive[LEVEL_ZERO + 4])
-
-
-# NOISE
-
-def fired_fraction(sigma_v, model_sigma_v, samples=20000):
-    data = ideal_data()
-    data["noise"]["sigma_v"] = model_sigma_v
-    # the input sits sigma_v above level 0 at the array input, one sigma for a right model
-    codes = model.quantize(np.full(samples, sigma_v / 2), parameters(data))
-    assert set(np.unique(codes)) <= {7, 8}
-    return np.mean(codes == 8)
-
-
-def test_noise_fires_a_level_one_sigma_away_at_its_probability():
-    assert fired_fraction(2e-3, 2e-3) == pytest.approx(norm.cdf(1), abs=0.011)
-
-
-@pytest.mark.parametrize("model_sigma_v", [4e-3, 1e-3])
-def test_noise_check_sees_a_factor_of_two(model_sigma_v):
-    assert abs(fired_fraction(2e-3, model_sigma_v) - norm.cdf(1)) > 0.05
-
-
-def test_noise_is_seeded():
-    data = channel_data()
-    data["noise"]["sigma_v"] = 5e-3
-    fitted = parameters(data)
-    first = model.quantize(model.figure_record(), fitted)
-    assert np.array_equal(first, model.quantize(model.figure_record(), fitted))
-    assert not np.array_equal(first, model.quantize(model.figure_record(), fitted, seed=2))
-
-
-# SETTLING
-
-def settling_codes(residue):
-    data = ideal_data()
-    data["settling"]["residue"] = residue
-    # level 0 fires once y2 (1 - r) + r y1 > 0, so with y1 = -0.2 V and r = 0.1 the crossing lies at x2 = 0.1 / 9 V
-    crossing = 0.1 / 9
-    record = [-0.1, crossing - 5e-4, 0.1, -0.1, crossing + 5e-4, 0.1]
-    codes = model.quantize(record, parameters(data))
-    return codes[1], codes[4]
-
-
-def test_residue_of_the_previous_sample_moves_the_threshold():
-    assert settling_codes(0.1) == (7, 8)
-
-
-@pytest.mark.parametrize("residue", [0.2, 0.05, -0.1, 0.0])
-def test_settling_check_sees_a_wrong_residue(residue):
-    assert settling_codes(residue) != (7, 8)
+@pytest.mark.parametrize("shift_lsb", [0.75, 0.25, 0.0])
+def test_sndr_loss_check_sees_a_wrong_shift(shift_lsb):
+    assert sndr_loss_error(moved_data(LEVEL_ZERO, shift_lsb)) > 0.05
 
 
 # SPECTRUM
@@ -326,83 +370,40 @@ def test_a_signal_bin_outside_the_spectrum_fails(cycles):
         model.sndr_sfdr(two_tones([(1234, -40)]), cycles)
 
 
-# FITTING
+# NOISE INTEGRAL
 
-def test_fit_buffer_recovers_known_coefficients():
-    x = np.linspace(-0.25, 0.25, 101)
-    y = 3e-3 + 2.05 * x - 0.31 * x ** 3 + 0.8 * x ** 5
-    fitted = model.fit_buffer(x, y)
-    assert fitted["offset_v"] == pytest.approx(3e-3, abs=1e-9)
-    assert fitted["coefficients"] == pytest.approx([2.05, -0.31, 0.8], abs=1e-7)
-
-
-@pytest.mark.parametrize("x, y", [(np.linspace(-0.2, 0.2, 11), np.zeros(10)), ([0.0, 0.1, 0.2], [0.0, 0.2, 0.4]),
-                                  (np.zeros(20), np.zeros(20)), ([0.0, 0.1, np.nan, 0.2], [0, 0.2, 0.3, 0.4])])
-def test_fit_buffer_rejects_a_bad_sweep(x, y):
-    with pytest.raises(model.ModelError):
-        model.fit_buffer(x, y)
-
-
-def step_response(tau_ns, end_ns=12.0, falling=False):
-    times = np.linspace(0, end_ns, 2401) * 1e-9
-    rise = np.where(times > 1e-9, 1 - np.exp(-(times - 1e-9) / (tau_ns * 1e-9)), 0.0)
-    return times, 1.1 + (-0.2 if falling else 0.2) * rise
-
-
-@pytest.mark.parametrize("falling", [False, True])
-def test_settling_residue_recovers_an_exponential(falling):
-    tau_ns = 3.5 / np.log(100)
-    times, values = step_response(tau_ns, falling=falling)
-    residue = model.settling_residue(times, values, 1e-9, 4.5e-9)
-    assert residue == pytest.approx(0.01, rel=0.03)
-    slower = model.settling_residue(*step_response(2 * tau_ns), 1e-9, 4.5e-9)
-    assert slower > 5 * residue
-
-
-@pytest.mark.parametrize("step, strobe", [(1e-9, 12.5e-9), (-1e-9, 4.5e-9), (4.5e-9, 1e-9)])
-def test_settling_residue_fails_outside_the_record(step, strobe):
-    times, values = step_response(1.0)
-    with pytest.raises(model.ModelError):
-        model.settling_residue(times, values, step, strobe)
-
-
-def test_settling_residue_fails_without_a_step():
-    times = np.linspace(0, 10e-9, 101)
-    with pytest.raises(model.ModelError):
-        model.settling_residue(times, np.full(101, 1.1), 1e-9, 4.5e-9)
-
-
-def test_noise_sigma_of_a_flat_density():
+def test_noise_rms_of_a_flat_density():
     frequencies = np.linspace(0, 1e9, 51)
-    density = np.full(51, 20e-9)
-    assert model.noise_sigma(frequencies, density, 2.0) == pytest.approx(20e-9 * np.sqrt(1e9) / 2, rel=1e-12)
-    assert model.noise_sigma(frequencies, density, 1.0) == pytest.approx(20e-9 * np.sqrt(1e9), rel=1e-12)
+    assert model.noise_rms(frequencies, np.full(51, 20e-9)) == pytest.approx(20e-9 * np.sqrt(1e9), rel=1e-12)
+    assert model.noise_rms(frequencies, np.full(51, 40e-9)) == pytest.approx(40e-9 * np.sqrt(1e9), rel=1e-12)
 
 
-def test_noise_sigma_integrates_power_not_density():
+def test_noise_rms_integrates_power_not_density():
     frequencies = np.linspace(0, 1e9, 11)
     density = np.sqrt(1e-24 * frequencies)
-    assert model.noise_sigma(frequencies, density, 1.0) == pytest.approx(np.sqrt(1e-24 * 1e18 / 2), rel=1e-12)
+    assert model.noise_rms(frequencies, density) == pytest.approx(np.sqrt(1e-24 * 1e18 / 2), rel=1e-12)
 
 
-@pytest.mark.parametrize("frequencies, density, gain", [
-    ([0, 2e8, 1e8, 3e8], [1e-8] * 4, 2.0),
-    ([0, 1e8, 1e8, 3e8], [1e-8] * 4, 2.0),
-    ([0, 1e8, 2e8, 3e8], [1e-8, -1e-9, 1e-8, 1e-8], 2.0),
-    ([0, 1e8, 2e8, 3e8], [1e-8] * 4, 0.0),
-    ([0, 1e8, 2e8], [1e-8] * 4, 2.0),
+@pytest.mark.parametrize("frequencies, density", [
+    ([0, 2e8, 1e8, 3e8], [1e-8] * 4),
+    ([0, 1e8, 1e8, 3e8], [1e-8] * 4),
+    ([0, 1e8, 2e8, 3e8], [1e-8, -1e-9, 1e-8, 1e-8]),
+    ([0, 1e8, 2e8], [1e-8] * 4),
+    ([0, 1e8, 2e8, 3e8], [1e-8, float("nan"), 1e-8, 1e-8]),
 ])
-def test_noise_sigma_rejects_a_bad_density(frequencies, density, gain):
+def test_noise_rms_rejects_a_bad_density(frequencies, density):
     with pytest.raises(model.ModelError):
-        model.noise_sigma(frequencies, density, gain)
+        model.noise_rms(frequencies, density)
 
 
 # PARAMETER FILES
 
 def test_parameter_file_round_trips(tmp_path):
     fitted = model.load(write_json(tmp_path / "channel.json", channel_data()))
-    assert fitted.coefficients == pytest.approx([2.0, -0.3, 0.0])
-    assert fitted.sources["noise"] == "estimate"
+    assert fitted.thresholds_v == pytest.approx(channel_data()["levels"]["thresholds_v"])
+    assert fitted.sources == {"levels": "simulation", "settling": "simulation", "jitter": "estimate",
+                              "noise": "estimate"}
+    assert fitted.noise_sigma_v == pytest.approx(1.8e-3 / np.array(channel_data()["levels"]["gains"]))
 
 
 def remove(data, section, key=None):
@@ -414,28 +415,40 @@ def remove(data, section, key=None):
 
 @pytest.mark.parametrize("change", [
     lambda data: remove(data, "noise"),
+    lambda data: remove(data, "jitter"),
     lambda data: remove(data, "seed"),
-    lambda data: remove(data, "array", "gains"),
+    lambda data: remove(data, "levels", "gains"),
+    lambda data: remove(data, "levels", "dc_crossings_v"),
+    lambda data: remove(data, "settling", "slope_per_s"),
     lambda data: remove(data, "settling", "source"),
-    lambda data: data["array"]["thresholds_v"].pop(),
-    lambda data: data["latch"]["offsets_v"].append(0.0),
-    lambda data: data["buffer"]["coefficients"].pop(),
-    lambda data: data["array"]["thresholds_v"].__setitem__(4, float("nan")),
-    lambda data: data["latch"]["offsets_v"].__setitem__(4, float("inf")),
-    lambda data: data["array"]["gains"].__setitem__(2, "2.0"),
-    lambda data: data["array"]["gains"].__setitem__(2, 0.0),
-    lambda data: data["noise"].__setitem__("sigma_v", True),
+    lambda data: data["levels"]["thresholds_v"].pop(),
+    lambda data: data["levels"]["dc_crossings_v"].append(0.3),
+    lambda data: data["levels"]["thresholds_v"].__setitem__(4, float("nan")),
+    lambda data: data["levels"]["search_low_v"].__setitem__(4, float("inf")),
+    lambda data: data["levels"]["gains"].__setitem__(2, "4.4"),
+    lambda data: data["levels"]["gains"].__setitem__(2, 0.0),
+    lambda data: data["levels"]["thresholds_v"].__setitem__(9, -0.1),
+    lambda data: data["levels"]["search_high_v"].__setitem__(3, -0.2),
+    lambda data: data["levels"].__setitem__("thresholds_v", {"value": 0.0}),
+    lambda data: data["noise"].__setitem__("output_v", True),
+    lambda data: data["noise"].__setitem__("output_v", -1e-3),
     lambda data: data["noise"].__setitem__("source", "simulation"),
-    lambda data: data["buffer"].__setitem__("source", "guess"),
+    lambda data: data["jitter"].__setitem__("source", "simulation"),
+    lambda data: data["jitter"].__setitem__("rms_s", -1e-12),
+    lambda data: data["levels"].__setitem__("source", "guess"),
     lambda data: data["settling"].__setitem__("residue", 1.0),
     lambda data: data.__setitem__("seed", "1"),
-    lambda data: data["latch"].__setitem__("offset_mv", [0.0] * 15),
+    lambda data: data.__setitem__("corner", ""),
+    lambda data: data["levels"].__setitem__("offsets_v", [0.0] * 17),
+    lambda data: data.__setitem__("buffer", {}),
 ])
 def test_a_bad_parameter_fails(tmp_path, change):
     data = ideal_data()
     change(data)
     with pytest.raises(model.ModelError):
         model.load(write_json(tmp_path / "bad.json", data))
+    with pytest.raises(model.ModelError):
+        model.parse(data)
 
 
 @pytest.mark.parametrize("text", ['{"corner": "tt", "seed": 1,', "corner = tt\n", "", "[1, 2, 3]"])
@@ -457,16 +470,19 @@ def figure_lines(text):
     return dict(line.split(" = ") for line in text.splitlines() if " = " in line)
 
 
-def test_command_prints_the_figures_and_the_noise_estimate(tmp_path, capsys):
+def test_command_prints_the_figures_and_the_estimates(tmp_path, capsys):
     path = write_json(tmp_path / "channel.json", channel_data())
     spectrum = tmp_path / "spectrum.csv"
     assert model.main([str(path), "--spectrum", str(spectrum)]) == 0
     output = capsys.readouterr().out
     sndr, sfdr, _ = model.figures(model.load(path))
+    assert set(figure_lines(output)) == {"sndr_db", "sfdr_db"}
     assert float(figure_lines(output)["sndr_db"]) == pytest.approx(sndr, abs=1e-3)
     assert float(figure_lines(output)["sfdr_db"]) == pytest.approx(sfdr, abs=1e-3)
     assert "noise (estimate)" in output
-    assert "buffer (simulation)" in output
+    assert "jitter (estimate)" in output
+    assert "levels (simulation)" in output
+    assert "x_k - (r - s dt) (x_k - x_k-1)" in output
 
     with open(spectrum) as handle:
         rows = list(csv.reader(handle))

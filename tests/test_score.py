@@ -154,6 +154,64 @@ def test_transitions_reject_a_falling_ramp():
         score.transitions(codes, inputs)
 
 
+# OVERRANGE
+
+def ramp_flags(inputs, low=-0.2, high=0.2):
+    inputs = np.asarray(inputs)
+    return (inputs < low) | (inputs >= high)
+
+
+def test_overrange_transitions_of_an_ideal_flag():
+    inputs = np.linspace(-0.22, 0.22, 256)
+    step = inputs[1] - inputs[0]
+    low, high = score.overrange_transitions(ramp_flags(inputs), inputs)
+    assert low == pytest.approx(-0.2, abs=step)
+    assert high == pytest.approx(0.2, abs=step)
+
+
+@pytest.mark.parametrize("low_shift, high_shift", [(0.3, -0.1), (-0.1, 0.3)])
+def test_overrange_errors_keep_side_sign_and_size(low_shift, high_shift):
+    inputs = np.linspace(-0.22, 0.22, 2048)
+    flags = ramp_flags(inputs, -0.2 + low_shift * LSB, 0.2 + high_shift * LSB)
+    low, high = score.overrange_errors(*score.overrange_transitions(flags, inputs))
+    assert low == pytest.approx(low_shift, abs=0.02)
+    assert high == pytest.approx(high_shift, abs=0.02)
+
+
+def test_overrange_that_never_sets_above_fails():
+    inputs = np.linspace(-0.22, 0.22, 256)
+    with pytest.raises(score.ScoreError):
+        score.overrange_transitions(inputs < -0.2, inputs)
+
+
+def test_overrange_that_never_clears_below_fails():
+    inputs = np.linspace(-0.22, 0.22, 256)
+    with pytest.raises(score.ScoreError):
+        score.overrange_transitions((inputs < 0.05) | (inputs >= 0.2), inputs)
+
+
+def test_overrange_on_a_falling_ramp_fails():
+    inputs = np.linspace(0.22, -0.22, 256)
+    with pytest.raises(score.ScoreError):
+        score.overrange_transitions(ramp_flags(inputs), inputs)
+
+
+def test_flags_are_read_with_their_code():
+    waves = waves_with_codes([0] * 8)
+    flags = [1, 0, 0, 1, 0, 1, 1, 0]
+    time_ns = waves["time"] * 1e9
+    waves["ovr"] = np.zeros(len(time_ns))
+    for index, flag in enumerate(flags):
+        start = EDGES[index] + 2 * 5.0
+        waves["ovr"][(time_ns >= start) & (time_ns < start + 5.0)] = 1.8 * flag
+    assert list(score.flags_of(waves, EDGES, 0.9)) == flags
+
+
+def test_flags_need_their_waveform():
+    with pytest.raises(score.ScoreError):
+        score.flags_of(waves_with_codes([0] * 8), EDGES, 0.9)
+
+
 # CODE ALIGNMENT
 
 def waves_with_codes(codes, latency_edges=2, vddd=1.8):
@@ -368,8 +426,8 @@ def test_settle_time_needs_its_waveforms():
 
 # DC CROSSINGS AND STROBE SHIFT
 
-def dc_sweep(offsets_v=None, gain=4.0):
-    swept = np.arange(-0.22, 0.2201, 0.004)
+def dc_sweep(offsets_v=None, gain=4.0, swept=None):
+    swept = np.arange(-0.22, 0.2201, 0.004) if swept is None else swept
     ideal = (np.arange(score.LEVELS) - 7) * stimulus.INPUT_LSB_V
     offsets_v = np.zeros(score.LEVELS) if offsets_v is None else np.asarray(offsets_v)
     waves = {"swept": swept}
@@ -382,6 +440,27 @@ def test_dc_crossings_of_known_thresholds():
     offsets = np.linspace(-2e-3, 3e-3, score.LEVELS)
     waves, ideal = dc_sweep(offsets)
     assert np.allclose(score.dc_crossings(waves), ideal + offsets, atol=5e-5)
+
+
+def test_dc_crossings_on_the_ramp_decks_coarse_grid():
+    offsets = np.linspace(3e-3, -4e-3, score.LEVELS)
+    waves, ideal = dc_sweep(offsets, gain=4.6, swept=np.arange(-0.2375, 0.2376, 0.025))
+    assert np.allclose(score.dc_crossings(waves), ideal + offsets, atol=2e-5)
+
+
+def test_rising_crossing_gives_the_slope():
+    swept = np.arange(-0.0375, 0.0376, 0.025)
+    crossing, slope = score.rising_crossing(swept, 4.0 * (swept - 0.003), "line")
+    assert crossing == pytest.approx(0.003, abs=1e-9)
+    assert slope == pytest.approx(4.0, rel=1e-6)
+
+
+def test_rising_crossing_rejects_a_value_that_is_not_finite():
+    swept = np.arange(-0.0375, 0.0376, 0.025)
+    output = swept.copy()
+    output[0] = np.nan
+    with pytest.raises(score.ScoreError, match="finite"):
+        score.rising_crossing(swept, output, "level0")
 
 
 def test_dc_crossings_need_every_level():

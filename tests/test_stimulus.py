@@ -18,6 +18,12 @@ def test_held_sample_changes_before_its_edge():
     assert stimulus.edge_time(0) - stimulus.edge_time(-1) == stimulus.PERIOD_NS
 
 
+def test_lead_in_holds_the_nominal_common_mode():
+    _, common = stimulus.held_levels(np.zeros(8), 3)
+    assert np.all(common[:stimulus.LEAD_SAMPLES] == stimulus.CM_NOMINAL_V)
+    assert np.all(common[stimulus.LEAD_SAMPLES:] != stimulus.CM_NOMINAL_V)
+
+
 def test_record_is_a_coherent_sine():
     differential = stimulus.records()["record"][0]
     spectrum = np.abs(np.fft.rfft(differential))

@@ -1,17 +1,18 @@
-// Replays the logic's input crossings from a channel transient and logs every change of CODE and VALID.
+// Replays the logic's input crossings from a channel transient and logs every change of CODE, OVR and VALID.
 // Nothing in the channel reads the logic's outputs, so running the RTL after the transient on the
 // latch outputs' crossing times gives the words that a co-simulation would give.
-//   +events=FILE  lines "time_ns pin value", time ascending in whole ps; pin 0..14 thermometer, 15 clk, 16 pd.
-//                 The first 17 lines, at time 0, give every pin's starting value.
-//   +out=FILE     lines "time_ns code valid", code and valid in binary with x where unknown.
+//   +events=FILE  lines "time_ns pin value", time ascending in whole ps; pin 0..16 thermometer, 17 clk, 18 pd.
+//                 The first 19 lines, at time 0, give every pin's starting value.
+//   +out=FILE     lines "time_ns code ovr valid", in binary with x where unknown.
 `timescale 1ns / 1ps
 
 module penflash_logic_replay;
 
     logic        clk;
     logic        pd;
-    logic [14:0] thermometer;
+    logic [16:0] thermometer;
     logic [3:0]  code;
+    logic        ovr;
     logic        valid;
 
     penflash_logic logic_core (
@@ -19,6 +20,7 @@ module penflash_logic_replay;
         .pd         (pd),
         .thermometer(thermometer),
         .code       (code),
+        .ovr        (ovr),
         .valid      (valid)
     );
 
@@ -33,13 +35,13 @@ module penflash_logic_replay;
     real    time_ns;
 
     task automatic apply(input integer index, input integer level);
-        if (index < 15) thermometer[index] = level[0];
-        else if (index == 15) clk = level[0];
+        if (index < 17) thermometer[index] = level[0];
+        else if (index == 17) clk = level[0];
         else pd = level[0];
     endtask
 
-    always @(code or valid) begin
-        if (out_file != 0) $fdisplay(out_file, "%0.4f %b %b", $realtime, code, valid);
+    always @(code or ovr or valid) begin
+        if (out_file != 0) $fdisplay(out_file, "%0.4f %b %b %b", $realtime, code, ovr, valid);
     end
 
     initial begin
@@ -54,14 +56,14 @@ module penflash_logic_replay;
         while (!$feof(events_file)) begin
             fields = $fscanf(events_file, "%f %d %d\n", time_ns, pin, value);
             if (fields != 3) $fatal(1, "replay: line %0d of %s is not 'time pin value'", line_count + 1, events_path);
-            if (pin < 0 || pin > 16 || value < 0 || value > 1)
+            if (pin < 0 || pin > 18 || value < 0 || value > 1)
                 $fatal(1, "replay: line %0d names pin %0d value %0d", line_count + 1, pin, value);
             if (time_ns < $realtime - 0.0005) $fatal(1, "replay: line %0d goes back in time", line_count + 1);
             if (time_ns > $realtime) #(time_ns - $realtime);
             apply(pin, value);
             line_count = line_count + 1;
         end
-        if (line_count < 17) $fatal(1, "replay: %s gives %0d events, fewer than the 17 starting values", events_path, line_count);
+        if (line_count < 19) $fatal(1, "replay: %s gives %0d events, fewer than the 19 starting values", events_path, line_count);
         #1;
         $fdisplay(out_file, "end %0.4f %0d", $realtime, line_count);
         $fclose(out_file);

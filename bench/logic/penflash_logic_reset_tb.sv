@@ -11,8 +11,9 @@ module penflash_logic_reset_tb;
     // Nothing is initialised, so every flop of the logic starts at X.
     logic        clk;
     logic        pd;
-    logic [14:0] thermometer;
+    logic [16:0] thermometer;
     logic [3:0]  code;
+    logic        ovr;
     logic        valid;
 
     penflash_logic dut (
@@ -20,10 +21,11 @@ module penflash_logic_reset_tb;
         .pd         (pd),
         .thermometer(thermometer),
         .code       (code),
+        .ovr        (ovr),
         .valid      (valid)
     );
 
-    logic [4:0] wrong = '0;                      // {valid, code}, set once a bit reads other than 0
+    logic [5:0] wrong = '0;                      // {valid, ovr, code}, set once a bit reads other than 0
     logic       unknown_before = 1'b0;
     int         seed = 3;
 
@@ -40,14 +42,14 @@ module penflash_logic_reset_tb;
     endtask
 
     task automatic judge;
-        logic [4:0] outputs;
-        outputs = {valid, code};
-        for (int bit_index = 0; bit_index < 5; bit_index++)
+        logic [5:0] outputs;
+        outputs = {valid, ovr, code};
+        for (int bit_index = 0; bit_index < 6; bit_index++)
             if (outputs[bit_index] !== 1'b0) wrong[bit_index] = 1'b1;
     endtask
 
     // OUTPUT WATCH
-    always @(code or valid) if (judged()) judge();
+    always @(code or ovr or valid) if (judged()) judge();
 
     initial begin
         #(PD_RISE + SETTLE);
@@ -66,7 +68,7 @@ module penflash_logic_reset_tb;
             #(PERIOD / 2) clk = 1'b1;
             #(PERIOD / 2) clk = 1'b0;
         end
-        if (^{valid, code} === 1'bx) unknown_before = 1'b1;
+        if (^{valid, ovr, code} === 1'bx) unknown_before = 1'b1;
 
         wait_until(PD_RISE);
         pd = 1'b1;
@@ -74,7 +76,7 @@ module penflash_logic_reset_tb;
 
         repeat (10) begin
             #(PERIOD / 2) clk = 1'b1;
-            thermometer = 15'($random(seed));
+            thermometer = 17'($random(seed));
             #(PERIOD / 2) clk = 1'b0;
             thermometer = 'x;
         end

@@ -8,8 +8,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 RTL = ROOT / "rtl" / "penflash_logic.sv"
 BENCHES = (
-    ("failures", "penflash_logic_tb"),
-    ("reset_unknowns", "penflash_logic_reset_tb"),
+    ("penflash_logic_tb", ("failures", "error_one_flip_lsb", "error_two_flip_near_lsb", "error_two_flip_lsb")),
+    ("penflash_logic_reset_tb", ("reset_unknowns",)),
 )
 
 
@@ -18,7 +18,7 @@ class BenchError(Exception):
 
 
 def figure(log, name):
-    """The count that a bench printed as 'name = N', exactly once."""
+    """The whole number that a bench printed as 'name = N', exactly once."""
     values = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(.*?)\s*$", log, re.MULTILINE)
     if not values:
         raise BenchError(f"the bench printed no {name}")
@@ -48,12 +48,12 @@ def main():
     folder.mkdir(parents=True, exist_ok=True)
     try:
         figures = []
-        for name, top in BENCHES:
+        for top, names in BENCHES:
             log = simulate(top, folder)
             for line in log.splitlines():
-                if line.startswith("error"):
+                if line.startswith(("error at ", "error:")):
                     print(f"{top}: {line}")
-            figures.append((name, figure(log, name)))
+            figures += [(name, figure(log, name)) for name in names]
     except (BenchError, OSError) as problem:
         print(f"logic bench: {problem}", file=sys.stderr)
         return 1

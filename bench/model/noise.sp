@@ -1,33 +1,29 @@
-PENFLASH model: output noise of the middle level with its latch as load
+PENFLASH model: output noise of level 0 in the channel, latches in reset
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.include spice/penflash_bias.spice
+.include spice/penflash_ladder.spice
+.include spice/penflash_buffer.spice
+.include spice/penflash_preamp.spice
+.include spice/penflash_array.spice
 .include spice/penflash_latch.spice
-.include bench/supplies.inc
+.include spice/penflash_latch_dummy.spice
+.include spice/penflash_clock.spice
+.include spice/penflash_latch_row.spice
+.include spice/penflash_decap.spice
+.include spice/penflash_channel.spice
+* KLU breaks .noise, so this deck runs the sparse solver.
 .option num_threads=1 sparse
 
-* BIAS AND LADDER
-VPD pd 0 0
-XBIAS pd nbias pbias vdda vssa penflash_bias
-XLADDER vrefp vrefn pd ref_m10 ref_m9 ref_m8 ref_m7 ref_m6 ref_m5 ref_m4 ref_m3 ref_m2 ref_m1 ref_0
-+ ref_p1 ref_p2 ref_p3 ref_p4 ref_p5 ref_p6 ref_p7 ref_p8 ref_p9 ref_p10 vdda vssa penflash_ladder
+* The held sample is written into the run folder by bench/model_fit.py.
+.include $HELD
+.include bench/harness.inc
 
-* ARRAY INPUT
-* At zero the middle level sits at its own threshold.
-VCM cm 0 1.2
-VDIFF diff 0 dc 0 ac 1
-EINP inp cm diff 0 0.5
-EINN inn cm diff 0 -0.5
-
-* ARRAY AND LATCH
-XARRAY inp inn ref_m10 ref_m9 ref_m8 ref_m7 ref_m6 ref_m5 ref_m4 ref_m3 ref_m2 ref_m1 ref_0
-+ ref_p1 ref_p2 ref_p3 ref_p4 ref_p5 ref_p6 ref_p7 ref_p8 ref_p9 ref_p10
-+ op_m10 op_m9 op_m8 op_m7 op_m6 op_m5 op_m4 op_m3 op_m2 op_m1 op_0 op_p1 op_p2 op_p3 op_p4 op_p5 op_p6 op_p7 op_p8 op_p9 op_p10
-+ on_m10 on_m9 on_m8 on_m7 on_m6 on_m5 on_m4 on_m3 on_m2 on_m1 on_0 on_p1 on_p2 on_p3 on_p4 on_p5 on_p6 on_p7 on_p8 on_p9 on_p10
-+ nbias vdda vssa penflash_array
-* The latch sits in reset, as it does while the preamplifier settles.
-XLATCH op_0 on_0 vssd q qb vddd vssd vssa penflash_latch
+vpd pd_source 0 0
+rpd pd_source pd 50
 
 .control
-* KLU breaks .noise, so this deck runs the sparse solver.
-noise v(op_0, on_0) vdiff dec 20 1k 100g
+* At zero input level 0 sits at its own threshold, and the clock's DC value holds the latches in reset.
+noise v(xdut.op_0, xdut.on_0) vdiff_wave dec 20 1k 100g
 setplot noise1
 set wr_singlescale
 set wr_vecnames

@@ -37,16 +37,18 @@ def write_columns(path, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
+LATCHES = ["tm8"] + [f"t{level}" for level in range(score.LEVELS)] + ["tp8"]
 DECIDE_NS = 0.6        # a latch word settles this long after its strobing edge
 STEP_NS = 0.01         # rise and fall of every logic input in logic.dat
 
 
-def word_waves(edges_ns, codes, before):
-    """Times (ns) and code of the latch word: each sample's word from its decision to the next one's."""
+def word_waves(edges_ns, ones, before):
+    """Times (ns) and ones count (0 to 17) of the latch word: each sample's word from its decision to
+    the next one's."""
     times, values = [0.0], [before]
-    for edge, code in zip(edges_ns, codes):
+    for edge, count in zip(edges_ns, ones):
         times.append(edge + DECIDE_NS)
-        values.append(code)
+        values.append(count)
     return np.array(times), np.array(values)
 
 
@@ -55,13 +57,13 @@ def held(times_ns, change_ns, values):
     return np.asarray(values)[np.searchsorted(change_ns, times_ns, side="right") - 1]
 
 
-def logic_columns(edges_ns, codes, before, stop_ns, release_ns=None):
+def logic_columns(edges_ns, ones, before, stop_ns, release_ns=None):
     """The latch outputs, the internal clock and PD as the deck writes them for the logic's replay.
 
     The internal clock runs from the first lead-in edge, low while PD is high; each word settles
     DECIDE_NS after its strobe. Every change is a STEP_NS ramp, so the replay finds it at its middle.
     """
-    change, word = word_waves(edges_ns, codes, before)
+    change, word = word_waves(edges_ns, ones, before)
     rises = stimulus.FIRST_EDGE_NS + score.PERIOD_NS * np.arange(int(stop_ns // score.PERIOD_NS) + 1)
     rises = rises[(rises < stop_ns) & (rises > (release_ns or -1.0))]
     corners = np.concatenate([change, rises, rises + score.PERIOD_NS / 2, [release_ns or 0.0]])
@@ -72,9 +74,9 @@ def logic_columns(edges_ns, codes, before, stop_ns, release_ns=None):
     clock_edges = np.sort(np.concatenate([rises, rises + score.PERIOD_NS / 2]))
     clock_levels = np.tile([VDDD, 0.0], len(rises))
     columns = {"time": times * 1e-9}
-    codes_at = held(late, change, word)
-    for level in range(score.LEVELS):
-        columns[f"t{level}"] = np.where(codes_at > level, VDDD, 0.0)
+    ones_at = held(late, change, word)
+    for position, name in enumerate(LATCHES):
+        columns[name] = np.where(ones_at > position, VDDD, 0.0)
     columns["clki"] = held(late, np.concatenate([[-1.0], clock_edges]), np.concatenate([[0.0], clock_levels]))
     pd = np.zeros(len(times)) if release_ns is None else np.where(late < release_ns, VDDD, 0.0)
     columns["pd"] = pd
@@ -82,8 +84,8 @@ def logic_columns(edges_ns, codes, before, stop_ns, release_ns=None):
 
 
 def channel_columns(times_ns, change_ns, word, extra=None):
-    """The latch outputs as the deck writes them in channel.dat, on its own time grid."""
-    codes = held(times_ns, change_ns, word)
+    """The latch outputs of levels -7 to +7 as the deck writes them in channel.dat, on its own time grid."""
+    codes = np.clip(held(times_ns, change_ns, word) - 1, 0, 15)
     columns = {"time": times_ns * 1e-9}
     for level in range(score.LEVELS):
         columns[f"t{level}"] = np.where(codes > level, VDDD, 0.0)
@@ -91,11 +93,11 @@ def channel_columns(times_ns, change_ns, word, extra=None):
     return columns
 
 
-def write_run(folder, edges, codes, before, release_ns=None, extra_times=None, extra=None):
+def write_run(folder, edges, ones, before, release_ns=None, extra_times=None, extra=None):
     stop = edges[-1] + 3 * score.PERIOD_NS
-    logic = logic_columns(edges, codes, before, stop, release_ns)
+    logic = logic_columns(edges, ones, before, stop, release_ns)
     write_columns(folder / "logic.dat", logic)
-    change, word = word_waves(edges, codes, before)
+    change, word = word_waves(edges, ones, before)
     times = extra_times if extra_times is not None else np.arange(0.0, stop + 0.01, 0.5)
     write_columns(folder / "channel.dat", channel_columns(times, change, word, extra))
 
@@ -107,7 +109,7 @@ def record():
     run_files(folder, "record")
     edges, _, ideal = score.read_samples("record")
     codes = np.clip(ideal - (np.arange(len(ideal)) % 5 == 0), 0, 15)
-    write_run(folder, edges, codes, 8)
+    write_run(folder, edges, codes + 1, 9)
 
 
 def ramp():
@@ -116,9 +118,9 @@ def ramp():
     for sample, shift in shifts.items():
         folder = SPEC / "ramp" / f"tt_sample_{sample}"
         run_files(folder, "ramp")
-        thresholds = (np.arange(1, 16) - 8) * LSB + shift
-        codes = np.sum(differential[:, None] >= thresholds[None, :], axis=1)
-        write_run(folder, edges, codes, 8, extra_times=np.arange(0.0, edges[-1] + 3 * score.PERIOD_NS + 0.01, 2.5))
+        thresholds = (np.arange(17) - 8) * LSB + np.concatenate([[0.0], shift, [0.0]])
+        ones = np.sum(differential[:, None] >= thresholds[None, :], axis=1)
+        write_run(folder, edges, ones, 9, extra_times=np.arange(0.0, edges[-1] + 3 * score.PERIOD_NS + 0.01, 2.5))
 
 
 def model():
@@ -172,7 +174,7 @@ def wake():
     after = np.maximum(times - release, 0)
     common = 1.2 + np.where(times < release, 0.15, 0.15 * np.exp(-after / 15))
     extra = {"bufp": common + 0.01, "bufn": common - 0.01, "ref0": np.full(len(times), 1.2)}
-    write_run(folder, edges, codes, 0, release_ns=release, extra_times=times, extra=extra)
+    write_run(folder, edges, codes + 1, 1, release_ns=release, extra_times=times, extra=extra)
 
 
 def main():

@@ -1,0 +1,19 @@
+kind = "analog"
+
+[[spec]]
+name = "latch_offset"
+figure = "latch.offset_mv"
+max = 5
+unit = "mV"
+
+[[spec]]
+name = "latch_delay"
+figure = "latch.delay_ps"
+max = 1000
+unit = "ps"
+
+[[spec]]
+name = "latch_delay_slow"
+figure = "latch.delay_ps"
+unit = "ps"
+corners = ["ss_cold"]

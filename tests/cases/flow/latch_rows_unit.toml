@@ -1,0 +1,20 @@
+kind = "analog"
+
+[[spec]]
+name = "latch_offset"
+figure = "latch.offset_mv"
+max = 5
+unit = "mV"
+
+[[spec]]
+name = "latch_delay"
+figure = "latch.delay_ps"
+max = 1.0
+unit = "ns"
+
+[[spec]]
+name = "latch_delay_slow"
+figure = "latch.delay_ps"
+max = 850
+unit = "ps"
+corners = ["ss_cold"]

@@ -3,7 +3,7 @@
 PENFLASH is a 4-bit, 200 MS/s flash quantizer channel for SKY130, delivered as a transistor-level hard macro. It is the back end of one lane of a time-interleaved digitizer: an upstream sampler hands it a held differential sample, and it returns a binary code every clock from 1.71 to 1.89 V and from -40 to 85 C. The channel has no trim. Its offsets are held down by a resistive averaging network across an array of 21 preamplifiers, in the manner of the channel described in "A 40-GHz-Bandwidth, 4-Bit, Time-Interleaved A/D Converter Using Photoconductive Sampling" (Nathawad et al., IEEE Journal of Solid-State Circuits, 2003, Section IV).
 
 ```
-VINP/VINN ──► BUFFER ──► BUFP/BUFN ──► PREAMP j=-10..+10 ──► AVERAGING RING ──► LATCH ROW j=-8..+8 ──► T[14:0] ──► LOGIC ──► CODE[3:0], VALID
+VINP/VINN ──► BUFFER ──► BUFP/BUFN ──► PREAMP j=-10..+10 ──► AVERAGING RING ──► LATCH ROW j=-8..+8 ──► T(-8..+8) ──► LOGIC ──► CODE[3:0], OVR, VALID
  (held)      gain 2       ▲ CM loop to R(0)        ▲                           (+/-9, +/-10 dummies)             ▲
 VREFP ──► PD switch ──► LADDER R(-10)..R(+10) ─────┘           CLK ──► NAND(CLK, not PD) ──► clock tree ──┴───────────────┘
 VREFN ──► balance R ──┘      BIAS (constant-gm, start-up, PD collapse) ──► every tail
@@ -117,7 +117,8 @@ The project's sign-off is the `signoff` command, which must be installed on the 
 | CLK | input | 200 MHz, 50% duty, strobes the latches on its rising edge |
 | PD | input | power-down, active high, asynchronous |
 | CODE[3:0] | output | binary code, registered on the rising edge of CLK |
-| VALID | output | asserted by the wake-up counter, cleared by PD |
+| OVR | output | out of range: the sample strobed with CODE lay beyond full scale (Vd >= +200 mV or Vd < -200 mV); registered with CODE, cleared by PD |
+| VALID | output | asserted by the wake-up counter, cleared by PD; qualifies CODE and OVR |
 
 PD must be held high until both supplies are within range. The logic has no other reset, so VALID has no meaning before the first release of PD.
 

@@ -2,10 +2,10 @@
 
 PENFLASH is a 4-bit, 200 MS/s flash quantizer channel for SKY130, delivered as a transistor-level hard macro. It is the back end of one lane of a time-interleaved digitizer. An upstream sampler holds a differential sample on VINP and VINN, and PENFLASH returns its binary code two clock edges later, from 1.71 to 1.89 V and from -40 to 85 C, with no trim. A power-down pin stops the channel between bursts and a VALID flag marks the codes after wake-up.
 
-The input is amplified by 2 in a degenerated buffer and compared against a res_high_po reference ladder by 21 preamplifiers. Their outputs are joined by a res_high_po averaging ring, which divides the offset of each level among its neighbours, and the 15 main levels drive StrongARM latches. A bubble-correcting encoder turns the thermometer word into CODE.
+The input is amplified by 2 in a degenerated buffer and compared against a res_high_po reference ladder by 21 preamplifiers. Their outputs are joined by a res_high_po averaging ring, which divides the offset of each level among its neighbours, and levels -8 to +8 drive StrongARM latches. The 15 main levels give the thermometer word, which a bubble-correcting encoder turns into CODE, and the latches at +/-8 give the overrange flag OVR.
 
 ```
-VINP/VINN ──► BUFFER ──► BUFP/BUFN ──► PREAMP j=-10..+10 ──► AVERAGING RING ──► LATCH j=-7..+7 ──► T[14:0] ──► LOGIC ──► CODE[3:0], VALID
+VINP/VINN ──► BUFFER ──► BUFP/BUFN ──► PREAMP j=-10..+10 ──► AVERAGING RING ──► LATCH j=-8..+8 ──► T(-8..+8) ──► LOGIC ──► CODE[3:0], OVR, VALID
  (held)      gain 2       ▲ CM loop to R(0)        ▲                                   ▲                            ▲
 VREFP ──► PD switch ──► LADDER R(-10)..R(+10) ─────┘           CLK ──► NAND(CLK, not PD) ──► clock driver ──┴────────────┘
 VREFN ──► balance R ──┘      BIAS (constant-gm, start-up, PD collapse) ──► every tail
@@ -23,7 +23,8 @@ VDDA, VDDD ──► damped MIM decoupling (local and bulk, on chip)
 | CLK | input | sample clock, the latches strobe on its rising edge |
 | PD | input | power-down, active high, asynchronous |
 | CODE[3:0] | output | binary code, registered on the rising edge of CLK |
-| VALID | output | asserted by the wake-up counter, cleared by PD |
+| OVR | output | the sample strobed with CODE lay beyond full scale, registered with CODE, cleared by PD |
+| VALID | output | asserted by the wake-up counter, cleared by PD; qualifies CODE and OVR |
 
 ## Operating conditions
 
@@ -37,7 +38,7 @@ VDDA, VDDD ──► damped MIM decoupling (local and bulk, on chip)
 | VREFN | | 0.95 | | V |
 | CLK frequency | | 200 | | MHz |
 | CLK duty cycle | | 50 | | % |
-| Load on CODE and VALID | | 10 | | fF |
+| Load on CODE, OVR and VALID | | 10 | | fF |
 
 The figures below were taken with every input driven through a source impedance: 50 ohm onto a 30 fF hold node on VINP and VINN, 50 ohm with 50 ps edges on CLK and PD, and 1 ohm with 1 nH on every supply and reference pin. The held sample moves its common mode by up to 50 mV at each sample. The three corners are tt (1.80 V, 25 C), ss_cold (ss devices, high resistors and capacitors, 1.71 V, -40 C) and ff_hot (ff devices, low resistors and capacitors, 1.89 V, 85 C).
 
