@@ -14,7 +14,7 @@ SOURCES = {
     "cmloop": "schematic, extracted array as load",
     "bias": "schematic",
     "latch": "extracted latch row",
-    "model": "model, fitted to block runs",
+    "model": "model, fitted to strobed runs of the channel (buffer and bias schematic, extracted ladder, array and latch row)",
     "agreement": "buffer and bias schematic, extracted ladder, array and latch row, and model",
     "logic": "RTL in Icarus",
     "flow": "routed logic",

@@ -134,9 +134,19 @@ The `agreement` bench runs the 128-sample sine on the channel at tt with the log
 
 ## Logic and flow
 
-The logic bench (`bench/logic/`) drives every clean thermometer word, every word one flip away and every word two flips away (1,936 words), checks CODE two edges later against a reference of its own, and releases PD at twelve phases of CLK. The reset test starts with every flop unknown and asserts PD. The flow (`flow/run_flow.py`) runs the stock ORFS flow on sky130hd at the ss, -40 C, 1.60 V and ff, -40 C, 1.95 V libraries, the nearest to the supply range that the kit has, with a 5% derate and the latch decision times as T's input delays.
+The logic takes the 17 latch decisions, levels -8 to +8. It captures them on the falling edge of the internal clock, votes each bit with its two neighbours in the following half period (a 1 is assumed below level -8 and a 0 above level +8), registers the corrected word on the rising edge, and counts the ones of levels -7 to +7 over the next full period. CODE is that count, and OVR is corrected +8 or not corrected -8. Both are registered on the rising edge after, so the latency stays two edges. PD clears the word to the in-range word of code 0 (level -8 set), so no OVR follows a wake.
 
-- **Two bubbles can still give a wrong code.** The majority correction with the OR encoder leaves more than one step in 324 of the 1,680 two-flip words, and 288 of them give a code more than 1 LSB from the word without the flips. The bench's reference follows the encoder there, so these words pass. The transistor records show no bubble at any corner, so we kept the encoder.
+The logic bench (`bench/logic/`) drives every true word, every word with one flipped bit and every word with two, 18 + 306 + 2,448 words, and compares CODE and OVR with the count of the true word, never with a copy of the RTL's rule. It also releases PD at twelve phases of CLK, each after an overrange word, and the reset test starts with every flop unknown. The flow (`flow/run_flow.py`) runs the stock ORFS flow on sky130hd at the ss, -40 C, 1.60 V and ff, -40 C, 1.95 V libraries with a 5% derate. It reads the thermometer's input delay from the latch rows' limits (850 ps at ss_cold, 1000 ps at every corner) and times both corners at 1000 ps, since one SDC serves both. The least input delay is 0 ns, because a latch output cannot move before the edge that starts its decision.
+
+| Words | Worst code error (LSB) | Row |
+|---|---|---|
+| one flip | 1 | `encoder_one_flip`, at most 1 |
+| two flips within two levels of the step | 2 | `encoder_two_flip_near`, at most 2 |
+| every two-flip word | 3 | `encoder_two_flip`, at most 3 |
+
+- **Gray decoding and an override at the ends were not bounded.** Gray decoding after the vote gives 14 for code 0 with levels 0 and +1 set. Forcing CODE to 15 whenever corrected +8 is set gave 15 for code 0 with levels +7 and +8 flipped. CODE is now the ones count alone, which is 15 above full scale and 0 below it on every true word.
+- **The ones count first missed 5 ns at the slow library.** An adder tree from the kit's full adders took 1.2 to 1.4 ns a stage at ss, -40 C, 1.60 V and missed setup by 3.6 ns. The count is now five groups of three (parity and carry), each set of five counted by a table, and the flow keeps out the cells that are slow at that corner but not in the typical library that synthesis maps from (full adders, three-input XOR and majority, OR and and-or cells, multiplexers, tall stacks). The routed logic then has 0.596 ns of setup slack at the slow corner, set by the vote's half period, and 0.207 ns of hold slack at the fast corner (flow bench, tt configuration run by hand on commit 03d10e7's files).
+- **OVR on a flipped word is excused only at the ends.** A flip of level -8, -7, +7 or +8 that lies within two levels of the step, or both levels of one end flipped, looks to the end vote like a real step. The bench excuses OVR on those 260 of 2,754 flipped words and on no other.
 
 ## Held-sample setup
 
