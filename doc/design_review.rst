@@ -180,7 +180,7 @@ A second review of the first cut ran its own decks at the crossings of the speci
      - ``record`` prints ``vddd_droop_mv`` at every corner
      - yes
 
-A third review read the drawn array, the circuits and benches, and the model, logic and flow of the landed design, with its own runs on the landed netlists. A fourth read the plan for the drawn core. Entries DR28 to DR32, DR38, DR40 and DR41 concern the model, the agreement row, the encoder, the flow constraints and the overrange flag, which are not yet built, so they stand in ``signoff/pending``.
+A third review read the drawn array, the circuits and benches, and the model, logic and flow of the landed design, with its own runs on the landed netlists. A fourth read the plan for the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -221,6 +221,54 @@ A third review read the drawn array, the circuits and benches, and the model, lo
      - minor
      - Pins sit on the block edges at the metal's least width or more, the taps are strapped, and the kit's fill-blocking layers are written to an overlay cell that the macro's assembly places. They stay out of the signed-off GDS, because Magic extracts no devices under the diffusion and poly ones.
      - DRC and LVS of the core
+     - yes
+   * - DR28
+     - The agreement row could not fail on a wrong model. An ideal quantizer gave 26.16 dB on the 128-sample records, against 25.07 and 25.94 dB on transistors, so it met the 1.5 dB gap too.
+     - serious
+     - The agreement bench strobes 34 probes on the transistor channel, 0.04 LSB either side of each of the 17 fitted thresholds, and counts the decisions that the model and an ideal quantizer get wrong. The spacing and the limit of one miss come from a Monte Carlo over the averaged offset (0.09 LSB sigma), the latch's share (0.04 LSB sigma), the kickback shift and the search's resolution (``probe_monte_carlo`` in ``bench/agreement.py``).
+     - ``model_probes`` (at most 1) with two seeds at tt, beside ``model_agreement``; the ideal quantizer's count is printed beside it (CI_PROBES)
+     - yes
+   * - DR29
+     - The model was fitted from blocks simulated apart, whose mismatch draws are not the channel's, and its thresholds lay up to 0.72 LSB from the ramp's transitions.
+     - moderate
+     - The model's 17 thresholds come from five bisection passes of strobed decisions on the channel's own netlist (buffer, ladder, array and latch row), about the DC crossings of the same netlist, and each level's gain from that DC sweep. Only the comparator noise (.noise of the channel with the latches in reset) and the held-step residue come from other runs, both of the whole channel.
+     - the ``model`` bench at every corner with two seeds; ``model_probes``; the draw check in the design notes (DC crossings of the search deck and of the ramp deck's sweep within 5.7 uV at tt, both seeds)
+     - yes
+   * - DR30
+     - The encoder bounded single bubbles only, and the logic bench checked two-flip words against its own copy of the rule.
+     - moderate
+     - Majority then a ones count (DR38). The logic bench compares every word with the count of the true thermometer and prints the worst error over one-flip, near two-flip and two-flip words.
+     - ``encoder_one_flip``, ``encoder_two_flip_near``, ``encoder_two_flip`` (1, 2 and 3 LSB) on the logic bench
+     - yes
+   * - DR31
+     - A listed miss expected 25.84 dB from an exact 4-bit quantizer, where the exact figure is 25.59 dB at full scale.
+     - minor
+     - The model tests check 25.59 dB against a sine fit computed apart from the model. The textbook band stays a listed miss.
+     - pytest (``tests/test_model.py``)
+     - yes
+   * - DR32
+     - The flow's input delays were typed copies of one latch run.
+     - minor
+     - ``flow/run_flow.py`` reads ``latch_delay`` and ``latch_delay_slow`` from the latch row's configuration and times the thermometer at the larger, 1000 ps, at both library corners. The least input delay is 0 ns, since a latch output cannot move before the edge that starts its decision.
+     - the flow bench (``flow_setup``, ``flow_hold``); pytest on a missing or garbled limit
+     - yes
+   * - DR38
+     - Gray decoding after the majority was not bounded (code 0 with levels 0 and +1 set gave 14), and a ones count sharing one period with the majority missed 5 ns at the slow library.
+     - serious
+     - The vote runs in the half period after the falling-edge capture and the corrected word is registered on the rising edge, so the ones count has a whole period. CODE is the count alone, since an override to 15 on corrected +8 gave 15 for code 0 with levels +7 and +8 flipped. The count is grouped by three and mapped without the cells that are slow at the slow library.
+     - the three encoder rows; ``flow_setup`` at the slow library (CI_SETUP)
+     - yes
+   * - DR40
+     - PD cleared the word to zero, so OVR would read 1 after every wake.
+     - moderate
+     - PD clears the captured and corrected words to the in-range word of code 0 (level -8 set) and clears CODE, OVR, the counter and VALID. VALID qualifies OVR as it does CODE.
+     - ``logic_bench``, which checks OVR at twelve PD phases each after an overrange word; ``logic_reset``; the planted ``ovr_from_level7``; ``ovr_transition`` and ``ovr_in_range`` on the channel
+     - yes
+   * - DR41
+     - A DC sweep of the channel makes no latch decision, so thresholds from it miss the latch's own offset and the kickback shift.
+     - moderate
+     - Thresholds strobed on the channel's netlist (DR29), and probes placed and limited from the variances (DR28). In a run outside CI with probes 0.05 LSB about the DC crossings of the same netlist, a model taking those crossings as its thresholds got 11 and 13 of 34 decisions wrong on the two seeds at tt.
+     - ``model_probes``; the draw check in the design notes
      - yes
    * - DR33
      - The buffer's replica core was one finger against a K = 4 device, the tail diode and resistors were small, and every buffer row ran without mismatch. Over 20 seeds at ss, -40 C, 1.89 V the pair current spread 8% sigma, one seed's load sources came within 2% of cut-off, and the CM error reached +18.8 mV.

@@ -84,6 +84,14 @@ def test_ideal_sndr_matches_a_fine_sine_fit(amplitude):
         assert sndr == pytest.approx(25.59, abs=0.02)
 
 
+@pytest.mark.xfail(strict=True, reason="listed miss: the exact 4-bit staircase gives 25.59 dB, 0.01 dB below the "
+                   "6.02 N + 1.76 dB band of 25.8 +/- 0.2 dB")
+def test_ideal_sndr_within_the_textbook_band():
+    inputs = model.coherent_sine(COUNT, CYCLES, FULL_SCALE)
+    sndr, _ = model.score_codes(model.quantize(inputs, parameters()), CYCLES)
+    assert sndr == pytest.approx(25.8, abs=0.2)
+
+
 def test_fft_scoring_matches_a_sine_fit_of_the_same_codes():
     codes = model.quantize(model.figure_record(), parameters(channel_data()))
     phases = 2 * np.pi * CYCLES * np.arange(COUNT) / COUNT + model.FIGURE_PHASE

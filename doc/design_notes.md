@@ -124,12 +124,30 @@ Two bench settings did not help and were not kept. Gear integration in place of 
 
 ## Model and agreement
 
-The model (`model/penflash_model.py`) takes the buffer's transfer as an offset and odd terms to the fifth order, each level's threshold and gain at the array input, each latch's threshold divided by its level's gain, a Gaussian comparator noise, and the fraction of the previous held sample left at the strobe. The `model` bench fits them at each corner and seed from four short runs: a DC sweep of the buffer with the extracted array as its load (the level crossings come from the same sweep), a threshold search of the 15 latches on one rising ramp of 1 mV a strobe, `.noise` of the middle level with a latch in reset on its outputs, and a full-scale held step through the buffer. The noise is an estimate, because ngspice's devices are silent in transient and it has no periodic noise analysis. We integrate the output noise of the middle level from 1 kHz to 100 GHz and divide by the level's gain, which gave 0.42 mV at the array input at tt. The latch's own noise during regeneration is not in it.
+The model (`model/penflash_model.py`) quantizes each held input x_k against 17 input-referred thresholds T_j (levels -8 to +8) and encodes the decisions with the logic's own vote and ones count. Level j fires at sample k when
 
-The `agreement` bench runs the 128-sample sine on the channel at tt with the logic left out, scores the latch words with the logic's correction and encoder, then sweeps the same circuit in DC in the same ngspice run for the level crossings, so the model's array and buffer come from the same netlist and mismatch draw as the transient. The latch thresholds come from the latch search at the same seed, which draws its devices in its own order, so they are not the channel's own latches.
+x_k - (r - s dt_k)(x_k - x_k-1) + n_kj > T_j
 
-- **The DC sweeps are slow under the kit's compatibility mode.** With `ngbehavior=hsa`, which signoff sets, the offset sweep needed gmin stepping at 94 of its 106 points (15,254 iterations), and reltol of 1e-2, abstol, vntol and itl2 of 400 changed nothing. Without that mode the same deck converged in 264 iterations with no gmin stepping. We did not find the device behind it. The model's buffer sweep therefore runs at 10 mV steps and supplies the level crossings too, so that the model bench needs one DC sweep and not two.
-- **The model read 0.9 to 1.1 dB high at first.** Its thresholds come from DC sweeps, which could not see the 0.64 LSB offset that the latch kickback made on the first pair row (Ladder and array, above). After the row was redrawn, the agreement run of the CI run of bf4ee4a gave 25.07 and 25.94 dB on transistors for the two seeds, and the model was within 0.08 dB of each.
+where r is the fraction of the previous held step left at the strobe, s the rate at which it is still settling there, dt_k the strobe's timing error and n_kj the comparator noise referred to the input by the level's gain A_j. The second term is the aperture term. The upstream sampler holds the input, so the clock's jitter enters only through the residue that is still settling.
+
+| Parameter | Source | Run |
+|---|---|---|
+| T_j | simulation | five bisection passes of strobed decisions on the channel |
+| A_j and the DC crossings | simulation | DC sweep of the channel, clock low |
+| r and s | simulation | full-scale held step through the channel, read at the strobe |
+| jitter, 1 ps rms | estimate | none, ngspice has no clock noise |
+| v_n at level 0's output | estimate | `.noise` of the channel with the latches in reset |
+
+The `model` bench runs all of these at the corner and seed that signoff sets, on the channel's own netlist (buffer, ladder, extracted array and extracted latch row), so every threshold carries the channel's mismatch draw, its latch offsets and the shift that strobing adds. Each bisection pass is one transient with two lead-in samples and one held sample per level, from -8 up, and the decision of that level's latch is read 2.4 ns after its edge. The bracket starts 0.4 LSB either side of the level's DC crossing and ends at 0.025 LSB. A level whose decisions do not bracket fails the bench. The noise is an estimate because ngspice's devices are silent in transient and it has no periodic noise analysis. The latch's own noise during regeneration is not in it.
+
+The `agreement` bench fits the model the same way, then runs the 128-sample sine at 61/128 fs on the channel followed by 34 probes, 0.04 LSB either side of each fitted threshold, at the nominal common mode. It prints the SNDR gap and the number of probe decisions that the model and an ideal quantizer get wrong.
+
+- **The search's draw is the channel benches' own.** Its DC sweep, built as the model bench builds it, gave crossings within 5.7 uV (seed 1) and 0.48 uV (seed 2) of a copy of the ramp deck's DC sweep at tt, while the two seeds differ by 7.2 mV. The two decks instance the channel once through the same harness, and the kit draws mismatch as the devices are read.
+- **Strobing moves the thresholds by up to 0.17 LSB.** The strobed thresholds less the DC crossings at tt were -0.034 LSB on average for seed 1 and -0.038 LSB for seed 2, worst -0.165 and -0.116 LSB (model bench, tt, two seeds, on the files of commit 03d10e7 before the encoder's override was dropped, which does not enter the thresholds).
+- **The probes separate the model from an ideal quantizer.** The spacing and the limit come from a Monte Carlo (`python3 bench/agreement.py --monte-carlo`, 10^5 draws) over the averaged offset (0.09 LSB sigma), the latch's share (0.04 LSB sigma), a kickback shift with a mean of -0.14 to -0.02 LSB and a slope reaching 0.11 LSB at the ends, the search's last bracket and a repeatability of 0.01 LSB. At 0.04 LSB and at most one miss, a correct model fails in 0.011% of draws and an ideal quantizer passes in none. A model without the latch's share passes in 0.85%, one with another latch draw in 0.02%, and one without the kickback shift in none. The row rests on the repeatability. At 0.02 LSB a correct model would fail in 27% of draws. Probe pairs 0.00625, 0.0125 and 0.025 LSB about the fit, run once outside CI at tt, gave 3 and 1, 0 and 0, and 0 and 0 misses for the two seeds.
+- **The residue term is too small for small steps.** It is taken from a full-scale step and predicts about a third of the threshold movement that a 1 LSB step before a probe leaves. That movement is about 0.01 LSB and is covered by the repeatability above.
+- **The DC sweeps are slow under the kit's compatibility mode.** With `ngbehavior=hsa`, which signoff sets, each DC point takes about 1,000 Newton iterations, and a run of the buffer and bias alone showed that the buffer causes it. The DC sweeps therefore run at 25 mV steps, half an LSB off every level, and each crossing comes from a cubic through the four nearest points, which agreed with a 4 mV sweep within 2.1 uV. The ramp deck's sweep went from 111 points to 20.
+- **The ramp's DC sweep ran at the wrong common mode.** The DC value of the seeded common-mode source was that of the first lead-in sample, 1.125 V at the ramp, which moved the outer crossings by about 0.9 mV. The lead-in now holds the nominal 1.15 V. With it, the ramp at tt gave a kickback shift of 0.120 and 0.202 LSB for the two seeds, against 0.151 and 0.213 before, with the same codes.
 - **An ideal 4-bit quantizer does not reach 6.02 N + 1.76 dB.** A full-scale coherent sine through the exact staircase gives 25.59 dB, against 25.84 dB from the uniform-error rule, because at 4 bits the error follows the signal. The model tests check 25.59 dB from an independent sine fit, and keep the 25.8 +/- 0.2 dB case as a listed miss.
 
 ## Logic and flow
