@@ -226,7 +226,7 @@ A third review read the drawn array, the circuits and benches, and the model, lo
      - The agreement row could not fail on a wrong model. An ideal quantizer gave 26.16 dB on the 128-sample records, against 25.07 and 25.94 dB on transistors, so it met the 1.5 dB gap too.
      - serious
      - The agreement bench strobes 34 probes on the transistor channel, 0.04 LSB either side of each of the 17 fitted thresholds, and counts the decisions that the model and an ideal quantizer get wrong. The spacing and the limit of one miss come from a Monte Carlo over the averaged offset (0.09 LSB sigma), the latch's share (0.04 LSB sigma), the kickback shift and the search's resolution (``probe_monte_carlo`` in ``bench/agreement.py``).
-     - ``model_probes`` (at most 1) with two seeds at tt, beside ``model_agreement``; the ideal quantizer's count is printed beside it (CI_PROBES)
+     - ``model_probes`` (at most 1) with two seeds at tt, beside ``model_agreement``; in the CI run of f3d14e2 the model got 0 and 0 of 34 probe decisions wrong on the two seeds, an ideal quantizer 15 and 16
      - yes
    * - DR29
      - The model was fitted from blocks simulated apart, whose mismatch draws are not the channel's, and its thresholds lay up to 0.72 LSB from the ramp's transitions.
@@ -256,7 +256,7 @@ A third review read the drawn array, the circuits and benches, and the model, lo
      - Gray decoding after the majority was not bounded (code 0 with levels 0 and +1 set gave 14), and a ones count sharing one period with the majority missed 5 ns at the slow library.
      - serious
      - The vote runs in the half period after the falling-edge capture and the corrected word is registered on the rising edge, so the ones count has a whole period. CODE is the count alone, since an override to 15 on corrected +8 gave 15 for code 0 with levels +7 and +8 flipped. The count is grouped by three and mapped without the cells that are slow at the slow library.
-     - the three encoder rows; ``flow_setup`` at the slow library (CI_SETUP)
+     - the three encoder rows; ``flow_setup`` at the slow library, 0.596 ns in the CI run of f3d14e2
      - yes
    * - DR40
      - PD cleared the word to zero, so OVR would read 1 after every wake.

@@ -18,7 +18,8 @@ import array_offset  # noqa: E402
 import score  # noqa: E402
 import stimulus  # noqa: E402
 
-EXTRACTED_MARK = "penflash_array, extracted by Magic"   # written by signoff into a run's cells.spice
+EXTRACTED_MARK = "extracted by"   # written by signoff after a cell's name in a run's cells.spice
+DRAWN = (("penflash_ladder", "ladder"), ("penflash_array", "array"), ("penflash_latch_row", "latch row"))
 SPECTRUM_HEADER = ["bin", "frequency_fs", "power_dbfs"]
 CODE_BITS = [f"code{bit}" for bit in range(4)]
 
@@ -79,12 +80,18 @@ def describe(folders):
 
 
 def netlist(folders):
+    """Which drawn blocks the runs simulated from their extraction, from the headers signoff writes into cells.spice."""
     kinds = set()
     for folder in folders:
         cells = needed(folder, "cells.spice").read_text()
-        kinds.add("schematic with the extracted array" if EXTRACTED_MARK in cells else "schematic")
+        drawn = [name for cell, name in DRAWN if f"* {cell}, {EXTRACTED_MARK}" in cells]
+        if not drawn:
+            kinds.add("schematic")
+        else:
+            names = drawn[0] if len(drawn) == 1 else ", ".join(drawn[:-1]) + " and " + drawn[-1]
+            kinds.add(f"extracted {names}, other blocks schematic")
     if len(kinds) != 1:
-        raise PlotError(f"the runs in {folders[0].parent} mix an extracted and a schematic array")
+        raise PlotError(f"the runs in {folders[0].parent} mix extracted and schematic blocks")
     return kinds.pop()
 
 

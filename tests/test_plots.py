@@ -200,3 +200,35 @@ def test_run_description(tmp_path):
     assert plots.describe(folders) == "offset bench at tt, mismatch samples 1 to 10"
     assert plots.describe(folders[:2]) == "offset bench at tt, mismatch samples 1 and 2"
     assert plots.describe([tmp_path / "wake" / "tt"]) == "wake bench at tt, no mismatch"
+
+
+# NETLIST LABEL
+
+def cells_folder(root, name, headers):
+    folder = root / name
+    folder.mkdir()
+    (folder / "cells.spice").write_text("* The cells of bench ramp\n" + "".join(f"* {line}\n" for line in headers))
+    return folder
+
+
+def test_label_names_every_extracted_block(tmp_path):
+    folder = cells_folder(tmp_path, "a", ["penflash_ladder, extracted by Magic", "penflash_array, extracted by the project",
+                                          "penflash_array", "penflash_latch_row, extracted by the project", "penflash_buffer"])
+    assert plots.netlist([folder]) == "extracted ladder, array and latch row, other blocks schematic"
+
+
+def test_label_of_one_extracted_block(tmp_path):
+    folder = cells_folder(tmp_path, "a", ["penflash_array, extracted by Magic", "penflash_ladder"])
+    assert plots.netlist([folder]) == "extracted array, other blocks schematic"
+
+
+def test_label_of_schematic_runs(tmp_path):
+    folder = cells_folder(tmp_path, "a", ["penflash_array", "penflash_ladder"])
+    assert plots.netlist([folder]) == "schematic"
+
+
+def test_runs_that_mix_netlists_fail(tmp_path):
+    first = cells_folder(tmp_path, "a", ["penflash_array, extracted by Magic"])
+    second = cells_folder(tmp_path, "b", ["penflash_array"])
+    with pytest.raises(plots.PlotError):
+        plots.netlist([first, second])

@@ -44,9 +44,11 @@ The figures below were taken with every input driven through a source impedance:
 
 ## Transfer function
 
-With Vd = VINP - VINN, the ideal code is clip(floor(Vd / 25 mV) + 8, 0, 15). The 15 thresholds lie at j x 25 mV for j = -7 to +7, and the ladder tap R(j) = (VREFP + VREFN)/2 + j x 25 mV sets each of them after the buffer's gain of 2. The LSB is 25 mV at the input and 50 mV at the comparator inputs, where every offset below is referred. Inputs beyond full scale give code 0 or 15. The buffer holds its output common mode at R(0), so the input common mode is free within its range.
+With Vd = VINP - VINN, the ideal code is clip(floor(Vd / 25 mV) + 8, 0, 15). The 15 thresholds lie at j x 25 mV for j = -7 to +7, and the ladder tap R(j) = (VREFP + VREFN)/2 + j x 25 mV sets each of them after the buffer's gain of 2. The LSB is 25 mV at the input and 50 mV at the comparator inputs, where every offset below is referred. Inputs beyond full scale give code 0 or 15, with OVR set. Two more latches, at -200 mV and +200 mV (levels -8 and +8), decide the overrange flag, so OVR is set when Vd >= +200 mV or Vd < -200 mV and is registered with the sample's CODE. The buffer holds its output common mode at R(0), so the input common mode is free within its range.
 
-From the 256-sample ramp with two mismatch seeds at each corner, the mean shift of the 15 transitions from their ideal inputs (the offset error) is -0.14 to -0.01 LSB, and the endpoint gain error is -1.7% to +4.0%. These are the `ramp_offset` row and the ramp bench's `gain_error_pct` figure of the CI run named under Results.
+From the 256-sample ramp over 110% of full scale with two mismatch seeds at each corner, the mean shift of the 15 transitions from their ideal inputs (the offset error) is +0.04 to +0.20 LSB, and the endpoint gain error is -0.9% to +5.0%. The OVR transitions lie -0.21 to +0.06 LSB from -200 mV and +0.01 to +0.49 LSB from +200 mV. These are the `ramp_offset` and `ovr_transition` rows and the ramp bench's `gain_error_pct`, `ovr_low_lsb` and `ovr_high_lsb` figures of the CI run named under Results.
+
+The encoder votes each latch decision with its two neighbours and counts the ones of levels -7 to +7. Against the count of the true thermometer, its worst code error is 1 LSB for a word with one flipped bit, 2 LSB for two flips within two levels of the step, and 3 LSB for any two flips (logic bench, every 17-bit word). No transistor record at any corner has shown a bubble.
 
 ## Timing
 
@@ -56,7 +58,7 @@ From the 256-sample ramp with two mismatch seeds at each corner, the mean shift 
 | Latency | CODE for the sample strobed at rising edge k is registered at edge k+2 | RTL |
 | CODE read after the registering edge in every channel bench | 2.5 ns | channel benches |
 | Latch decision after the internal clock edge, 1 mV input | 497 to 743 ps | latch bench, extracted latch row |
-| Setup and hold slack of the routed logic, latch decision times at its inputs and the 2.5 ns read at CODE | 0.589 ns and 0.204 ns | flow bench, routed logic at the kit's ss, -40 C, 1.60 V and ff, -40 C, 1.95 V libraries, 5% derate |
+| Setup and hold slack of the routed logic, latch decision times at its inputs and the 2.5 ns read at CODE | 0.596 ns and 0.207 ns | flow bench, routed logic at the kit's ss, -40 C, 1.60 V and ff, -40 C, 1.95 V libraries, 5% derate |
 | PD asserted to CODE and VALID cleared | asynchronous | RTL |
 | PD released to codes within 1 LSB | 40 ns | wake bench |
 | PD released to VALID | 125.4 to 125.6 ns | wake bench |
@@ -83,39 +85,62 @@ After PD falls, the bias restarts within 54 ns, and the buffer's output common m
 
 The channel draws 11.15 mW at tt and 200 MS/s, from the record bench of the CI run named under Results. At the crossings of the ranges it draws from 9.58 mW (ss, -40 C, 1.89 V) to 13.15 mW (ff, 85 C, 1.71 V), from `signoff sim bench/crossings.toml record` runs outside CI on the netlists of commit b16b361, with the extracted ladder, array and latch row (design notes, Crossings). The other crossing figures in this datasheet come from such runs on the netlists of commit bf4ee4a, schematic with the extracted array.
 
+## Behavioural model
+
+The model quantizes each held input x_k against 17 input-referred thresholds T_j and encodes the decisions as the logic does. Level j fires at sample k when
+
+x_k - (r - s dt_k)(x_k - x_k-1) + n_kj > T_j
+
+The second term is the aperture term: r is the fraction of the previous held step left at the strobe and s its settling rate there, both from a held step through the channel, and dt_k is the strobe's timing error, an estimate of 1 ps rms. The comparator noise n_kj is an estimate from `.noise` of the channel, 1.4 to 2.0 mV rms at level 0's output, divided by each level's gain. The thresholds are strobed on the channel's own netlist at each corner and seed, so they hold the averaged offset, the latch's own offset and the shift that strobing adds (-0.11 to -0.17 LSB at the worst level, -0.03 to -0.04 LSB on average).
+
+| Figure (CI run named under Results) | Seed 1 | Seed 2 |
+|---|---|---|
+| 128-sample sine at tt, transistors less model SNDR (dB) | 0.05 | 0.108 |
+| Probe decisions of 34 that the model gets wrong (limit 1) | 0 | 0 |
+| Probe decisions of 34 that an ideal quantizer gets wrong | 15 | 16 |
+
+The probes are held 0.04 LSB either side of each fitted threshold. The SNDR gap alone cannot tell the model from an ideal quantizer at 128 samples, while the probe count can.
+
 ## Results
 
 Every row of the specification and every row the project adds, with its limit and its value at each corner. A range is the spread over the mismatch seeds of that corner. The last column says whether the figure comes from the model, the schematic or an extracted layout. Every channel bench runs on the ladder, the array and the latch row extracted from their layouts (capacitance only), the array and the latch row with their parallel fingers merged, with the buffer and bias as schematic transistors with junction areas.
 
-The table is written by `doc/results_table.py` from the values of the CI run of `.ci/run` on 2026-12-24 (commit 20ae004). The channel's configuration missed `kickback_shift`, which stands in `signoff/pending`.
+The table is written by `doc/results_table.py` from the values of the CI run of `.ci/run` on 2026-12-24 (commit f3d14e2). The channel's configuration missed `kickback_shift`, which stands in `signoff/pending`.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | From |
 |---|---|---|---|---|---|---|
 | Offset sigma after averaging on the extracted array, at the comparator inputs (`offset_sigma`) | at most 10 | mV | 3.944 | 3.973 | 4.058 | extracted array |
 | Offset sigma after averaging, stretch goal (`offset_sigma_stretch`) | at most 7 (stretch) | mV | 3.944 | 3.973 | 4.058 | extracted array |
-| Peak DNL from a 256-cycle ramp on transistors, fixed mismatch seeds (`dnl`) | at most 0.7 | LSB | 0.1667 to 0.2075 | 0.1651 to 0.2398 | 0.1887 to 0.2488 | buffer and bias schematic, extracted ladder, array and latch row |
-| Peak INL from a 256-cycle ramp on transistors, fixed mismatch seeds (`inl`) | at most 0.6 | LSB | 0.1698 to 0.2407 | 0.1468 to 0.2941 | 0.1887 to 0.3521 | buffer and bias schematic, extracted ladder, array and latch row |
+| Peak DNL from a 256-cycle ramp on transistors, fixed mismatch seeds (`dnl`) | at most 0.7 | LSB | 0.1765 to 0.1884 | 0.1388 to 0.2113 | 0.1841 to 0.2451 | buffer and bias schematic, extracted ladder, array and latch row |
+| Peak INL from a 256-cycle ramp on transistors, fixed mismatch seeds (`inl`) | at most 0.6 | LSB | 0.2647 to 0.314 | 0.1435 to 0.3521 | 0.1592 to 0.3627 | buffer and bias schematic, extracted ladder, array and latch row |
 | Codes more than 1 LSB from ideal, 64 samples at 200 MS/s on transistors, typical (`codes_tt`) | at most 0 | codes | 0 |  |  | buffer and bias schematic, extracted ladder, array and latch row |
 | Codes more than 1 LSB from ideal, 64 samples at 200 MS/s on transistors (`codes`) | at most 0 | codes | 0 | 0 | 0 | buffer and bias schematic, extracted ladder, array and latch row |
 | Thermometer words with a bubble, 64 samples at 200 MS/s on transistors (`bubbles`) | at most 0 | codes | 0 | 0 | 0 | buffer and bias schematic, extracted ladder, array and latch row |
 | Active power from the supply and reference pins at 200 MS/s (`power`) | at most 16 | mW | 11.15 |  |  | buffer and bias schematic, extracted ladder, array and latch row |
-| Power-down current from the supply and reference pins together (`pd_current`) | at most 2 | uA | 0.0145 | 0.3916 | 0.3432 | buffer and bias schematic, extracted ladder, array and latch row |
+| Power-down current from the supply and reference pins together (`pd_current`) | at most 2 | uA | 0.0427 | 0.0167 | 0.3434 | buffer and bias schematic, extracted ladder, array and latch row |
 | Power-down release to codes within 1 LSB (`wake`) | at most 200 | ns | 40 | 40 | 40 | buffer and bias schematic, extracted ladder, array and latch row |
 | Power-down release to VALID asserted (`valid_time`) | at most 200 | ns | 125.5 | 125.6 | 125.4 | buffer and bias schematic, extracted ladder, array and latch row |
 | Codes more than 1 LSB from ideal while VALID is asserted (`valid_safe`) | at most 0 | codes | 0 | 0 | 0 | buffer and bias schematic, extracted ladder, array and latch row |
 | Bias generator start-up, worst of supply ramp and power-down release (`bias_startup`) | at most 200 | ns | 50.3 | 35.96 | 53.58 | schematic |
 | Phase margin of the buffer output common-mode loop (`cm_loop_phase_margin`) | at least 60 | deg | 64.99 | 67.09 | 63.71 | schematic, extracted array as load |
-| SNDR near Nyquist from an 8192-point FFT of the model (`sndr`) | at least 23 | dB | 25.59 to 25.92 | 24.95 to 25.55 | 25.71 to 25.79 | model, fitted to block runs |
-| SFDR near Nyquist from an 8192-point FFT of the model, stretch goal (`sfdr_stretch`) | at least 32 (stretch) | dB | 36.01 to 38.79 | 36.24 to 38.71 | 37.6 to 38.31 | model, fitted to block runs |
-| Model SNDR against a 128-sample coherent-sine transistor run, same record (`model_agreement`) | at most 1.5 | dB | 0.031 to 0.104 |  |  | buffer and bias schematic, extracted ladder, array and latch row, and model |
+| SNDR near Nyquist from an 8192-point FFT of the model (`sndr`) | at least 23 | dB | 25.04 to 25.65 | 24.52 to 25.02 | 25.32 to 25.87 | model, fitted to strobed runs of the channel (buffer and bias schematic, extracted ladder, array and latch row) |
+| SFDR near Nyquist from an 8192-point FFT of the model, stretch goal (`sfdr_stretch`) | at least 32 (stretch) | dB | 36.9 to 36.92 | 36.3 to 36.37 | 36.81 to 37.77 | model, fitted to strobed runs of the channel (buffer and bias schematic, extracted ladder, array and latch row) |
+| Model SNDR against a 128-sample coherent-sine transistor run, same record (`model_agreement`) | at most 1.5 | dB | 0.05 to 0.108 |  |  | buffer and bias schematic, extracted ladder, array and latch row, and model |
 | Failed checks of the self-checking logic bench (`logic_bench`) | at most 0 | checks | 0 |  |  | RTL in Icarus |
 | Output bits unknown after reset (`logic_reset`) | at most 0 | bits | 0 |  |  | RTL in Icarus |
-| Worst setup slack of the routed logic (`flow_setup`) | at least 0 | ns | 0.589 |  |  | routed logic |
-| Worst hold slack of the routed logic (`flow_hold`) | at least 0 | ns | 0.204 |  |  | routed logic |
+| Worst setup slack of the routed logic (`flow_setup`) | at least 0 | ns | 0.596 |  |  | routed logic |
+| Worst hold slack of the routed logic (`flow_hold`) | at least 0 | ns | 0.207 |  |  | routed logic |
 | Routing and DRC violations of the routed logic (`flow_violations`) | at most 0 | violations | 0 |  |  | routed logic |
 | Area of the drawn preamplifier array with its averaging network (`array_area`) | reported (stretch) | um2 | 11460 |  |  | drawn array |
-| Core area of the routed logic (`logic_area`) | reported (stretch) | um2 | 3468 |  |  | routed logic |
-| Mean shift of the ramp's 15 transitions from their ideal inputs, on transistors with the extracted array (`ramp_offset`) | -0.25 to 0.25 | LSB | 0.0568 to 0.2017 | 0.0656 to 0.2105 | 0.0656 to 0.2017 | buffer and bias schematic, extracted ladder, array and latch row |
+| Core area of the routed logic (`logic_area`) | reported (stretch) | um2 | 4723 |  |  | routed logic |
+| Worst OVR transition of the ramp from -200 mV or +200 mV, on transistors with the extracted core (`ovr_transition`) | at most 0.5 | LSB | 0.2135 to 0.4205 | 0.2825 to 0.4895 | 0.0625 to 0.2135 | buffer and bias schematic, extracted ladder, array and latch row |
+| Samples of the 64-sample record at 95% of full scale flagged out of range (`ovr_in_range`) | at most 0 | samples | 0 | 0 | 0 | buffer and bias schematic, extracted ladder, array and latch row |
+| Worst code error over every thermometer word with one flipped bit, against the count of the true word (`encoder_one_flip`) | at most 1 | LSB | 1 |  |  | RTL in Icarus |
+| Worst code error over every word with two flipped bits within two levels of the step (`encoder_two_flip_near`) | at most 2 | LSB | 2 |  |  | RTL in Icarus |
+| Worst code error over every word with two flipped bits (`encoder_two_flip`) | at most 3 | LSB | 3 |  |  | RTL in Icarus |
+| Probe decisions, of 34, that the fitted model gets wrong on the transistor channel (`model_probes`) | at most 1 | decisions | 0 |  |  | buffer and bias schematic, extracted ladder, array and latch row, and model |
+| SNDR near Nyquist from an 8192-point FFT of the model, typical corner (`sndr_tt`) | at least 23 | dB | 25.04 to 25.65 |  |  | model, fitted to strobed runs of the channel (buffer and bias schematic, extracted ladder, array and latch row) |
+| Mean shift of the ramp's 15 transitions from their ideal inputs, on transistors with the extracted array (`ramp_offset`) | -0.25 to 0.25 | LSB | 0.0527 to 0.1999 | 0.0711 to 0.1953 | 0.0435 to 0.1815 | buffer and bias schematic, extracted ladder, array and latch row |
 | Least margin of any preamplifier tail above its saturation voltage, at the thresholds (`array_tail_margin`) | at least 0 | mV | 65.02 | 71.47 | 44.31 | extracted array |
 | Tail margin at ss and -40 C with the supply at 1.89 V (`array_tail_margin_slow_high`) | at least 0 | mV |  | 69.7 |  | extracted array |
 | Tail margin at ff and 85 C with the supply at 1.71 V (`array_tail_margin_fast_low`) | at least 0 | mV |  |  | 47.54 | extracted array |
@@ -131,7 +156,7 @@ The table is written by `doc/results_table.py` from the values of the CI run of 
 | Buffer output common mode less R(0) at ss and -40 C with the supply at 1.89 V (`cm_error_slow_high`) | -20 to 20 | mV |  | -7.025 to 11.62 |  | schematic, extracted ladder and array as load |
 | Buffer output common mode less R(0) at ff and 85 C with the supply at 1.71 V (`cm_error_fast_low`) | -20 to 20 | mV |  |  | -10.49 to 6.254 | schematic, extracted ladder and array as load |
 | Bias start-up at ss and -40 C with the supply at 1.89 V (`bias_startup_slow_high`) | at most 200 | ns |  | 31.53 |  | schematic |
-| Worst strobed transition of the ramp less its DC crossing from the same circuit (`kickback_shift`) | at most 0.15 | LSB | 0.1659 to 0.202 | 0.1383 to 0.1893 | 0.1665 to 0.2134 | buffer and bias schematic, extracted ladder, array and latch row |
+| Worst strobed transition of the ramp less its DC crossing from the same circuit (`kickback_shift`) | at most 0.15 | LSB | 0.1199 to 0.2021 | 0.1431 to 0.1797 | 0.1917 to 0.1948 | buffer and bias schematic, extracted ladder, array and latch row |
 | Buffer output common mode less R(0), in the closed loop with the array as load (`cm_error`) | -20 to 20 | mV | -8.114 to 9.332 | -10.37 to 8.356 | -6.613 to 10.08 | schematic, extracted ladder and array as load |
 | Array gain after averaging at each level's threshold (`array_gain`) | at least 1.8 | V/V | 2.033 to 2.259 | 1.907 to 2.162 | 2.134 to 2.334 | extracted array |
 
@@ -147,7 +172,7 @@ The drawn blocks' own rows, from the same run:
 | Latch decision for 1 mV (ps) | at most 1000 (850 at ss_cold) | 604.1 | 753.6 | 493.5 | extracted latch row |
 | Worst OUTP less OUTN wire capacitance of the core (fF) | at most 0.3 | 0.1996 | | | extracted core |
 
-The ramp's transitions sit 0.16 to 0.28 LSB above their ideal inputs on average, against the project's +/-0.25 LSB, and each strobed transition differs from its DC crossing by up to 0.21 LSB, against 0.15. The difference grows with the level (about -0.1 LSB at the negative levels, +0.1 LSB at the positive ones), so the strobed gain is about 3% under the DC gain. DNL and INL hold with wide margin.
+The ramp's transitions sit 0.04 to 0.20 LSB above their ideal inputs on average, against the project's +/-0.25 LSB, and each strobed transition differs from its DC crossing by up to 0.20 LSB, against 0.15. The difference grows with the level (about -0.1 LSB at the negative levels, up to +0.1 LSB at the positive ones), so the strobed gain is about 3% under the DC gain. DNL and INL hold with wide margin. The OVR transition at +200 mV holds with 2% margin at ss_cold, where the channel's offset and gain error add at the top of the range.
 
 ## Area
 
@@ -157,7 +182,7 @@ The ramp's transitions sit 0.16 to 0.28 LSB above their ideal inputs on average,
 | Ladder, with the PD switch, balance resistor and end decoupling | 294.8 x 10.5 um (3,095 um^2) | drawn by `layout/penflash_ladder.py` |
 | Preamplifier array with the averaging ring | 264.0 x 43.4 um (11,460 um^2) | drawn by `layout/penflash_array.py` |
 | Latch row with its clock tree, driver and 9.6 pF of VDDD decoupling | 264.0 x 30.0 um (7,920 um^2) | drawn by `layout/penflash_latch_row.py` |
-| Logic | 3,468 um^2 core | routed by the flow bench on sky130_fd_sc_hd |
+| Logic | 4,723 um^2 core | routed by the flow bench on sky130_fd_sc_hd |
 | Supply decoupling outside the core | 35,100 um^2 of MIM plates (39 plates) | schematic; the plates sit on metal 3 and can cover other blocks |
 
 The buffer, bias generator and bulk decoupling are not drawn, so the macro has no outline yet.
@@ -174,7 +199,7 @@ DNL and endpoint INL of the same two runs.
 
 ![Model spectrum](spectrum_tt.png)
 
-The model's 8192-point spectrum of a 4093/8192 fs sine at 95% of full scale, tt, mismatch sample 1, with the parameters fitted to the block runs of the same seed.
+The model's 8192-point spectrum of a 4093/8192 fs sine at 95% of full scale, tt, mismatch sample 1, with the parameters fitted to strobed runs of the channel at the same seed.
 
 ![Offset of each level](offset_tt.png)
 
@@ -196,6 +221,7 @@ Every curve except the layout is drawn by `doc/plots.py` from the run folders of
 
 ## Limitations
 
-- The encoder corrects one bubble. Of the 1,680 thermometer words with two flipped bits, 288 give a code more than 1 LSB from the word without the flips (logic bench). No transistor record at any corner has shown a bubble.
+- A word with two flipped bits can leave CODE up to 3 LSB from the true code, and flips at the outer two levels of one end can set OVR falsely. No transistor record at any corner has shown a bubble.
 - The crossings of the ranges with resistors against transistors run outside CI. Their figures are in the design notes, Crossings.
-- The comparator noise is an estimate, so the model's SNDR is too.
+- The comparator noise and the clock jitter in the model are estimates, so the model's SNDR is too.
+- The model's settling residue comes from a full-scale step and predicts about a third of the threshold movement that a 1 LSB step before a sample leaves (about 0.01 LSB).

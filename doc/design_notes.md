@@ -122,6 +122,10 @@ A series resistor at a pin works as well but takes ladder current and shrinks fu
 
 Two bench settings did not help and were not kept. Gear integration in place of the trapezoidal rule took 27,745 accepted points against 21,207. A step limit of 200 ps in place of 100 ps saved about 2%.
 
+### Model fitted from the channel
+
+The strobed search made the model bench cost about 250 CPU s a run, against about 53 s for the block runs it replaced. Each probe cycle takes about 2.3 s, because the probed latch sits at its threshold and regenerates slowly, and five passes over 17 levels are 85 such cycles. The first whole CI run with it, of commit 76fa8c6, took 150.5 CPU minutes. The planted buffer fault was aimed at the SNDR row of all three corners, and a fault reruns its row wherever the row runs, so it ran the model six more times (586 s of wall time for that fault alone). The fault now aims at `sndr_tt`, the same limit at the typical corner with its two seeds, and the next run, of commit f3d14e2, took 121.7 CPU minutes with the same figures. Four passes would save about 40 s a run but leave each threshold within 0.025 LSB, which the probe row cannot afford.
+
 ## Model and agreement
 
 The model (`model/penflash_model.py`) quantizes each held input x_k against 17 input-referred thresholds T_j (levels -8 to +8) and encodes the decisions with the logic's own vote and ones count. Level j fires at sample k when
@@ -143,7 +147,7 @@ The `model` bench runs all of these at the corner and seed that signoff sets, on
 The `agreement` bench fits the model the same way, then runs the 128-sample sine at 61/128 fs on the channel followed by 34 probes, 0.04 LSB either side of each fitted threshold, at the nominal common mode. It prints the SNDR gap and the number of probe decisions that the model and an ideal quantizer get wrong.
 
 - **The search's draw is the channel benches' own.** Its DC sweep, built as the model bench builds it, gave crossings within 5.7 uV (seed 1) and 0.48 uV (seed 2) of a copy of the ramp deck's DC sweep at tt, while the two seeds differ by 7.2 mV. The two decks instance the channel once through the same harness, and the kit draws mismatch as the devices are read.
-- **Strobing moves the thresholds by up to 0.17 LSB.** The strobed thresholds less the DC crossings at tt were -0.034 LSB on average for seed 1 and -0.038 LSB for seed 2, worst -0.165 and -0.116 LSB (model bench, tt, two seeds, on the files of commit 03d10e7 before the encoder's override was dropped, which does not enter the thresholds).
+- **Strobing moves the thresholds by up to 0.17 LSB.** The strobed thresholds less the DC crossings were -0.030 to -0.040 LSB on average over the three corners and two seeds, and -0.114 to -0.167 LSB at the worst level (model bench, CI run of f3d14e2). The held-step residue r was 0.0013 to 0.0045 and its slope at the strobe 0.0022 to 0.0054 per ns, so 1 ps of jitter moves a strobed input by under 10^-5 of the step. The comparator noise estimate was 1.43 to 2.03 mV rms at level 0's output, about 0.4 mV at the input.
 - **The probes separate the model from an ideal quantizer.** The spacing and the limit come from a Monte Carlo (`python3 bench/agreement.py --monte-carlo`, 10^5 draws) over the averaged offset (0.09 LSB sigma), the latch's share (0.04 LSB sigma), a kickback shift with a mean of -0.14 to -0.02 LSB and a slope reaching 0.11 LSB at the ends, the search's last bracket and a repeatability of 0.01 LSB. At 0.04 LSB and at most one miss, a correct model fails in 0.011% of draws and an ideal quantizer passes in none. A model without the latch's share passes in 0.85%, one with another latch draw in 0.02%, and one without the kickback shift in none. The row rests on the repeatability. At 0.02 LSB a correct model would fail in 27% of draws. Probe pairs 0.00625, 0.0125 and 0.025 LSB about the fit, run once outside CI at tt, gave 3 and 1, 0 and 0, and 0 and 0 misses for the two seeds.
 - **The residue term is too small for small steps.** It is taken from a full-scale step and predicts about a third of the threshold movement that a 1 LSB step before a probe leaves. That movement is about 0.01 LSB and is covered by the repeatability above.
 - **The DC sweeps are slow under the kit's compatibility mode.** With `ngbehavior=hsa`, which signoff sets, each DC point takes about 1,000 Newton iterations, and a run of the buffer and bias alone showed that the buffer causes it. The DC sweeps therefore run at 25 mV steps, half an LSB off every level, and each crossing comes from a cubic through the four nearest points, which agreed with a 4 mV sweep within 2.1 uV. The ramp deck's sweep went from 111 points to 20.
@@ -163,7 +167,7 @@ The logic bench (`bench/logic/`) drives every true word, every word with one fli
 | every two-flip word | 3 | `encoder_two_flip`, at most 3 |
 
 - **Gray decoding and an override at the ends were not bounded.** Gray decoding after the vote gives 14 for code 0 with levels 0 and +1 set. Forcing CODE to 15 whenever corrected +8 is set gave 15 for code 0 with levels +7 and +8 flipped. CODE is now the ones count alone, which is 15 above full scale and 0 below it on every true word.
-- **The ones count first missed 5 ns at the slow library.** An adder tree from the kit's full adders took 1.2 to 1.4 ns a stage at ss, -40 C, 1.60 V and missed setup by 3.6 ns. The count is now five groups of three (parity and carry), each set of five counted by a table, and the flow keeps out the cells that are slow at that corner but not in the typical library that synthesis maps from (full adders, three-input XOR and majority, OR and and-or cells, multiplexers, tall stacks). The routed logic then has 0.596 ns of setup slack at the slow corner, set by the vote's half period, and 0.207 ns of hold slack at the fast corner (flow bench, tt configuration run by hand on commit 03d10e7's files).
+- **The ones count first missed 5 ns at the slow library.** An adder tree from the kit's full adders took 1.2 to 1.4 ns a stage at ss, -40 C, 1.60 V and missed setup by 3.6 ns. The count is now five groups of three (parity and carry), each set of five counted by a table, and the flow keeps out the cells that are slow at that corner but not in the typical library that synthesis maps from (full adders, three-input XOR and majority, OR and and-or cells, multiplexers, tall stacks). The routed logic then has 0.596 ns of setup slack at the slow corner, set by the vote's half period, and 0.207 ns of hold slack at the fast corner (flow bench, CI run of f3d14e2).
 - **OVR on a flipped word is excused only at the ends.** A flip of level -8, -7, +7 or +8 that lies within two levels of the step, or both levels of one end flipped, looks to the end vote like a real step. The bench excuses OVR on those 260 of 2,754 flipped words and on no other.
 
 ## Held-sample setup
@@ -215,6 +219,8 @@ Each block's shortest bench and the channel's record were run once at the crossi
 | buffer gain at tt, 1.71 / 1.80 / 1.89 V | 1.996 / 2.019 / 2.035 | 1.970 / 1.992 / 2.008 |
 
 The offset, record, wake, buffer and CM loop rows at the crossings and the input CM records were run again on the netlists of commit bf4ee4a, with the final pair row (Ladder and array, above) and the ladder end decoupling (Reference pins, above). The buffer and CM loop figures, and the buffer gains with the input CM held, came out as before. The bias and latch rows are from the final block netlists, which neither change touched. The model and agreement benches have not been run at the crossings. One crossing failed and was mended: the ss crossing with low resistors gave a least level gain of 1.766 on the extracted array before the pairs were widened (Ladder and array, above). The supply crossings of ss_cold and ff_hot are now rows for the buffer gain, the tail margin and the output level, which CI runs. The resistor crossings cannot be rows, because a row's `at` sets supplies and parameters but not the resistor corner, so they stay as runs recorded here.
+
+The rows added with the overrange flag, the encoder and the fitted model (`ovr_transition`, `ovr_in_range`, `model_probes`, `sndr_tt`) were not run at any crossing.
 
 ## Drawn core
 
