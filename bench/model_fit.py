@@ -28,8 +28,6 @@ LSB_V = model.INPUT_LSB_V
 
 PERIOD_NS = stimulus.PERIOD_NS
 FIRST_EDGE_NS = stimulus.FIRST_EDGE_NS
-UPDATE_BEFORE_EDGE_NS = stimulus.UPDATE_BEFORE_EDGE_NS
-EDGE_NS = stimulus.EDGE_NS
 LEAD_SAMPLES = 2
 STOP_AFTER_READ_NS = 0.6
 
@@ -113,13 +111,8 @@ def held_include(samples=None, sweep=None, noise=False):
         lines.append("vdiff_wave diff_wave 0 dc 0 ac 1")
     else:
         samples = list(samples)
-        edges = edge_times(len(samples))
-        times, values = [0.0], [samples[0]]
-        for index in range(1, len(samples)):
-            update = edges[index] - UPDATE_BEFORE_EDGE_NS
-            times += [update, update + EDGE_NS]
-            values += [samples[index - 1], samples[index]]
-        stop = edges[-1] + THERMOMETER_READ_NS + STOP_AFTER_READ_NS
+        times, values = stimulus.held_points(samples)
+        stop = edge_times(len(samples))[-1] + THERMOMETER_READ_NS + STOP_AFTER_READ_NS
         lines.append(f".csparam t_stop={stop * 1e-9:.6e}")
         lines.append("vdiff_wave diff_wave 0 pwl(")
         lines += [f"+ {time:.4f}n {value:.7f}" for time, value in zip(times, values)]
@@ -145,11 +138,7 @@ def run(deck, folder, header, netlist, samples=None, name=None, **held):
 
 def dc_crossings(waves):
     """Input at each level's rising zero crossing and the level's gain there."""
-    if "swept" not in waves:
-        raise ScoreError("the DC sweep has no swept input")
-    swept = np.asarray(waves["swept"], dtype=float)
-    if len(swept) < 4 or np.any(np.diff(swept) <= 0):
-        raise ScoreError("the DC sweep does not rise over at least four points")
+    swept = score.swept_input(waves)
     crossings, gains = [], []
     for name in LEVEL_NAMES:
         column = f"level_{name}"

@@ -136,13 +136,18 @@ def count_errors(codes, ideal, tolerance=1):
     return int(np.sum(np.abs(codes - ideal) > tolerance))
 
 
-def transitions(codes, inputs):
-    """Input at each code boundary 1..15 of a rising staircase, from the code histogram."""
-    codes, inputs = np.asarray(codes), np.asarray(inputs)
+def staircase_step(inputs):
+    """The step of a rising staircase of equal steps."""
     steps = np.diff(inputs)
     if len(inputs) < 2 or np.any(steps <= 0) or not np.allclose(steps, steps[0], rtol=1e-3):
         raise ScoreError("the ramp is not a rising staircase of equal steps")
-    step = steps[0]
+    return steps[0]
+
+
+def transitions(codes, inputs):
+    """Input at each code boundary 1..15 of a rising staircase, from the code histogram."""
+    codes, inputs = np.asarray(codes), np.asarray(inputs)
+    step = staircase_step(inputs)
     edges = []
     for boundary in range(1, 16):
         below = int(np.sum(codes < boundary))
@@ -155,10 +160,7 @@ def transitions(codes, inputs):
 def overrange_transitions(flags, inputs):
     """Inputs at which OVR clears below full scale and sets above it, on a rising staircase."""
     flags, inputs = np.asarray(flags, dtype=bool), np.asarray(inputs, dtype=float)
-    steps = np.diff(inputs)
-    if len(inputs) < 2 or np.any(steps <= 0) or not np.allclose(steps, steps[0], rtol=1e-3):
-        raise ScoreError("the ramp is not a rising staircase of equal steps")
-    step = steps[0]
+    step = staircase_step(inputs)
     lower, upper = inputs < 0, inputs > 0
     below = int(np.sum(flags & lower))
     above = int(np.sum(flags & upper))
@@ -228,13 +230,19 @@ def rising_crossing(swept, output, name):
     return float(root + centre), float(curve.deriv()(root))
 
 
-def dc_crossings(waves):
-    """Input at which each main level's output difference crosses zero, from the DC sweep."""
+def swept_input(waves):
+    """The swept input of a DC sweep, which must rise over at least four points."""
     if "swept" not in waves:
         raise ScoreError("the DC sweep has no swept input")
-    swept = waves["swept"]
+    swept = np.asarray(waves["swept"], dtype=float)
     if len(swept) < 4 or np.any(np.diff(swept) <= 0):
         raise ScoreError("the DC sweep does not rise over at least four points")
+    return swept
+
+
+def dc_crossings(waves):
+    """Input at which each main level's output difference crosses zero, from the DC sweep."""
+    swept = swept_input(waves)
     crossings = []
     for level in range(LEVELS):
         name = f"level{level}"
@@ -341,9 +349,9 @@ def score(name, waves_path, table=False):
     threshold = logic_threshold()
     waves = channel_waves(waves_path, threshold)
     codes = codes_of(waves, edges, threshold)
+    flags = flags_of(waves, edges, threshold) if table or name in ("record", "ramp") else None
     figures = {}
     if table:
-        flags = flags_of(waves, edges, threshold)
         print("sample  differential_mV  ideal  code  ovr")
         for index, (value, expected, code, flag) in enumerate(zip(differential, ideal, codes, flags)):
             mark = "" if abs(code - expected) <= 1 else "  error"
@@ -352,7 +360,7 @@ def score(name, waves_path, table=False):
         words = thermometers_of(waves, edges, threshold)
         figures["errors"] = count_errors(codes, ideal)
         figures["bubbles"] = count_bubbles(words)
-        figures["ovr_count"] = int(np.sum(flags_of(waves, edges, threshold)))
+        figures["ovr_count"] = int(np.sum(flags))
         figures["power_mw"] = round(power_mw(read_supplies(folder / "supplies.txt")), 3)
     elif name == "ramp":
         edges_v = transitions(codes, differential)
@@ -367,7 +375,7 @@ def score(name, waves_path, table=False):
         for index, shift in enumerate(shifts):
             figures[f"shift_{level_label(index)}_lsb"] = round(float(shift), 4)
         figures["kickback_lsb"] = round(float(np.max(np.abs(shifts))), 4)
-        low, high = overrange_errors(*overrange_transitions(flags_of(waves, edges, threshold), differential))
+        low, high = overrange_errors(*overrange_transitions(flags, differential))
         figures["ovr_low_lsb"] = round(float(low), 4)
         figures["ovr_high_lsb"] = round(float(high), 4)
         figures["ovr_error_lsb"] = round(float(max(abs(low), abs(high))), 4)

@@ -112,8 +112,8 @@ def row_limit(rows, name, path):
     found = [row for row in rows if isinstance(row, dict) and row.get("name") == name]
     if len(found) != 1:
         raise FlowError(f"{path} has {len(found)} rows called {name}, not one")
-    limit, unit = found[0].get("max"), found[0].get("unit")
-    if isinstance(limit, bool) or not isinstance(limit, (int, float)) or not math.isfinite(limit) or limit <= 0:
+    limit, unit = metric(found[0], "max", f"{path}: row {name}"), found[0].get("unit")
+    if limit <= 0:
         raise FlowError(f"{path}: row {name} has no positive max")
     if unit != "ps":
         raise FlowError(f"{path}: row {name} is in {unit!r}, not ps")

@@ -389,6 +389,18 @@ def held_values(path):
     return np.interp(stimulus.edge_time(np.arange(count) - stimulus.LEAD_SAMPLES), times, values)
 
 
+def fake_channel(thresholds, stop_after_ns, residue=0.0):
+    """A stand-in for the channel run: each latch decides against its threshold, and the run ends
+    stop_after_ns after the last probe's edge."""
+    def simulate(deck, folder):
+        values = held_values(Path(folder) / agreement.RUN_STIMULUS)
+        waves = latch_waves(values, thresholds, stimulus.edge_time(len(values) - 3) + stop_after_ns, residue=residue)
+        names = ["time"] + list(agreement.LATCHES)
+        np.savetxt(Path(folder) / agreement.WAVES, np.column_stack([waves[name] for name in names]),
+                   header=" ".join(names), comments="")
+    return simulate
+
+
 def test_bench_counts_the_misses_of_the_model_and_the_ideal_quantizer(tmp_path, monkeypatch):
     # The fit puts every threshold 0.2 LSB above its level, and the channel has levels -3 and +5 a further
     # 0.1 LSB up: the model misses the upper probe of those two, and the ideal quantizer misses one probe
@@ -396,15 +408,8 @@ def test_bench_counts_the_misses_of_the_model_and_the_ideal_quantizer(tmp_path, 
     fitted = ideal_thresholds() + 0.2 * LSB
     latches = fitted + np.where(np.isin(np.arange(-8, 9), [-3, 5]), 0.1 * LSB, 0.0)
 
-    def simulate(deck, folder):
-        values = held_values(Path(folder) / agreement.RUN_STIMULUS)
-        waves = latch_waves(values, latches, stimulus.edge_time(len(values) - 3) + 5.0)
-        names = ["time"] + list(agreement.LATCHES)
-        table = np.column_stack([waves[name] for name in names])
-        np.savetxt(Path(folder) / agreement.WAVES, table, header=" ".join(names), comments="")
-
     monkeypatch.setattr(model_fit, "channel_fit", lambda *arguments: fit_parameters(fitted))
-    monkeypatch.setattr(model_fit, "simulate", simulate)
+    monkeypatch.setattr(model_fit, "simulate", fake_channel(latches, 5.0))
     figures = agreement.run(tmp_path, "header.spice", "cells.spice", SUPPLY, "tt", "1")
     assert figures["probe_count"] == 34
     assert figures["probe_misses_model"] == 2
@@ -423,15 +428,8 @@ def test_model_sees_the_probes_in_the_order_the_channel_strobes_them(tmp_path, m
     # sample held at its own input in between does not.
     thresholds = ideal_thresholds()
 
-    def simulate(deck, folder):
-        values = held_values(Path(folder) / agreement.RUN_STIMULUS)
-        waves = latch_waves(values, thresholds, stimulus.edge_time(len(values) - 3) + 5.0, residue=0.3)
-        names = ["time"] + list(agreement.LATCHES)
-        np.savetxt(Path(folder) / agreement.WAVES, np.column_stack([waves[name] for name in names]),
-                   header=" ".join(names), comments="")
-
     monkeypatch.setattr(model_fit, "channel_fit", lambda *arguments: fit_parameters(thresholds, residue=0.3))
-    monkeypatch.setattr(model_fit, "simulate", simulate)
+    monkeypatch.setattr(model_fit, "simulate", fake_channel(thresholds, 5.0, residue=0.3))
     figures = agreement.run(tmp_path, "header.spice", "cells.spice", SUPPLY, "tt", "1")
     assert figures["probe_misses_model"] == 0
     assert figures["probe_misses_ideal"] == 0
@@ -442,18 +440,11 @@ def test_model_sees_the_probes_in_the_order_the_channel_strobes_them(tmp_path, m
 def test_bench_with_an_unread_probe_prints_no_figures(tmp_path, monkeypatch, capsys):
     fitted = ideal_thresholds()
 
-    def simulate(deck, folder):
-        # The run stops 1 ns after the last probe's edge, before its decision is read.
-        values = held_values(Path(folder) / agreement.RUN_STIMULUS)
-        waves = latch_waves(values, fitted, stimulus.edge_time(len(values) - 3) + 1.0)
-        names = ["time"] + list(agreement.LATCHES)
-        table = np.column_stack([waves[name] for name in names])
-        np.savetxt(Path(folder) / agreement.WAVES, table, header=" ".join(names), comments="")
-
     for name, value in {"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n",
                         "SIGNOFF_VDDD": "1.8", "SIGNOFF_CORNER": "tt", "SIGNOFF_SEED": "1"}.items():
         monkeypatch.setenv(name, value)
     monkeypatch.setattr(model_fit, "channel_fit", lambda *arguments: fit_parameters(fitted))
-    monkeypatch.setattr(model_fit, "simulate", simulate)
+    # The run stops 1 ns after the last probe's edge, before its decision is read.
+    monkeypatch.setattr(model_fit, "simulate", fake_channel(fitted, 1.0))
     assert agreement.main([]) == 1
     assert "probe_misses" not in capsys.readouterr().out
