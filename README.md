@@ -174,7 +174,7 @@ Six planted faults, each a patch applied to a copy, must be caught: a bias resis
 | latch | latch row | extracted latch row; threshold search of the level 0 latch, then 1 mV decisions | latch_row_offset_sigma, latch_delay, latch_delay_slow | 13 | 619 s |  |
 | core_caps | core | reads the extracted core | core_output_imbalance | 1 | under 1 s | |
 
-Times are the wall time of each run folder in the CI run above, in which every ngspice run has one thread and eight run at a time on eight cores; a channel cycle's time includes about 12 s of netlist expansion a run, and the ramp's includes its DC sweep. The planted buffer fault reran the model bench twice more, in 175 s for all four faults of the channel. The whole run took 21.4 minutes of wall time and 121.7 CPU minutes of user time (and 1.6 of system time) for `.ci/run` and every process under it, measured with `/usr/bin/time` on a fresh clone with an empty HOME, against the budget of 150 CPU minutes. A 2-core machine would need about 61 minutes of wall time. The run before it, of commit 76fa8c6, with the buffer fault aimed at the SNDR row of all three corners, took 150.5 CPU minutes, because that fault reran the model bench six times (design notes, Simulation time). It gave 493 passed tests with one listed miss.
+Times are the wall time of each run folder in the CI run above, in which every ngspice run has one thread and eight run at a time on eight cores; a channel cycle's time includes about 12 s of netlist expansion a run, and the ramp's includes its DC sweep. The planted buffer fault reran the model bench twice more, in 175 s for all four faults of the channel. The whole run took 21.4 minutes of wall time and 121.7 CPU minutes of user time (and 1.6 of system time) for `.ci/run` and every process under it, measured with `/usr/bin/time` on a fresh clone with an empty HOME, against the budget of 150 CPU minutes. A 2-core machine would need about 61 minutes of wall time. The run before it, of commit 76fa8c6, with the buffer fault aimed at the SNDR row of all three corners, took 150.5 CPU minutes, because that fault reran the model bench six times (design notes, Simulation time). It gave 493 passed tests with one listed miss. A last CI run, of commit 498f493, which shares the held-sample and sweep code among the benches without changing their behaviour, gave the same value for every row, SIGNOFF PASS for the same four configurations, and 497 passed tests with one listed miss, in 128.0 CPU minutes of user time (1.7 of system time) and 23.2 minutes of wall time.
 
 The crossings of the specification's ranges (ss at -40 C and 1.89 V, ff at 85 C and 1.71 V, resistor corners against transistor corners, input CM at 1.10 and 1.20 V) run outside CI from `bench/crossings.toml`, and their figures are in the design notes. The supply crossings of ss_cold and ff_hot are also rows for the buffer gain, the CM error, the load sources' share, the bias start-up, the tail margin and the output level.
 

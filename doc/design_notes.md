@@ -150,7 +150,7 @@ The `agreement` bench fits the model the same way, then runs the 128-sample sine
 - **Strobing moves the thresholds by up to 0.17 LSB.** The strobed thresholds less the DC crossings were -0.030 to -0.040 LSB on average over the three corners and two seeds, and -0.114 to -0.167 LSB at the worst level (model bench, CI run of f3d14e2). The held-step residue r was 0.0013 to 0.0045 and its slope at the strobe 0.0022 to 0.0054 per ns, so 1 ps of jitter moves a strobed input by under 10^-5 of the step. The comparator noise estimate was 1.43 to 2.03 mV rms at level 0's output, about 0.4 mV at the input.
 - **The probes separate the model from an ideal quantizer.** The spacing and the limit come from a Monte Carlo (`python3 bench/agreement.py --monte-carlo`, 10^5 draws) over the averaged offset (0.09 LSB sigma), the latch's share (0.04 LSB sigma), a kickback shift with a mean of -0.14 to -0.02 LSB and a slope reaching 0.11 LSB at the ends, the search's last bracket and a repeatability of 0.01 LSB. At 0.04 LSB and at most one miss, a correct model fails in 0.011% of draws and an ideal quantizer passes in none. A model without the latch's share passes in 0.85%, one with another latch draw in 0.02%, and one without the kickback shift in none. The row rests on the repeatability. At 0.02 LSB a correct model would fail in 27% of draws. Probe pairs 0.00625, 0.0125 and 0.025 LSB about the fit, run once outside CI at tt, gave 3 and 1, 0 and 0, and 0 and 0 misses for the two seeds.
 - **The residue term is too small for small steps.** It is taken from a full-scale step and predicts about a third of the threshold movement that a 1 LSB step before a probe leaves. That movement is about 0.01 LSB and is covered by the repeatability above.
-- **The DC sweeps are slow under the kit's compatibility mode.** With `ngbehavior=hsa`, which signoff sets, each DC point takes about 1,000 Newton iterations, and a run of the buffer and bias alone showed that the buffer causes it. The DC sweeps therefore run at 25 mV steps, half an LSB off every level, and each crossing comes from a cubic through the four nearest points, which agreed with a 4 mV sweep within 2.1 uV. The ramp deck's sweep went from 111 points to 20.
+- **The DC sweeps are slow under the kit's compatibility mode.** With `ngbehavior=hsa`, which signoff sets, each DC point takes about 1,000 Newton iterations, and a run of the buffer and bias alone showed that the buffer causes it. The DC sweeps therefore run at 25 mV steps, half an LSB off every level, and each crossing comes from a cubic through the four nearest points, which agreed with a 4 mV sweep within 2.1 uV. The ramp deck's sweep went from 111 points to 20. The first cubic took its crossing from the polynomial's roots, which came out 0.13 mV wrong on a straight line, whose cubic term vanishes. The crossing is now found by halving between the two sweep points beside it, where the cubic passes through both.
 - **The ramp's DC sweep ran at the wrong common mode.** The DC value of the seeded common-mode source was that of the first lead-in sample, 1.125 V at the ramp, which moved the outer crossings by about 0.9 mV. The lead-in now holds the nominal 1.15 V. With it, the ramp at tt gave a kickback shift of 0.120 and 0.202 LSB for the two seeds, against 0.151 and 0.213 before, with the same codes.
 - **An ideal 4-bit quantizer does not reach 6.02 N + 1.76 dB.** A full-scale coherent sine through the exact staircase gives 25.59 dB, against 25.84 dB from the uniform-error rule, because at 4 bits the error follows the signal. The model tests check 25.59 dB from an independent sine fit, and keep the 25.8 +/- 0.2 dB case as a listed miss.
 
@@ -220,7 +220,17 @@ Each block's shortest bench and the channel's record were run once at the crossi
 
 The offset, record, wake, buffer and CM loop rows at the crossings and the input CM records were run again on the netlists of commit bf4ee4a, with the final pair row (Ladder and array, above) and the ladder end decoupling (Reference pins, above). The buffer and CM loop figures, and the buffer gains with the input CM held, came out as before. The bias and latch rows are from the final block netlists, which neither change touched. The model and agreement benches have not been run at the crossings. One crossing failed and was mended: the ss crossing with low resistors gave a least level gain of 1.766 on the extracted array before the pairs were widened (Ladder and array, above). The supply crossings of ss_cold and ff_hot are now rows for the buffer gain, the tail margin and the output level, which CI runs. The resistor crossings cannot be rows, because a row's `at` sets supplies and parameters but not the resistor corner, so they stay as runs recorded here.
 
-The rows added with the overrange flag, the encoder and the fitted model (`ovr_transition`, `ovr_in_range`, `model_probes`, `sndr_tt`) were not run at any crossing.
+The ramp and the record were run once more at the four crossings on the netlists of commit 498f493, without mismatch, for the rows added with the overrange flag (`signoff sim bench/crossings.toml ramp|record --corner NAME --samples 0`, schematic buffer and bias with the extracted ladder, array and latch row).
+
+| Ramp and record, no mismatch | ss, -40 C, 1.89 V | ff, 85 C, 1.71 V | ss, -40 C, 1.71 V, R and C low | ff, 85 C, 1.89 V, R and C high |
+|---|---|---|---|---|
+| OVR transition from -200 mV and from +200 mV (LSB) | -0.076 and +0.076 | -0.352 and +0.283 | -0.145 and +0.214 | -0.007 and -0.132 |
+| DNL and INL (LSB) | 0.035 and 0.069 | 0.206 and 0.206 | 0.112 and 0.093 | 0.055 and 0.075 |
+| mean transition shift (LSB) | -0.044 | -0.049 | -0.039 | -0.058 |
+| worst strobed transition less its DC crossing (LSB) | 0.164 | 0.176 | 0.133 | 0.162 |
+| record, codes beyond 1 LSB, bubbles and OVR samples | 0, 0 and 0 | 0, 0 and 0 | 0, 0 and 0 | 0, 0 and 0 |
+
+OVR stays within 0.36 LSB of full scale at every crossing, and the record is never flagged. The kickback shift is over its 0.15 LSB at three of the four, like the corners. The tt-only rows `model_probes` and `sndr_tt` were not run at any crossing.
 
 ## Drawn core
 
