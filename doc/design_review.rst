@@ -306,3 +306,9 @@ A third review read the drawn array, the circuits and benches, and the model, lo
      - No such row. The core's row is the worst OUTP less OUTN capacitance, and the ramp prints each level's strobed transition less its DC crossing from a DC sweep of the same circuit.
      - ``core_output_imbalance``; ``kickback_shift``
      - yes
+   * - DR42
+     - The wake bench's 40 ns and the ramp's OVR transition were stated as bounds; other inputs and common modes broke both.
+     - minor
+     - Stated as their records' figures, with those limits.
+     - none; ``wake`` and ``ramp`` run their own records
+     - no

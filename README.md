@@ -30,7 +30,7 @@ The channel benches run the ladder, the preamplifier array and the latch row (wi
 | Samples flagged OVR, 64-sample record at 95% of full scale, project row | 0 | 0 | 0 | 0 | channel |
 | Active power (mW) | 16 | 11.15 |  |  | channel |
 | Power-down current, all supply and reference pins (uA) | 2 | 0.0427 | 0.0167 | 0.3434 | channel, logic as kit cells |
-| Release of PD to codes within 1 LSB (ns) | 200 | 40 | 40 | 40 | channel |
+| Release of PD to codes within 1 LSB, wake bench's record only (ns) | 200 | 40 | 40 | 40 | channel |
 | Release of PD to VALID (ns) | 200 | 125.5 | 125.6 | 125.4 | channel |
 | Wrong codes while VALID is asserted | 0 | 0 | 0 | 0 | channel |
 | Bias start-up (ns) | 200 | 50.3 | 35.96 | 53.58 | schematic |
@@ -77,7 +77,7 @@ Rows with less than 15% margin:
 - The OUTP less OUTN capacitance of the array alone is 0.197 fF against 0.2 fF, 2% under; the core's row, 0.1996 fF against 0.3 fF, is the one the plan asks for.
 - The lowest preamplifier output level is 1.333 V at ff, 85 C, 1.71 V (a supply-end row), 2.5% over the 1.30 V down to which the latch has been run.
 - The latch decides in 743 ps at ss_cold, 13% under its 850 ps.
-- The OVR transition lies up to 0.49 LSB above +200 mV at ss_cold, 2% inside its 0.5 LSB. It carries the channel's own offset and gain error at the end of the range (the mean transition shift is up to +0.20 LSB, and the buffer's gain of 1.94 at ss_cold moves level +8 by about 0.24 LSB), and up to 0.035 LSB of the ramp's step. The OVR row is the project's own, and no trim is planned.
+- The `ovr_transition` row, taken with the ramp's random input common mode, reads up to 0.49 LSB above +200 mV at ss_cold against its 0.5 LSB. It carries the channel's own offset and gain error at the end of the range (the mean transition shift is up to +0.20 LSB, and the buffer's gain of 1.94 at ss_cold moves level +8 by about 0.24 LSB), and up to 0.035 LSB of the ramp's step. At ss_cold, samples near the top of the common-mode range have left OVR clear more than 0.5 LSB above +200 mV, since the threshold of level +8 moves with the input common mode there. No code is wrong on those samples. The OVR row is the project's own, and no trim is planned.
 - The encoder rows sit at their limits (1, 2 and 3 LSB). The limits are the proven bounds of the majority and ones count, so any worse word fails them.
 
 The held sample must settle 2.0 ns before the strobing edge at ss_cold and 1.5 ns at ff_hot (`make setup`, on the netlists before the core was drawn). The sampler gives 3.5 ns.
