@@ -77,7 +77,7 @@ Rows with less than 15% margin:
 - The OUTP less OUTN capacitance of the array alone is 0.197 fF against 0.2 fF, 2% under; the core's row, 0.1996 fF against 0.3 fF, is the one the plan asks for.
 - The lowest preamplifier output level is 1.333 V at ff, 85 C, 1.71 V (a supply-end row), 2.5% over the 1.30 V down to which the latch has been run.
 - The latch decides in 743 ps at ss_cold, 13% under its 850 ps.
-- The `ovr_transition` row, taken with the ramp's random input common mode, reads up to 0.49 LSB above +200 mV at ss_cold against its 0.5 LSB. It carries the channel's own offset and gain error at the end of the range (the mean transition shift is up to +0.20 LSB, and the buffer's gain of 1.94 at ss_cold moves level +8 by about 0.24 LSB), and up to 0.035 LSB of the ramp's step. At ss_cold, samples near the top of the common-mode range have left OVR clear more than 0.5 LSB above +200 mV, since the threshold of level +8 moves with the input common mode there. No code is wrong on those samples. The OVR row is the project's own, and no trim is planned.
+- The `ovr_transition` row, taken with the ramp's random input common mode, reads up to 0.49 LSB above +200 mV at ss_cold against its 0.5 LSB. It carries the channel's own offset and gain error at the end of the range (the mean transition shift is up to +0.20 LSB, and the buffer's gain of 1.94 at ss_cold moves level +8 by about 0.24 LSB), and up to 0.035 LSB of the ramp's step. At ss_cold, in ramps run outside CI with the common mode alternating each sample, samples near the top of the common-mode range have left OVR clear more than 0.5 LSB above +200 mV, since the threshold of level +8 moves with the input common mode there. No code is wrong on those samples. The OVR row is the project's own, and no trim is planned.
 - The encoder rows sit at their limits (1, 2 and 3 LSB). The limits are the proven bounds of the majority and ones count, so any worse word fails them.
 
 The held sample must settle 2.0 ns before the strobing edge at ss_cold and 1.5 ns at ff_hot (`make setup`, on the netlists before the core was drawn). The sampler gives 3.5 ns.
@@ -174,7 +174,7 @@ Six planted faults, each a patch applied to a copy, must be caught: a bias resis
 | latch | latch row | extracted latch row; threshold search of the level 0 latch, then 1 mV decisions | latch_row_offset_sigma, latch_delay, latch_delay_slow | 13 | 619 s |  |
 | core_caps | core | reads the extracted core | core_output_imbalance | 1 | under 1 s | |
 
-Times are the wall time of each run folder in the CI run above, in which every ngspice run has one thread and eight run at a time on eight cores; a channel cycle's time includes about 12 s of netlist expansion a run, and the ramp's includes its DC sweep. The planted buffer fault reran the model bench twice more, in 175 s for all four faults of the channel. The whole run took 21.4 minutes of wall time and 121.7 CPU minutes of user time (and 1.6 of system time) for `.ci/run` and every process under it, measured with `/usr/bin/time` on a fresh clone with an empty HOME, against the budget of 150 CPU minutes. A 2-core machine would need about 61 minutes of wall time. The run before it, of commit 76fa8c6, with the buffer fault aimed at the SNDR row of all three corners, took 150.5 CPU minutes, because that fault reran the model bench six times (design notes, Simulation time). It gave 493 passed tests with one listed miss. A last CI run, of commit 498f493, which shares the held-sample and sweep code among the benches without changing their behaviour, gave the same value for every row, SIGNOFF PASS for the same four configurations, and 497 passed tests with one listed miss, in 128.0 CPU minutes of user time (1.7 of system time) and 23.2 minutes of wall time.
+Times are the wall time of each run folder in the CI run above, in which every ngspice run has one thread and eight run at a time on eight cores; a channel cycle's time includes about 12 s of netlist expansion a run, and the ramp's includes its DC sweep. The planted buffer fault reran the model bench twice more, in 175 s for all four faults of the channel. The whole run took 21.4 minutes of wall time and 121.7 CPU minutes of user time (and 1.6 of system time) for `.ci/run` and every process under it, measured with `/usr/bin/time` on a fresh clone with an empty HOME, against the budget of 150 CPU minutes. A 2-core machine would need about 61 minutes of wall time. The run before it, of commit 76fa8c6, with the buffer fault aimed at the SNDR row of all three corners, took 150.5 CPU minutes, because that fault reran the model bench six times (design notes, Simulation time). It gave 493 passed tests with one listed miss. A last CI run, of commit 498f493, which shares the held-sample and sweep code among the benches without changing their behaviour, gave the same value for every row, SIGNOFF PASS for the same four configurations, and 497 passed tests with one listed miss, in 128.0 CPU minutes of user time (1.7 of system time) and 23.2 minutes of wall time. The CI run of commit 2f3dbed, which changed documents alone, passed with the same verdicts, the same results table and 497 passed tests with one listed miss, on a machine of eight 2.0 GHz virtual cores, in 294.3 CPU minutes of user time (2.5 of system time) and 53.9 minutes of wall time, over the budget of 150. There one tt run of the 64-sample record took 279 s alone, against about 117 s a run in the CI run of f3d14e2, so the simulations ran about 2.4 times slower; the budget holds only on a machine as fast as that of the earlier runs, and stands in `signoff/pending`.
 
 The crossings of the specification's ranges (ss at -40 C and 1.89 V, ff at 85 C and 1.71 V, resistor corners against transistor corners, input CM at 1.10 and 1.20 V) run outside CI from `bench/crossings.toml`, and their figures are in the design notes. The supply crossings of ss_cold and ff_hot are also rows for the buffer gain, the CM error, the load sources' share, the bias start-up, the tail margin and the output level.
 

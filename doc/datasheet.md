@@ -46,7 +46,7 @@ The figures below were taken with every input driven through a source impedance:
 
 With Vd = VINP - VINN, the ideal code is clip(floor(Vd / 25 mV) + 8, 0, 15). The 15 thresholds lie at j x 25 mV for j = -7 to +7, and the ladder tap R(j) = (VREFP + VREFN)/2 + j x 25 mV sets each of them after the buffer's gain of 2. The LSB is 25 mV at the input and 50 mV at the comparator inputs, where every offset below is referred. Inputs beyond full scale give code 0 or 15, with OVR set. Two more latches, at -200 mV and +200 mV (levels -8 and +8), decide the overrange flag, so OVR is set when Vd >= +200 mV or Vd < -200 mV and is registered with the sample's CODE. The buffer holds its output common mode at R(0), so the input common mode is free within its range.
 
-From the 256-sample ramp over 110% of full scale with two mismatch seeds at each corner, the mean shift of the 15 transitions from their ideal inputs (the offset error) is +0.04 to +0.20 LSB, and the endpoint gain error is -0.9% to +5.0%. With the ramp's random input common mode, the OVR transitions lie -0.21 to +0.06 LSB from -200 mV and +0.01 to +0.49 LSB from +200 mV. At ss_cold, samples near the top of the common-mode range have left OVR clear more than 0.5 LSB above +200 mV. These are the `ramp_offset` and `ovr_transition` rows and the ramp bench's `gain_error_pct`, `ovr_low_lsb` and `ovr_high_lsb` figures of the CI run named under Results.
+From the 256-sample ramp over 110% of full scale with two mismatch seeds at each corner, the mean shift of the 15 transitions from their ideal inputs (the offset error) is +0.04 to +0.20 LSB, and the endpoint gain error is -0.9% to +5.0%. With the ramp's random input common mode, the OVR transitions lie -0.21 to +0.06 LSB from -200 mV and +0.01 to +0.49 LSB from +200 mV. At ss_cold, in ramps run outside CI on the channel with the extracted ladder, array and latch row and the common mode alternating each sample, samples near the top of the common-mode range have left OVR clear more than 0.5 LSB above +200 mV. These are the `ramp_offset` and `ovr_transition` rows and the ramp bench's `gain_error_pct`, `ovr_low_lsb` and `ovr_high_lsb` figures of the CI run named under Results.
 
 The encoder votes each latch decision with its two neighbours and counts the ones of levels -7 to +7. Against the count of the true thermometer, its worst code error is 1 LSB for a word with one flipped bit, 2 LSB for two flips within two levels of the step, and 3 LSB for any two flips (logic bench, every 17-bit word). No transistor record at any corner has shown a bubble.
 
@@ -73,7 +73,7 @@ PD must be held high until both supplies are within range. It is the logic's onl
 
 While PD is high, the bias lines are pulled to their off rails, the ladder is opened at its VREFP end, the internal clock is held low so the latches sit in reset, and CODE, VALID and the wake-up counter are cleared. CLK may keep running. The current from every supply and reference pin together is then at most 0.39 uA (ss_cold).
 
-After PD falls, the bias restarts within 54 ns, and the buffer's output common mode settles within 20 mV of R(0) within 76 ns at the three corners. At ss, -40 C, 1.89 V, a crossing run outside CI, it takes up to 90 ns with mismatch. On the wake bench's record, codes are within 1 LSB from 40 ns at the three corners, and from 65 ns at that crossing. Until the buffer's output common mode has settled, a large input can still give a code more than 1 LSB off, and records with other inputs have shown such codes from samples strobed later than 40 ns at tt. Use codes once VALID is asserted. The release passes two flops on the internal clock, and the counter then counts 24 rising edges before VALID rises, about 126 ns after the release. The wake-up plot below shows one release at tt.
+After PD falls, the bias restarts within 54 ns, and the buffer's output common mode settles within 20 mV of R(0) within 76 ns at the three corners. At ss, -40 C, 1.89 V, a crossing run outside CI, it takes up to 90 ns with mismatch. On the wake bench's record, codes are within 1 LSB from 40 ns at the three corners, and from 65 ns at that crossing. Until the buffer's output common mode has settled, a large input can still give a code more than 1 LSB off, and records with other inputs, run outside CI on the channel with the extracted ladder, array and latch row, have shown such codes from samples strobed later than 40 ns at tt. Use codes once VALID is asserted. The release passes two flops on the internal clock, and the counter then counts 24 rising edges before VALID rises, about 126 ns after the release. The wake-up plot below shows one release at tt.
 
 ## Power
 
